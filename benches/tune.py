@@ -1,0 +1,60 @@
+import sys
+
+from wescgm import calibrate, measure, report, spice, trim
+from wescgm.vco import MODES, Runner
+
+# printed when the part can't be trimmed, each on the failing side of its row
+FAILED = {"f_low_mhz": 9999, "f_high_mhz": 0, "flat_db": 99, "lo_min_mv": 0, "drop_db": 99}
+MID = 0.5 * (trim.F_LOW + trim.F_HIGH)
+
+
+def main():
+    vdd = spice.corner().vdd
+    runner = Runner(vdd, "tune")
+    try:
+        band, slope, covered = calibrate.full(runner)
+    except trim.TrimError as e:
+        report.fail(FAILED, str(e))
+        return 0
+
+    targets = [(m, f) for m in MODES for f in (trim.F_LOW, MID, trim.F_HIGH)]
+    found = calibrate.find_vt(runner, targets, band, slope)
+    ends = {(m, vt): r for m in MODES for vt, r in
+            zip((0.0, vdd), runner.batch([(m, band, slope, 0.0), (m, band, slope, vdd)]))}
+
+    lows = [ends[(m, 0.0)] for m in MODES]
+    highs = [ends[(m, vdd)] for m in MODES]
+    f_low = 9999e6 if not all(r.oscillates for r in lows) else max(r.f_hz for r in lows)
+    f_high = min(r.f_hz for r in highs)
+
+    final = runner.readings(band, slope)
+    tol = calibrate.TOLERANCE_HZ
+    inband = [r.tank_v for r in final if r.point.mode == "low" and r.oscillates
+              and trim.F_LOW - tol <= r.f_hz <= trim.F_HIGH + tol]
+    missing = [k for k, r in found.items() if r is None or abs(r.f_hz - k[1]) > tol]
+    if missing or len(inband) < 3:
+        report.fail({"flat_db": 99, "drop_db": 99}, f"band points not reached: {missing}")
+        flat, drop = 99.0, 99.0
+    else:
+        flat = measure.spread_db(inband)
+        drop = measure.worst([measure.drop_db(found[(m, trim.F_LOW)].tank_v,
+                                              found[(m, MID)].tank_v) for m in MODES], "max")
+    lo_min = min((r.lo_v if r.oscillates else 0.0) for r in final)
+
+    for r in sorted(final, key=lambda r: (r.point.mode, r.point.vt)):
+        print(f"point: {r.point.mode} VT {r.point.vt:.3f} V, {r.f_hz / 1e6:.1f} MHz, "
+              f"tank {r.tank_v:.3f} V, LO {r.lo_v * 1e3:.0f} mV", file=sys.stderr)
+    report.figure("band_code", band)
+    report.figure("slope_code", slope)
+    report.figure("band_covered", int(covered))
+    report.figure("simulations", runner.count)
+    report.figure("f_low_mhz", f_low / 1e6)
+    report.figure("f_high_mhz", f_high / 1e6)
+    report.figure("flat_db", flat)
+    report.figure("lo_min_mv", lo_min * 1e3)
+    report.figure("drop_db", drop)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

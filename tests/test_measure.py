@@ -1,0 +1,185 @@
+import math
+
+import numpy as np
+import pytest
+
+from wescgm.measure import (
+    MeasureError, NoOscillation, amplitude, crossings, drop_db, envelope,
+    frequency, read_wrdata, settle_time, spread_db, worst)
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+STEP = 5e-12
+
+
+def sine(f=800e6, a=0.3, stop=50e-9):
+    t = np.arange(0.0, stop, STEP)
+    return t, a * np.sin(2 * np.pi * f * t)
+
+
+def stepped(t_step=20e-9, stop=60e-9):
+    # phase-continuous step from 760 MHz, 0.2 V to 820 MHz, 0.4 V
+    t = np.arange(0.0, stop, STEP)
+    f = np.where(t < t_step, 760e6, 820e6)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(f[:-1]) * STEP])
+    a = np.where(t < t_step, 0.2, 0.4)
+    return t, a * np.sin(phase)
+
+
+def startup(t0=10e-9, tau=10e-9, stop=200e-9):
+    t = np.arange(0.0, stop, STEP)
+    grow = np.where(t > t0, 1 - np.exp(-(t - t0) / tau), 0.0)
+    return t, 0.3 * grow * np.sin(2 * np.pi * 800e6 * t)
+
+
+def test_read_real_wrdata():
+    d = read_wrdata(CASES / "wrdata_ok.txt", ["v(tp)", "v(tn)"])
+    assert set(d) == {"time", "v(tp)", "v(tn)"}
+    assert d["time"].size == 20
+    assert d["time"][-1] == pytest.approx(2e-9)
+    assert d["v(tp)"][0] == pytest.approx(0.9)
+    assert d["v(tp)"][12] - d["v(tn)"][12] == pytest.approx(0.529941505, abs=1e-9)
+
+
+def test_read_finds_bare_node_name():
+    d = read_wrdata(CASES / "wrdata_ok.txt", ["tn"])
+    assert d["tn"][1] == pytest.approx(0.899698407)
+
+
+@pytest.mark.parametrize("text", [
+    " time v(tp)\n 0 1\n 1e-12 x2\n",
+    " time v(tp)\n 0 1\n 1e-12\n",
+    " time v(tp)\n 0 1\n",
+    " 0 1\n 1e-12 2\n 2e-12 3\n",
+    " time v(tp) time v(tn)\n 0 1 0 2\n 1 1 1 2\n",
+    " time v(tp)\n 0 1\n 1e-12 nan\n",
+    "",
+])
+def test_read_garbled_fails(tmp_path, text):
+    p = tmp_path / "bad.txt"
+    p.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(p, ["v(tp)"])
+
+
+def test_read_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.txt", ["v(tp)"])
+    with pytest.raises(MeasureError, match="no column"):
+        read_wrdata(CASES / "wrdata_ok.txt", ["v(lop)"])
+
+
+def test_crossings_rise_and_fall():
+    t, v = sine(f=100e6, a=1.0, stop=35e-9)
+    rise = crossings(t, v, 0.0, "rise")
+    fall = crossings(t, v, 0.0, "fall")
+    assert np.allclose(rise, [10e-9, 20e-9, 30e-9], atol=1e-13)
+    assert np.allclose(fall, [5e-9, 15e-9, 25e-9], atol=1e-13)
+    up = crossings(t, v, 0.5, "rise")
+    assert up[0] == pytest.approx(np.arcsin(0.5) / (2 * np.pi * 100e6), abs=2e-13)
+    with pytest.raises(ValueError):
+        crossings(t, v, 0.0, "up")
+
+
+def test_frequency_and_amplitude_of_sine():
+    t, v = sine()
+    assert frequency(t, v, 2e-9) == pytest.approx(800e6, rel=1e-5)
+    assert amplitude(t, v, 2e-9) == pytest.approx(0.3, rel=1e-4)
+    assert frequency(t, -v, 2e-9) == pytest.approx(800e6, rel=1e-5)
+
+
+def test_stepped_sine():
+    t, v = stepped()
+    assert frequency(t, v, 25e-9) == pytest.approx(820e6, rel=1e-4)
+    assert amplitude(t, v, 25e-9) == pytest.approx(0.4, rel=1e-3)
+    assert frequency(t[t < 20e-9], v[t < 20e-9], 1e-9) == pytest.approx(760e6, rel=1e-4)
+    assert amplitude(t[t < 20e-9], v[t < 20e-9], 1e-9) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_envelope_follows_step():
+    t, v = stepped()
+    mids, amps = envelope(t, v)
+    assert mids.size == amps.size
+    assert np.all(np.diff(mids) > 0)
+    assert np.allclose(amps[mids < 18e-9], 0.2, rtol=1e-3)
+    assert np.allclose(amps[mids > 22e-9], 0.4, rtol=1e-3)
+
+
+def test_no_oscillation():
+    t = np.arange(0.0, 50e-9, STEP)
+    with pytest.raises(NoOscillation):
+        frequency(t, np.zeros_like(t), 0.0)
+    small = 1e-4 * np.sin(2 * np.pi * 800e6 * t)
+    with pytest.raises(NoOscillation):
+        frequency(t, small, 0.0)
+    with pytest.raises(NoOscillation):
+        amplitude(t, small, 0.0)
+    assert frequency(t, small, 0.0, floor=1e-5) == pytest.approx(800e6, rel=1e-5)
+    tv, v = sine()
+    with pytest.raises(NoOscillation, match="whole cycles"):
+        frequency(tv, v, 50e-9 - 3.2 / 800e6)
+    assert issubclass(NoOscillation, MeasureError)
+
+
+def test_garbled_waves_fail():
+    t, v = sine()
+    with pytest.raises(MeasureError):
+        frequency(t, v[:-1], 0.0)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        amplitude(t, bad, 0.0)
+    with pytest.raises(MeasureError):
+        frequency(t[::-1], v, 0.0)
+
+
+def test_settle_time_of_startup():
+    t, v = startup()
+    expect = 10e-9 * math.log(10)
+    assert settle_time(t, v, 10e-9, 0.9, window=40e-9) == pytest.approx(expect, abs=0.3e-9)
+    half = 10e-9 * math.log(2)
+    assert settle_time(t, v, 10e-9, 0.5, window=40e-9) == pytest.approx(half, abs=0.3e-9)
+
+
+def test_settle_time_failures():
+    t, v = startup()
+    with pytest.raises(MeasureError, match="at least 3"):
+        settle_time(t, v, 10e-9, 0.9, window=2e-9)
+    with pytest.raises(MeasureError, match="never reaches"):
+        settle_time(t, v, 300e-9, 0.9, window=40e-9)
+    with pytest.raises(NoOscillation):
+        settle_time(t, np.zeros_like(t), 0.0, 0.9, window=40e-9)
+
+
+def test_spread_and_drop():
+    assert spread_db([0.3, 0.6]) == pytest.approx(6.0206, abs=1e-4)
+    assert spread_db([0.6, 0.45, 0.3]) == pytest.approx(6.0206, abs=1e-4)
+    assert spread_db([0.5]) == 0.0
+    assert drop_db(0.3, 0.6) == pytest.approx(6.0206, abs=1e-4)
+    assert drop_db(0.6, 0.3) == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("values", [[], [0.3, 0.0], [0.3, -0.1], [0.3, float("nan")],
+                                    [0.3, float("inf")]])
+def test_spread_rejects(values):
+    with pytest.raises(MeasureError):
+        spread_db(values)
+
+
+def test_drop_rejects():
+    with pytest.raises(MeasureError):
+        drop_db(0.0, 0.3)
+    with pytest.raises(MeasureError):
+        drop_db(0.3, float("nan"))
+
+
+def test_worst_both_orders():
+    assert worst([1.0, 3.0, 2.0], "max") == 3.0
+    assert worst([2.0, 3.0, 1.0], "max") == 3.0
+    assert worst([1.0, 3.0, 2.0], "min") == 1.0
+    assert worst([2.0, 3.0, 1.0], "min") == 1.0
+    with pytest.raises(MeasureError):
+        worst([])
+    with pytest.raises(MeasureError):
+        worst([1.0, float("nan")])
+    with pytest.raises(ValueError):
+        worst([1.0], "mean")

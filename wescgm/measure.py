@@ -1,0 +1,203 @@
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+class NoOscillation(MeasureError):
+    pass
+
+
+MIN_CYCLES = 4
+FLOOR = 1e-3
+
+
+def _key(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_wrdata(path, columns):
+    try:
+        with open(path) as f:
+            lines = [line.split() for line in f if line.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e.strerror}") from None
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = lines[0]
+    if _is_float(header[0]):
+        raise MeasureError(f"{path} has no header of vector names (set wr_vecnames)")
+    keys = [_key(h) for h in header]
+    if len(set(keys)) != len(keys):
+        raise MeasureError(f"{path} repeats a vector name in its header (set wr_singlescale)")
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise MeasureError(f"{path} has {len(rows)} data rows, at least 2 needed")
+    for n, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(
+                f"{path} line {n} has {len(row)} fields, the header has {len(header)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        bad = next(f for row in rows for f in row if not _is_float(f))
+        raise MeasureError(f"{path} has a non-numeric field {bad!r}") from None
+    index = {k: i for i, k in enumerate(keys)}
+    out = {header[0]: data[:, 0]}
+    for col in columns:
+        i = index.get(_key(col))
+        if i is None:
+            raise MeasureError(f"{path} has no column {col!r} (header: {' '.join(header)})")
+        out[col] = data[:, i]
+    for name, arr in out.items():
+        if not np.all(np.isfinite(arr)):
+            raise MeasureError(f"{path} column {name!r} holds a value that is not finite")
+    return out
+
+
+def _is_float(s):
+    try:
+        float(s)
+        return True
+    except ValueError:
+        return False
+
+
+def _wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise MeasureError(f"time and value differ in shape: {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise MeasureError("a waveform needs at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a waveform holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    return t, v
+
+
+def crossings(t, v, level=0.0, edge="rise"):
+    t, v = _wave(t, v)
+    above = v >= level
+    if edge == "rise":
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t0, t1 = t[idx], t[idx + 1]
+    v0, v1 = v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def envelope(t, v):
+    t, v = _wave(t, v)
+    edges = crossings(t, v, 0.0, "rise")
+    mids, amps = [], []
+    for a, b in zip(edges[:-1], edges[1:]):
+        seg = v[(t >= a) & (t <= b)]
+        if seg.size == 0:
+            continue
+        mids.append(0.5 * (a + b))
+        amps.append(0.5 * (seg.max() - seg.min()))
+    return np.array(mids), np.array(amps)
+
+
+def _check_oscillation(t, v, start, floor, cycles):
+    after = v[t >= start]
+    peak = 0.5 * (after.max() - after.min()) if after.size else 0.0
+    if peak < floor:
+        raise NoOscillation(
+            f"peak amplitude {peak * 1e3:.3g} mV after {start:.4g} s is below {floor * 1e3:.3g} mV")
+    if cycles < MIN_CYCLES:
+        raise NoOscillation(
+            f"{cycles} whole cycles after {start:.4g} s, at least {MIN_CYCLES} needed")
+
+
+def frequency(t, v, start=0.0, floor=FLOOR):
+    t, v = _wave(t, v)
+    edges = crossings(t, v, 0.0, "rise")
+    edges = edges[edges >= start]
+    _check_oscillation(t, v, start, floor, max(edges.size - 1, 0))
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def amplitude(t, v, start=0.0, floor=FLOOR):
+    t, v = _wave(t, v)
+    edges = crossings(t, v, 0.0, "rise")
+    edges = edges[edges >= start]
+    _check_oscillation(t, v, start, floor, max(edges.size - 1, 0))
+    amps = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        seg = v[(t >= a) & (t <= b)]
+        amps.append(0.5 * (seg.max() - seg.min()))
+    return float(np.mean(amps))
+
+
+def settle_time(t, v, t0, fraction=0.9, window=20e-9, floor=FLOOR):
+    t, v = _wave(t, v)
+    if not 0 < fraction <= 1:
+        raise MeasureError(f"fraction {fraction} is outside (0, 1]")
+    mids, amps = envelope(t, v)
+    peak = amps.max() if amps.size else 0.0
+    if amps.size < MIN_CYCLES or peak < floor:
+        raise NoOscillation(
+            f"the record never oscillates ({amps.size} cycles, peak {peak * 1e3:.3g} mV)")
+    last = mids >= t[-1] - window
+    if np.count_nonzero(last) < 3:
+        raise MeasureError(
+            f"the last {window:.4g} s hold {np.count_nonzero(last)} cycles, at least 3 needed")
+    final = float(np.mean(amps[last]))
+    if final < floor:
+        raise NoOscillation(f"final amplitude {final * 1e3:.3g} mV is below {floor * 1e3:.3g} mV")
+    target = fraction * final
+    for k in np.nonzero(mids >= t0)[0]:
+        if amps[k] < target:
+            continue
+        if k == 0 or amps[k - 1] >= target:
+            return float(max(mids[k] - t0, 0.0))
+        m0, m1, a0, a1 = mids[k - 1], mids[k], amps[k - 1], amps[k]
+        hit = m0 + (target - a0) * (m1 - m0) / (a1 - a0)
+        return float(max(hit - t0, 0.0))
+    raise MeasureError(
+        f"the envelope never reaches {fraction:.0%} of its final {final * 1e3:.3g} mV after {t0:.4g} s")
+
+
+def _positive(values, what):
+    vals = [float(x) for x in values]
+    if not vals:
+        raise MeasureError(f"no {what} given")
+    for x in vals:
+        if not (math.isfinite(x) and x > 0):
+            raise MeasureError(f"{what} {x} is not positive and finite")
+    return vals
+
+
+def spread_db(values):
+    vals = _positive(values, "amplitude")
+    return 20 * math.log10(max(vals) / min(vals))
+
+
+def drop_db(edge, mid):
+    e, m = _positive([edge, mid], "amplitude")
+    return 20 * math.log10(m / e)
+
+
+def worst(values, key="max"):
+    vals = [float(x) for x in values]
+    if not vals:
+        raise MeasureError("no values to pick the worst from")
+    if not all(math.isfinite(x) for x in vals):
+        raise MeasureError(f"a value is not finite: {vals}")
+    if key == "max":
+        return max(vals)
+    if key == "min":
+        return min(vals)
+    raise ValueError(f"key must be 'max' or 'min', not {key!r}")

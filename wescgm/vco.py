@@ -1,0 +1,171 @@
+import os
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from wescgm import measure, spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEVELS = ["spice/vco_wires.spice", "spice/vco_analog.spice"]
+COIL_R = 7.85
+MODES = ("low", "high")
+
+PROBES = ["v(xdut.tp)", "v(xdut.tn)", "v(lop)", "v(lon)", "v(xdut.tail)",
+          "v(xdut.xcoil.mid_p)", "v(xdut.xcoil.mid_n)", "i(vdd)"]
+
+
+@dataclass(frozen=True)
+class Point:
+    mode: str
+    band: int
+    slope: int
+    vt: float
+    vdd: float
+    tstop: float = 150e-9
+    window: float = 40e-9
+    enable_at: float | None = None
+    saves: tuple = field(default_factory=tuple)
+
+    def name(self):
+        en = "" if self.enable_at is None else "_en"
+        return (f"{self.mode}_b{self.band}_s{self.slope}_vt{self.vt:.4f}"
+                f"_vdd{self.vdd:.3f}{en}").replace(".", "p")
+
+
+@dataclass
+class Reading:
+    point: Point
+    f_hz: float
+    tank_v: float
+    lo_v: float
+    idd_a: float
+    tail_a: float
+    tail_min_v: float
+    oscillates: bool
+    waves: dict | None = None
+
+
+def _level(bit, vdd):
+    return vdd if bit else 0.0
+
+
+def deck(p):
+    if p.mode not in MODES:
+        raise ValueError(f"mode {p.mode!r} is not one of {MODES}")
+    if p.band not in range(4) or p.slope not in range(8):
+        raise ValueError(f"codes B={p.band} S={p.slope} are out of range")
+    v = p.vdd
+    lines = [f"wescgm whole circuit {p.name()}",
+             f".include {spice.header()}",
+             f".include {spice.netlist()}"]
+    lines += [f".include {os.path.join(ROOT, lvl)}" for lvl in LEVELS]
+    lines += [
+        f"vdd vdd 0 {v}",
+        "* loop filter and pin drive impedances",
+        f"vvt vt_src 0 {p.vt}",
+        "rvt vt_src vt 1k",
+        "iref vdd iref 20u",
+        "rref vdd iref 10meg",
+    ]
+    if p.enable_at is None:
+        lines.append(f"ven en_src 0 {v}")
+    else:
+        t = p.enable_at
+        lines.append(f"ven en_src 0 pwl(0 0 {t:.4g} 0 {t + 0.2e-9:.4g} {v})")
+    pins = {"mode": p.mode == "high", "b0": p.band & 1, "b1": p.band & 2,
+            "s0": p.slope & 1, "s1": p.slope & 2, "s2": p.slope & 4}
+    lines.append("ren en_src en 1k")
+    for pin, bit in pins.items():
+        lines.append(f"v{pin} {pin}_src 0 {_level(bit, v)}")
+        lines.append(f"r{pin} {pin}_src {pin} 1k")
+    lines += [
+        "xdut vdd 0 vt iref en mode b0 b1 s0 s1 s2 lop lon vco_analog",
+        "* mixer gate load",
+        "cload_p lop 0 200f",
+        "cload_n lon 0 200f",
+    ]
+    if p.enable_at is None:
+        lines.append(f".ic v(xdut.tp)={v + 0.05} v(xdut.tn)={v - 0.05}")
+    saves = list(dict.fromkeys(PROBES + list(p.saves)))
+    lines += [
+        ".save " + " ".join(saves),
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {p.tstop:.4g} 0 5p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata waves.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read(p, folder, keep=False):
+    saves = list(dict.fromkeys(PROBES + list(p.saves)))
+    w = measure.read_wrdata(os.path.join(folder, "waves.txt"), saves)
+    t = w["time"]
+    tank = w["v(xdut.tp)"] - w["v(xdut.tn)"]
+    lo = w["v(lop)"] - w["v(lon)"]
+    start = p.tstop - p.window
+    last = t >= start
+    coil = ((p.vdd - w["v(xdut.xcoil.mid_p)"]) + (p.vdd - w["v(xdut.xcoil.mid_n)"])) / COIL_R
+    r = Reading(point=p, f_hz=0.0, tank_v=0.0, lo_v=0.0,
+                idd_a=float(-np.mean(w["i(vdd)"][last])),
+                tail_a=float(np.mean(coil[last])),
+                tail_min_v=float(np.min(w["v(xdut.tail)"][last])),
+                oscillates=False, waves=w if keep else None)
+    try:
+        r.f_hz = measure.frequency(t, tank, start)
+        r.tank_v = measure.amplitude(t, tank, start)
+        r.lo_v = measure.amplitude(t, lo, start)
+        r.oscillates = True
+    except measure.NoOscillation:
+        pass
+    return r
+
+
+def run(points, tag, keep=False):
+    base = spice.workdir()
+    jobs, folders = [], []
+    for i, p in enumerate(points):
+        folder = os.path.join(base, f"{tag}_{i:02d}_{p.name()}")
+        os.makedirs(folder, exist_ok=True)
+        jobs.append((deck(p), "run", folder))
+        folders.append(folder)
+    spice.run_many(jobs)
+    return [read(p, f, keep) for p, f in zip(points, folders)]
+
+
+class Runner:
+    def __init__(self, vdd, tag="sim"):
+        self.vdd = vdd
+        self.tag = tag
+        self.cache = {}
+        self.count = 0
+
+    def key(self, mode, band, slope, vt):
+        return (mode, band, slope, round(vt, 4))
+
+    def point(self, mode, band, slope, vt):
+        return Point(mode=mode, band=band, slope=slope, vt=round(vt, 4), vdd=self.vdd)
+
+    def batch(self, wanted):
+        todo = []
+        for w in wanted:
+            k = self.key(*w)
+            if k not in self.cache and k not in [self.key(*x) for x in todo]:
+                todo.append(w)
+        if todo:
+            self.count += len(todo)
+            readings = run([self.point(*w) for w in todo], f"{self.tag}{self.count:03d}")
+            for w, r in zip(todo, readings):
+                self.cache[self.key(*w)] = r
+        return [self.cache[self.key(*w)] for w in wanted]
+
+    def one(self, mode, band, slope, vt):
+        return self.batch([(mode, band, slope, vt)])[0]
+
+    def readings(self, band, slope, mode=None):
+        return [r for k, r in self.cache.items()
+                if k[1] == band and k[2] == slope and (mode is None or k[0] == mode)]
