@@ -10,7 +10,7 @@ vs1 s1 0 0
 vs2 s2 0 {vdd}
 vt vt 0 0
 * vref divider stand-in
-vrs vrs 0 {0.7*vdd}
+vrs vrs 0 {0.593*vdd}
 rvref vrs vref 10k
 xref vdd_r 0 iref en isum_r icgm ibuf itail vco_ref
 xcgm vdd_c 0 vt vref icgm en s0 s1 s2 isum_c vco_cgm
@@ -32,7 +32,7 @@ xlt2 itail2 itail2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20
 .control
 set num_threads=1
 save vt vref sum i(vmc) i(vmr) i(vdr) i(vdc) i(vmc2)
-let vrv = 0.7*vddc
+let vrv = 0.593*vddc
 let vlo = vrv - 0.5
 let vhi = vrv + 0.5
 * vref + 0.5 v lies above vdd at 1.62 v

@@ -1,7 +1,10 @@
+import os
 import sys
 
-from wescgm import calibrate, measure, report, spice, trim
-from wescgm.vco import MODES, Runner
+sys.path.insert(0, os.getcwd())
+
+from wescgm import calibrate, measure, report, spice, trim  # noqa: E402
+from wescgm.vco import MODES, Runner  # noqa: E402
 
 # printed when the part can't be trimmed, each on the failing side of its row
 FAILED = {"f_low_mhz": 9999, "f_high_mhz": 0, "flat_db": 99, "lo_min_mv": 0, "drop_db": 99}

@@ -1,6 +1,6 @@
 * c-gm transconductor
 .subckt vco_cgm vdd vss vt vref ibias en s0 s1 s2 isum
-* pmos unit of the output mirror, 5 ua at full scale
+* pmos unit of the output mirror, 6.7 ua at full scale
 .param wu=40
 * control inverters
 xien_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -23,9 +23,9 @@ xmr pg vref sb vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3
 * degeneration, about 33 kohm, sets 20 ua over 1 v of vt
 xr1 sa rm vss sky130_fd_pr__res_high_po w=1.41 l=70
 xr2 rm sb vss sky130_fd_pr__res_high_po w=1.41 l=70
-* pmos diode, 4 units, with an always-on copy of the leg switch
-xmd pg pg pd vdd sky130_fd_pr__pfet_01v8 w={4*wu} l=1 nf={0.4*wu} ad={1.16*wu} as={1.16*wu} pd={8.8*wu} ps={8.8*wu}
-xsd pd vss vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+* pmos diode, 3 units, with an always-on copy of the leg switch
+xmd pg pg pd vdd sky130_fd_pr__pfet_01v8 w={3*wu} l=1 nf={0.3*wu} ad={0.87*wu} as={0.87*wu} pd={6.6*wu} ps={6.6*wu}
+xsd pd vss vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
 xpu pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output legs of 1, 2 and 4 units, switched at the source
 xm0 isum pg p0 vdd sky130_fd_pr__pfet_01v8 w={wu} l=1 nf={0.1*wu} ad={0.29*wu} as={0.29*wu} pd={2.2*wu} ps={2.2*wu}

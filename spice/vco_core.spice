@@ -5,11 +5,11 @@
 xm1 tp gp tail tail sky130_fd_pr__nfet_g5v0d10v5 w=400 nf=40 l=0.5 ad=120 as=126 pd=424 ps=445
 xm2 tn gn tail tail sky130_fd_pr__nfet_g5v0d10v5 w=400 nf=40 l=0.5 ad=120 as=126 pd=424 ps=445
 
-* quasi-tapping, drain to opposite gate, n = 2 with the pair's cgs, cgd and the buffer
+* quasi-tapping, drain to opposite gate, n = 2 with the pair's cgs and cgd and the buffer's 156 fF
 xca1 tp gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xca2 tn gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xcb1 gp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcb2 gn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcb1 gp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb2 gn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * gate bias, 20 kohm keeps the tap unloaded at 800 MHz
 xrg1 vg gp vss sky130_fd_pr__res_high_po w=1 l=60
@@ -44,6 +44,9 @@ xvn06 vt vn vt vt sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=26
 xvn07 vt vn vt vt sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=264 ps=293
 xvn08 vt vn vt vt sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=264 ps=293
 xvn09 vt vn vt vt sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=264 ps=293
+
+* the varactors put a ripple at 2 f0 on vt, shunted here against the loop filter's resistance
+xcvt vt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * band bank, differential switches, b counts capacitance
 xcl0p tp bl0p sky130_fd_pr__cap_mim_m3_1 w=12 l=12

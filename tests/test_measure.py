@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from wescgm.measure import (
-    MeasureError, NoOscillation, amplitude, crossings, drop_db, envelope,
+    MeasureError, NoOscillation, amplitude, band_spread_db, crossings, drop_db, envelope,
     frequency, read_wrdata, settle_time, spread_db, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -183,3 +183,20 @@ def test_worst_both_orders():
         worst([1.0, float("nan")])
     with pytest.raises(ValueError):
         worst([1.0], "mean")
+
+
+def test_band_spread_takes_only_cycles_in_band():
+    # 760 MHz at 0.2 V, then 820 MHz at 0.4 V: both in band gives 6.02 dB
+    t, v = stepped()
+    assert band_spread_db(t, v, 740e6, 830e6) == pytest.approx(6.0206, abs=0.05)
+    # a band that holds only the first tone sees no spread
+    assert band_spread_db(t, v, 740e6, 790e6) == pytest.approx(0.0, abs=0.01)
+    assert band_spread_db(t, v, 790e6, 830e6) == pytest.approx(0.0, abs=0.01)
+
+
+def test_band_spread_fails_outside_band_or_flat():
+    t, v = sine(f=700e6)
+    with pytest.raises(MeasureError):
+        band_spread_db(t, v, 740e6, 830e6)
+    with pytest.raises(NoOscillation):
+        band_spread_db(t, 0 * v, 740e6, 830e6)

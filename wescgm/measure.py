@@ -201,3 +201,21 @@ def worst(values, key="max"):
     if key == "min":
         return min(vals)
     raise ValueError(f"key must be 'max' or 'min', not {key!r}")
+
+
+def band_spread_db(t, v, f_low, f_high, start=0.0):
+    """Spread of the per-cycle amplitude over the cycles whose frequency lies in the band."""
+    t, v = _wave(t, v)
+    edges = crossings(t, v, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 4:
+        raise NoOscillation(f"{max(edges.size - 1, 0)} whole cycles after {start:g} s")
+    freqs = 1.0 / np.diff(edges)
+    amps = []
+    for a, b, f in zip(edges[:-1], edges[1:], freqs):
+        if f_low <= f <= f_high:
+            seg = v[(t >= a) & (t <= b)]
+            amps.append(0.5 * (seg.max() - seg.min()))
+    if len(amps) < 3:
+        raise MeasureError(f"{len(amps)} cycles between {f_low:g} and {f_high:g} Hz")
+    return spread_db(amps)

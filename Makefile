@@ -1,0 +1,32 @@
+SIGNOFF ?= signoff
+CONFIG = signoff/wescgm.toml
+PYTHON ?= python3
+
+.PHONY: sim test unit signoff plots crossings clean
+
+# the whole VCO at typical: frequency and LO amplitude
+sim:
+	$(SIGNOFF) sim $(CONFIG) lo --corner tt
+
+# every test that CI runs
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# plots for the documents, from runs at typical
+plots:
+	$(SIGNOFF) sim $(CONFIG) cv --corner tt
+	$(SIGNOFF) sim $(CONFIG) cgm_dc --corner tt
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt
+	$(PYTHON) scripts/plots.py build/signoff doc
+
+# shortest benches at the crossings that the ranges allow, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+clean:
+	rm -rf build spec

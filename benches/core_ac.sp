@@ -1,0 +1,35 @@
+wescgm core tap ratio and tank capacitance
+.include spice/vco_wires.spice
+
+vdd vdd 0 {vdd}
+vvt vt 0 {vdd/2}
+vb0 b0 0 {vdd}
+vb1 b1 0 0
+xg vdd 0 vg vb vref vco_gbias
+* the pair biased at the low-mode current, the coil replaced by dc feeds
+itail tail 0 1m
+ctail tail 0 4p
+ldp vdd tp 10u
+ldn vdd tn 10u
+iac tp tn dc 0 ac 1
+xcore tp tn tail gp gn vg vb vt b0 b1 vdd 0 vco_core
+* the buffer as the gate-side load
+ibuf vdd ibias 20u
+ven en 0 {vdd}
+xbuf vdd 0 gp gn lop lon ibias en vco_buf
+cload_p lop 0 200f
+cload_n lon 0 200f
+
+.control
+set num_threads=1
+ac lin 1 800e6 800e6
+let vd = v(tp) - v(tn)
+let vg = v(gp) - v(gn)
+let n = mag(vd)/mag(vg)
+* the source pulls from tp, so the admittance reads with its sign turned
+let y = 1/vd
+let cside = -2*imag(y)/(2*pi*800e6)*1e12
+echo "core_n = $&n"
+echo "core_c_side_pf = $&cside"
+.endc
+.end

@@ -1,0 +1,88 @@
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from wescgm import measure  # noqa: E402
+
+BAND = (740e6, 830e6)
+
+
+def run_folder(build, bench):
+    path = os.path.join(build, f"wescgm.sim.{bench}", "spec", bench, "tt")
+    if not os.path.isdir(path):
+        sys.exit(f"no run of {bench} at tt in {path}")
+    return path
+
+
+def cv_cgm(build, out):
+    rows = []
+    with open(os.path.join(run_folder(build, "cv"), "run.log")) as f:
+        for line in f:
+            parts = line.split()
+            if len(parts) == 4 and parts[0] == "cv":
+                rows.append([float(x) for x in parts[1:]])
+    if not rows:
+        sys.exit("the cv run printed no points")
+    rows = np.array(rows)
+    cgm = measure.read_wrdata(os.path.join(run_folder(build, "cgm_dc"), "cgm_dc.txt"),
+                              ["isum_s0_ua", "isum_s4_ua", "isum_s7_ua"])
+    vdd = 1.8
+    fig, left = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for amp, label in ((0.3, "0.3 V a side (low mode)"), (1.0, "1.0 V a side (high mode)")):
+        sel = rows[:, 0] == amp
+        left.plot(rows[sel, 1] * vdd, rows[sel, 2], "o-", label=label)
+    left.set_xlabel("VT (V)")
+    left.set_ylabel("tank capacitance a side (pF)")
+    right = left.twinx()
+    for col, style in (("isum_s4_ua", "--"), ("isum_s7_ua", ":")):
+        right.plot(cgm["v-sweep"], cgm[col], "k" + style, label=f"C-gm, S = {col[6]}")
+    right.set_ylabel("C-gm current into the sum node (uA)")
+    lines = left.get_legend_handles_labels()
+    more = right.get_legend_handles_labels()
+    left.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="center left")
+    left.set_title("Core C-V and C-gm transfer at tt (runs cv and cgm_dc)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "cv_cgm.png"))
+
+
+def first_pass(build, out):
+    folder = run_folder(build, "sweep")
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    for name, label in (("waves_off.txt", "C-gm off (S = 0)"), ("waves_on.txt", "C-gm on (S = 4)")):
+        w = measure.read_wrdata(os.path.join(folder, name), ["v(xdut.tp)", "v(xdut.tn)", "v(vt)"])
+        t = w["time"]
+        tank = w["v(xdut.tp)"] - w["v(xdut.tn)"]
+        mids, amps = measure.envelope(t, tank)
+        edges = measure.crossings(t, tank, 0.0, "rise")
+        freq = 1.0 / np.diff(edges)
+        vt = np.interp(mids, t, w["v(vt)"])
+        keep = mids > 30e-9
+        axes[0].plot(vt[keep], freq[keep] / 1e6, label=label)
+        axes[1].plot(vt[keep], amps[keep], label=label)
+    for ax in axes:
+        ax.grid(alpha=0.3)
+    axes[0].axhspan(BAND[0] / 1e6, BAND[1] / 1e6, color="0.9")
+    axes[0].set_ylabel("frequency (MHz)")
+    axes[1].set_ylabel("tank amplitude, diff. peak (V)")
+    axes[1].set_xlabel("VT during a 1 us ramp (V)")
+    axes[0].legend(fontsize=7)
+    axes[0].set_title("First pass at tt, low mode, B = 1 (run sweep)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "first_pass.png"))
+
+
+def main():
+    build, out = sys.argv[1], sys.argv[2]
+    cv_cgm(build, out)
+    first_pass(build, out)
+
+
+if __name__ == "__main__":
+    main()
