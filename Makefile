@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/wescgm.toml
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff plots crossings clean
+.PHONY: sim test unit signoff plots clean
 
 # the whole VCO at typical: frequency and LO amplitude
 sim:
@@ -23,10 +23,6 @@ plots:
 	$(SIGNOFF) sim $(CONFIG) cgm_dc --corner tt
 	$(SIGNOFF) sim $(CONFIG) sweep --corner tt
 	$(PYTHON) scripts/plots.py build/signoff doc
-
-# shortest benches at the crossings that the ranges allow, outside CI
-crossings:
-	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build spec

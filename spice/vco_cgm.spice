@@ -1,4 +1,3 @@
-* c-gm transconductor
 .subckt vco_cgm vdd vss vt vref ibias en s0 s1 s2 isum
 * pmos unit of the output mirror, 6.7 ua at full scale
 .param wu=40

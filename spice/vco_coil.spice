@@ -1,4 +1,3 @@
-* coil model
 .subckt vco_coil tp tn vdd
 * no inductor device in the kit, so the coil is an ideal model outside the drawn core
 l1 tp mid_p 12.5n

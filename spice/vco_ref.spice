@@ -1,4 +1,3 @@
-* reference mirrors
 .subckt vco_ref vdd vss iref en isum icgm ibuf itail
 * output sizes in 5 ua units of the pmos mirror
 .param n_sum=10

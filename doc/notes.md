@@ -1,0 +1,39 @@
+# Design notes
+
+Each entry is a design failure seen in simulation, with its cause and the fix that was kept.
+
+## Varactor Q far too low as one wide device
+
+A single pfet_g5v0d10v5 varactor of 1200 µm a side read a Q near 5 in accumulation in the core's AC bench, against about 30 expected from its channel resistance. The kit's body resistance does not scale with width, so one wide device carries the series resistance of a narrow one. The varactor is now ten devices of 120 µm a side, repeated as instances, and reads a Q near 30 at l = 1 µm.
+
+## Kit models stop at 1010 µm of total width
+
+The kit's thick-oxide model bins end at about 1010 µm of total width, and a wider instance fails to find a bin. Both the varactors and the wide tail legs are split into repeated instances below that width.
+
+## High-mode swing smears the varactor curve
+
+In high mode the tank reached about 2.1 V differential, because a MOS pair entering triode limits the swing only softly. At that swing each varactor sweeps through most of its C-V curve in every cycle, so the large-signal capacitance changes little with VT (run cv, 0.98 pF of swing at 1.0 V a side against 1.24 pF at the low-mode amplitude). The low-mode current was lowered (the summing reference is 50 µA) and VB was placed near VDD − 0.56 V so that both modes tune over the band. band_high in high mode keeps the least margin of the band rows.
+
+## Accumulation loss changes the tank conductance across VT
+
+The varactors' series loss in accumulation raises the tank conductance from about 0.86 mS at high VT to 1.45 mS at VT = 0. The C-gm slope must cover this as well as the coil's 1/f² term, which is why the trim picks a higher slope code than the coil alone would need.
+
+## Ripple at 2 f0 on VT overstressed the C-gm gate
+
+The varactor wells draw charge at 2 f0, and through the 1 kΩ loop-filter resistance this put a ripple on VT that drove the C-gm input gate to 2.07 V across its gate and body (run stress before the fix, thin-oxide limit 1.98 V). A 70 µm × 70 µm MiM from VT to ground inside the core now shunts the ripple.
+
+## Buffer input raised the tap ratio
+
+The followers load each gate-side tap node with 156 fF (run buf_ac), which adds to CB and raised n above 2. CB was reduced to 7 µm × 7 µm so that n is 2.00 with the buffer in place (run core_ac).
+
+## C-gm unit too small for the slope
+
+With a 5 µA unit the trim chose the largest slope code, S = 7, at typical, leaving no room for the slow corner. The C-gm's diode was reduced to three units, which makes the unit leg 6.7 µA.
+
+## Tail mode switching was slow
+
+Switching the mode leg by its cascode gates took 59 ns to settle, because the cascode gate line is large and driven from a weak bias. The cascodes now stay on the bias line and the mode leg is switched at its mirror gate only.
+
+## VT at half supply fell outside the band
+
+The first choice of VB put the default-code frequency at VT = VDD/2 above 830 MHz, so function_tt failed. VB was moved down the divider (0.69 VDD) so that the default codes land near 770 MHz.
