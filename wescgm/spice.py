@@ -128,7 +128,7 @@ def run(deck_text, name, cwd):
 
 
 def default_workers():
-    raw = os.environ.get("WESCGM_JOBS", "2")
+    raw = os.environ.get("WESCGM_JOBS", "1")
     try:
         n = int(raw)
     except ValueError:
