@@ -18,10 +18,11 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 # plots for the documents, from runs at typical
+# sim exits non-zero when a row misses, and the plot still wants that run
 plots:
-	$(SIGNOFF) sim $(CONFIG) cv --corner tt
-	$(SIGNOFF) sim $(CONFIG) cgm_dc --corner tt
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt
+	-$(SIGNOFF) sim $(CONFIG) cv --corner tt
+	-$(SIGNOFF) sim $(CONFIG) cgm_dc --corner tt
+	-$(SIGNOFF) sim $(CONFIG) sweep --corner tt
 	$(PYTHON) scripts/plots.py build/signoff doc
 
 clean:

@@ -35,9 +35,16 @@ foreach a 0.3 1.0
   let swing = c0 - c
   if $a eq 0.3
     echo "cv_swing_low_pf = $&swing"
+    set lowpf = $&swing
   else
     echo "cv_swing_high_pf = $&swing"
+    set highpf = $&swing
   end
 end
+let worse = $lowpf
+if $highpf < $lowpf
+  let worse = $highpf
+end
+echo "cv_swing_pf = $&worse"
 .endc
 .end

@@ -7,7 +7,8 @@ from wescgm import calibrate, measure, report, spice, trim  # noqa: E402
 from wescgm.vco import MODES, Runner  # noqa: E402
 
 # printed when the part can't be trimmed, each on the failing side of its row
-FAILED = {"f_low_mhz": 9999, "f_high_mhz": 0, "flat_db": 99, "lo_min_mv": 0, "drop_db": 99}
+FAILED = {"f_low_mhz": 9999, "f_high_mhz": 0, "flat_db": 99, "lo_min_mv": 0, "drop_db": 99,
+          "band_points": 0}
 MID = 0.5 * (trim.F_LOW + trim.F_HIGH)
 
 
@@ -35,13 +36,17 @@ def main():
     inband = [r.tank_v for r in final if r.point.mode == "low" and r.oscillates
               and trim.F_LOW - tol <= r.f_hz <= trim.F_HIGH + tol]
     missing = [k for k, r in found.items() if r is None or abs(r.f_hz - k[1]) > tol]
-    if missing or len(inband) < 3:
-        report.fail({"flat_db": 99, "drop_db": 99}, f"band points not reached: {missing}")
-        flat, drop = 99.0, 99.0
+    if missing:
+        print(f"tune: band points not reached: {missing}", file=sys.stderr)
+    edges = [("low", f) for f in (trim.F_LOW, MID, trim.F_HIGH)]
+    if any(k in missing for k in edges):
+        flat = 99.0
     else:
         flat = measure.spread_db(inband)
-        drop = measure.worst([measure.drop_db(found[(m, trim.F_LOW)].tank_v,
-                                              found[(m, MID)].tank_v) for m in MODES], "max")
+    drops = [measure.drop_db(found[(m, trim.F_LOW)].tank_v, found[(m, MID)].tank_v)
+             for m in MODES if (m, trim.F_LOW) not in missing and (m, MID) not in missing]
+    drop = measure.worst(drops, "max") if len(drops) == len(MODES) else 99.0
+    points = len(targets) - len(missing)
     lo_min = min((r.lo_v if r.oscillates else 0.0) for r in final)
 
     for r in sorted(final, key=lambda r: (r.point.mode, r.point.vt)):
@@ -56,6 +61,7 @@ def main():
     report.figure("flat_db", flat)
     report.figure("lo_min_mv", lo_min * 1e3)
     report.figure("drop_db", drop)
+    report.figure("band_points", points)
     return 0
 
 

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the specification,
+the plan and the locked limits, and who worked concrete cases by hand from the
+kit's model cards. A second reading of the plan added R12. Every finding below
+was fixed in the plan, and the first cut of the circuit carries each fix. No
+limit was eased. The first cut reaches the swing that R2 budgets only at the
+low-mode amplitude, and that shortfall is open.
+
+The last column names the bench or test that covers the finding. Figures are
+from the signoff run of the models configuration named in the README, on
+schematic transistors with estimated wire loads. A row that is not built yet
+stands in the pending list of the signoff configuration, and this table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - blocker
+     - With the varactor gate on the tank and its well at VT, the gate-to-well
+       voltage spans only 0 V to VDD, which tunes the tank about 8.5% against
+       the 15.5% that the band needs.
+     - The varactor gates are coupled to the tank through MiM and biased at VB
+       through res_high_po, and the wells stay at VT.
+     - Bench cv (large-signal C-V against VT at typical, plotted with the C-gm
+       transfer), and the rows band_low and band_high of bench tune at every
+       corner. band_high misses in high mode at tt, ss_cold and ss_hot and
+       stands in the pending list.
+   * - R2
+     - blocker
+     - A varactor swing of 0.95 pF per side leaves about a third of placements
+       with no band code that covers 740 to 830 MHz.
+     - The band is budgeted in pF in the worse mode, with an effective varactor
+       swing of 1.1 pF per side at typical.
+     - Row varactor_swing of bench cv takes the worse of the swings at the
+       low-mode and high-mode amplitudes. It reads 1.24 pF and 0.98 pF, misses,
+       and stands in the pending list. band_low and band_high run at four
+       corners. The crossing runs outside CI are not made yet and stand in the
+       pending list.
+   * - R3
+     - blocker
+     - A PMOS C-gm pair conducts only at low VT, where frequency is flat, so
+       flatness comes out 1.1 to 1.6 dB.
+     - A thin-oxide NMOS pair takes its output from the VREF side, so the C-gm
+       current falls as VT rises, over the span where the varactor tunes.
+     - Bench cgm_dc, plotted on the VT axis of the C-V, and the rows flatness
+       and first_pass.
+   * - R4
+     - blocker
+     - At ss_cold in high mode a fixed gate bias leaves 0.19 to 0.26 V at the
+       tail node, the mirror enters triode and tail_ratio fails.
+     - The pair sits in an isolated p-well with its body at the common source,
+       VG comes from a divider whose lower leg is a replica of one pair device,
+       and the tail is a wide-swing cascode mirror.
+     - Bench supply prints the tail node's minimum in high mode (0.453 V at
+       tt) and the row tail_ratio at every corner, met at each.
+   * - R5
+     - major
+     - With VG a fixed fraction of VDD, the swing limit falls at ss_hot and the
+       high-mode phase-noise estimate lands at −149 to −150.3 dBc/Hz.
+     - VG tracks the pair, and a MiM at the tail node shunts noise near 2 f0.
+     - Bench startup shows the amplitude settling. The phase-noise bench comes
+       with the model, so pn_high and pn_low stand in the pending list.
+   * - R6
+     - major
+     - Followers with their bodies on the substrate give a gain near 0.72, so
+       the LO is below 200 mV at n = 3.
+     - The tap ratio is 2 and the followers sit in isolated p-wells with their
+       bodies at their sources.
+     - Bench buf_ac prints the follower gain under signoff sim (0.92 at tt),
+       and the rows function and output are met at every corner.
+   * - R7
+     - major
+     - The tap budget left out Cgd, which couples each gate to its own drain in
+       antiphase and loads the drain with 0.80 pF at n = 2.
+     - The tap ratio is n = (CA + Cgs + Cgd)/(CA − Cgd) = 2, with 0.8 pF in
+       the tank budget.
+     - Row tap_ratio of bench core_ac holds n between 1.9 and 2.1 at tt
+       (2.00), and the bench prints the drain load per side.
+   * - R8
+     - major
+     - A trim with a fixed 3% band step predicts the wrong neighbour code and
+       has no outcome when no code covers the band.
+     - The trim works in capacitance with 12.5 nH per side and each code's step
+       in pF, checks both VT ends in both modes, moves to the neighbour code if
+       an end misses, and fails with a clear message for no oscillation or no
+       covering code.
+     - The trim tests on known curves (the R8 case, a curve that no code
+       covers, no oscillation), and the band rows.
+   * - R9
+     - major
+     - The ports table and the tank table gave the band code opposite
+       directions, so a trim can step the wrong way.
+     - B counts bank capacitance, and B = 0 is the highest band.
+     - The trim tests use curves whose frequency falls as the code rises, and
+       bench lo runs at the default code B = 1.
+   * - R10
+     - minor
+     - Start-up at ss_cold waits for the gate bias and the varactor bias to
+       settle, which takes 250 to 260 ns against 300 ns.
+     - The gate-bias generator stays on while EN is low, so VG, VB and VREF are
+       settled before EN rises.
+     - Bench startup at ss_cold with five mismatch samples. It reads 312.9 to
+       323.6 ns, misses, and stands in the pending list.
+   * - R11
+     - major
+     - At about 1 ms per time point the tune bench alone takes some 17 minutes
+       at one corner, and the whole run exceeds 30 minutes of CI.
+     - Transients other than start-up begin from a small kick and stop after
+       150 ns with a 5 ps step, each bench has a budget of time points, and
+       the benches run in parallel.
+     - The README records each bench's time points and the CI time.
+   * - R12
+     - major
+     - The tune bench took amplitude only at fixed VT points, none of them at
+       a band edge, and ran high mode only at the VT ends. A tilt of 1.3 dB from
+       740 to 830 MHz can then read 0.87 dB of flatness, and no_collapse has no
+       high-mode mid-band point to compare with.
+     - After trim the tune bench finds the VT of 740, 785 and 830 MHz in each
+       mode and simulates there. Flatness takes those points with the other
+       in-band low-mode points, and no_collapse compares 740 MHz with 785 MHz
+       in each mode.
+     - Bench tune, rows flatness and no_collapse at every corner, and the
+       project's row band_points, which needs all six points found. One band
+       edge is not reached at ss_cold, ss_hot and ff_hot, and band_points
+       stands in the pending list there.

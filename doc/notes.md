@@ -37,3 +37,11 @@ Switching the mode leg by its cascode gates took 59 ns to settle, because the ca
 ## VT at half supply fell outside the band
 
 The first choice of VB put the default-code frequency at VT = VDD/2 above 830 MHz, so function_tt failed. VB was moved down the divider (0.69 VDD) so that the default codes land near 770 MHz.
+
+## Supply pushing follows the varactor bias
+
+Pushing reads 92 to 151 MHz/V over the corners (signoff run of CI), against 20 MHz/V. VB is a fixed fraction (0.69) of VDD, so a supply step moves the varactor bias by 0.69 of the step while VT stays put. With a tuning slope near 205 MHz/V at mid-band (run tune at ss_cold, 741.5 to 831.8 MHz over 0.808 to 1.248 V) that accounts for about 141 MHz/V. Not fixed yet. VB needs a source that does not follow VDD, such as IREF into a resistor, and the row stays a printed stretch figure until then.
+
+## High mode narrows the tuning range
+
+In high mode the tank swings 2.1 to 3.0 V differential, and the band it covers is 15 to 55 MHz narrower than in low mode (run tune at each corner). band_high misses in high mode at tt, ss_cold and ss_hot, and at ff_hot no band code covers 740 to 830 MHz in both modes. The cv bench puts the cause in the varactor, whose large-signal swing falls from 1.24 pF at the low-mode amplitude to 0.98 pF at the high-mode one, against the 1.1 pF that the plan budgets in the worse mode. Not fixed yet. It stands in the pending list as varactor_swing and band_high.

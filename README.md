@@ -1,0 +1,94 @@
+# wescgm
+
+wescgm is an 800 MHz quasi-tapped LC VCO hard macro on SKY130, a MOS port of a published bipolar design for the local oscillator of a handset radio. A cross-coupled thick-oxide NMOS pair drives a 25 nH differential coil through a capacitive tap, so the drains swing above the supply while the gates stay below it. The tail current follows the tuning voltage VT through a degenerated NMOS transconductor (C-gm tuning), which keeps the loop gain and the tank amplitude flat from 740 to 830 MHz. Two power modes trade phase noise for current, and a 2-bit band code and a 3-bit slope code are chosen for each part by a trim from a few VT points.
+
+Every analog block is first-cut transistors, one subcircuit a file under spice/, joined by vco_analog. The register block vco_ctrl, the layout and the Verilog-A model are not built yet.
+
+```
+ IREF ─► vco_ref ──┬─────────────────────► vco_buf bias
+                   ├─► vco_cgm ◄── VT, VREF            S[2:0]
+                   │      │ I_cgm (falls as VT rises, slope set by S)
+                   ▼      ▼
+                 sum node ─► vco_tail (wide-swing cascode, ×1 low, ×3.2 high) ◄── MODE, EN
+                                 │ TAIL
+ VDD ─► vco_coil (centre tap) ─► TP/TN ◄── vco_core: pair in isolated p-well, CA/CB tap,
+                                            AC-coupled varactors (gates at VB, wells at VT), band bank ◄── B[1:0]
+ VDD ─► vco_gbias ─► VG (replica of the pair), VB, VREF          GP/GN (gate-side tap nodes)
+                                                                    ▼
+                                   vco_buf (followers, bodies at their sources) ─► LOP/LON ─► 200 fF per side
+```
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VT | analog in | tuning voltage from 0 V to VDD, a capacitive load with no DC current |
+| IREF | analog in | 20 µA into the pin |
+| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias divider's |
+| MODE | digital in | 0 for low loop gain, 1 for high loop gain |
+| B[1:0] | digital in | band code counting bank capacitance, 0 is the highest band |
+| S[2:0] | digital in | C-gm slope code, 0 turns C-gm off |
+| LOP, LON | analog out | buffered differential LO into 200 fF per side |
+
+## Results
+
+The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-24, on schematic transistors with estimated wire loads. Trimmed rows use the band and slope codes that the trim chose at each corner. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
+|---|---|---|---|---|---|---|
+| function_tt, frequency at default codes | 740 to 830 MHz | 770.4 | | | | yes |
+| function, LO peak at default codes | at least 200 mV | 384.5 | 372.3 | 367.3 | 382.3 | yes |
+| band_low, VT = 0, higher mode | at most 740 MHz | 730.8 | 718.5 | 715.0 | 744.5 | no |
+| band_high, VT = VDD, lower mode | at least 830 MHz | 829.9 | 820.8 | 815.9 | 835.8 | no |
+| flatness, low mode | at most 1.0 dB | 0.28 | 0.13 | 0.06 | not taken | no |
+| output, least LO peak | at least 200 mV | 409.4 | 416.0 | 364.7 | 343.3 | yes |
+| no_collapse, worse mode | at most 3.0 dB | −0.28 | −0.13 | −0.01 | not taken | no |
+| startup, five mismatch samples | at most 300 ns | | 312.9 to 323.6 | | | no |
+| supply_high | at most 10 mA | 7.41 | | | | yes |
+| tail_ratio | at most 0.3333 | 0.3168 | 0.3134 | 0.3169 | 0.3177 | yes |
+| stress_thin | at most 1.98 V | 1.861 | 1.677 | 1.671 | 2.043 | no |
+| stress_thick | at most 5.5 V | 2.970 | 2.737 | 2.706 | 3.197 | yes |
+| first_pass, C-gm on | at most 1.0 dB | 0.65 | | | | yes |
+| pushing, a stretch row | at most 20 MHz/V | 131.3 | 92.0 | 151.4 | 139.8 | no |
+| band_points, the project's own | 6 | 6 | 5 | 5 | 5 | no |
+| varactor_swing, the project's own | at least 1.1 pF | 0.983 | | | | no |
+| tap_ratio, the project's own | 1.9 to 2.1 | 2.001 | | | | yes |
+
+Where 740 MHz is not reached in low mode, flatness and no_collapse can't be taken, and the bench prints 99 dB so that the row fails. The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN. During the same slow VT ramp the tank amplitude spreads by 3.38 dB across the band with C-gm off and by 0.65 dB with it on.
+
+![First pass at tt](doc/first_pass.png)
+
+The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4. With C-gm off the amplitude falls at the low end of the band, where the varactors add loss in accumulation. With C-gm on the tail current rises as VT falls, and the low-end collapse is gone.
+
+![Core C-V and C-gm transfer](doc/cv_cgm.png)
+
+The core's large-signal capacitance and the C-gm's output current share the VT axis. The C-gm current falls over the span where the varactors tune.
+
+## Use
+
+Two commands serve the design. `make sim` runs the whole VCO at typical at its default codes and prints the frequency and the LO amplitude. `make test` runs the unit tests of the measurement and trim code and then `signoff run signoff/wescgm.toml`, and `.ci/run` calls it. `make plots` redraws the plots under doc/ from runs at typical.
+
+The project needs `signoff`, the sign-off tool, on PATH, together with ngspice and the kit under $PDK_ROOT. Only SIGNOFF PASS, its last line, is signed off. What is not met yet stands in signoff/pending with its reason, and signoff prints it as open.
+
+## Benches
+
+Every transient other than start-up begins from a small kick through the tank and stops after 150 ns with a 5 ps step, which is 30 k time points. The benches that trim first repeat the trim for themselves, which is most of their time.
+
+| Bench | Kind | Rows | Time points per corner |
+|---|---|---|---|
+| lo | plain deck, B = 1, S = 4, VT = VDD/2, low mode | function_tt, function | 30 k |
+| tune | command, trim, then both VT ends in each mode and the VT of 740, 785 and 830 MHz in each mode | band_low, band_high, flatness, output, no_collapse, band_points | 27 to 38 runs, 0.8 to 1.1 M |
+| sweep | plain deck, 1 µs VT ramp with C-gm off and then on, at tt | first_pass | 420 k |
+| startup | command, trim, then EN rising at VT = 0 in low mode, 400 ns, five samples at ss_cold | startup | about 620 k a sample |
+| supply | command, trim, then three VT points in each mode | supply_high, tail_ratio | 19 to 24 runs, 0.6 to 0.7 M |
+| stress | command, both VT ends in each mode, every terminal pair | stress_thin, stress_thick | 120 k |
+| pushing | command, VDD ± 50 mV at VT = VDD/2 | pushing | 60 k |
+| cv | plain deck, core driven at 0.3 V and 1.0 V a side over nine VT points, at tt | varactor_swing | 54 k |
+| core_ac | plain deck, small-signal gains of the tap, at tt | tap_ratio | AC only |
+
+The decks cgm_dc, ref_dc, tail_dc and buf_ac print block figures for design work under `signoff sim`, and no row uses them. The whole of `.ci/run` took CITIME on this machine's 8 cores.
+
+## Documents
+
+The design review with the test that covers each finding is doc/design_review.rst. Design failures met in simulation, each with its cause and fix, are in doc/notes.md.
