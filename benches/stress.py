@@ -15,7 +15,8 @@ def main():
     texts += [open(os.path.join(ROOT, level)).read() for level in LEVELS]
     devices = stress.devices("\n".join(texts), TOP)
     saves = tuple(stress.save_list(devices))
-    points = [Point(mode=m, band=1, slope=4, vt=vt, vdd=vdd, saves=saves)
+    # band 0 at full slope swings widest, with every bank switch open
+    points = [Point(mode=m, band=0, slope=7, vt=vt, vdd=vdd, saves=saves)
               for m in MODES for vt in (0.0, vdd)]
     worst = {}
     for r in run(points, "stress", keep=True):

@@ -108,7 +108,10 @@ stands in the pending list of the signoff configuration, and this table says so.
      - The gate-bias generator stays on while EN is low, so VG, VB and VREF are
        settled before EN rises.
      - Bench startup at ss_cold with five mismatch samples. It reads 312.9 to
-       323.6 ns, misses, and stands in the pending list.
+       323.6 ns, misses, and stands in the pending list. The core current
+       arrives some 270 ns after EN, which points at the reference mirror
+       rather than the gate bias (Design notes, Start-up waits for the
+       reference mirror).
    * - R11
      - major
      - At about 1 ms per time point the tune bench alone takes some 17 minutes

@@ -33,7 +33,7 @@ Every analog block is first-cut transistors, one subcircuit a file under spice/,
 
 ## Results
 
-The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-24, on schematic transistors with estimated wire loads. Trimmed rows use the band and slope codes that the trim chose at each corner. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
+The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25, on schematic transistors with estimated wire loads. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
 |---|---|---|---|---|---|---|
@@ -47,8 +47,8 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 | startup, five mismatch samples | at most 300 ns | | 312.9 to 323.6 | | | no |
 | supply_high | at most 10 mA | 7.41 | | | | yes |
 | tail_ratio | at most 0.3333 | 0.3168 | 0.3134 | 0.3169 | 0.3177 | yes |
-| stress_thin | at most 1.98 V | 1.861 | 1.677 | 1.671 | 2.043 | no |
-| stress_thick | at most 5.5 V | 2.970 | 2.737 | 2.706 | 3.197 | yes |
+| stress_thin | at most 1.98 V | 1.873 | 1.687 | 1.680 | 2.057 | no |
+| stress_thick | at most 5.5 V | 3.310 | 3.046 | 3.006 | 3.562 | yes |
 | first_pass, C-gm on | at most 1.0 dB | 0.65 | | | | yes |
 | pushing, a stretch row | at most 20 MHz/V | 131.3 | 92.0 | 151.4 | 139.8 | no |
 | band_points, the project's own | 6 | 6 | 5 | 5 | 5 | no |
@@ -82,7 +82,7 @@ Every transient other than start-up begins from a small kick through the tank an
 | sweep | plain deck, 1 µs VT ramp with C-gm off and then on, at tt | first_pass | 420 k |
 | startup | command, trim, then EN rising at VT = 0 in low mode, 400 ns, five samples at ss_cold | startup | about 620 k a sample |
 | supply | command, trim, then three VT points in each mode | supply_high, tail_ratio | 19 to 24 runs, 0.6 to 0.7 M |
-| stress | command, both VT ends in each mode, every terminal pair | stress_thin, stress_thick | 120 k |
+| stress | command, B = 0 and S = 7 for the widest swing, both VT ends in each mode, every terminal pair | stress_thin, stress_thick | 120 k |
 | pushing | command, VDD ± 50 mV at VT = VDD/2 | pushing | 60 k |
 | cv | plain deck, core driven at 0.3 V and 1.0 V a side over nine VT points, at tt | varactor_swing | 54 k |
 | core_ac | plain deck, small-signal gains of the tap, at tt | tap_ratio | AC only |

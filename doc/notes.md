@@ -45,3 +45,11 @@ Pushing reads 92 to 151 MHz/V over the corners (signoff run of CI), against 20 M
 ## High mode narrows the tuning range
 
 In high mode the tank swings 2.1 to 3.0 V differential, and the band it covers is 15 to 55 MHz narrower than in low mode (run tune at each corner). band_high misses in high mode at tt, ss_cold and ss_hot, and at ff_hot no band code covers 740 to 830 MHz in both modes. The cv bench puts the cause in the varactor, whose large-signal swing falls from 1.24 pF at the low-mode amplitude to 0.98 pF at the high-mode one, against the 1.1 pF that the plan budgets in the worse mode. Not fixed yet. It stands in the pending list as varactor_swing and band_high.
+
+## Stress at the default codes understated the swing
+
+The stress bench first ran at the default codes, B = 1 and S = 4, where the high-mode tank amplitude at tt was 2.42 V. With every bank switch open and the full C-gm slope, B = 0 and S = 7, it reached 2.96 V, and the largest thick-oxide voltage rose from 2.970 V to 3.310 V on an open bank switch (run stress at tt with the codes (1, 4), (0, 7) and (3, 0)). The bench now runs at B = 0 and S = 7.
+
+## Start-up waits for the reference mirror
+
+At ss_cold the supply current stays below 1 mA for about 205 ns after EN rises and reaches 3 mA about 270 ns after EN, and the tank grows from 10 mV to 90% of its amplitude in the last 30 ns (run startup, ss_cold sample 1, 321.7 ns). While EN is low the reference holds its PMOS gate line at VDD, and after EN only the 20 µA reference current pulls it down. That line is about 960 µm² of thin-oxide gate at l = 2 µm, roughly 8 pF, which puts the delay near 250 ns by estimate. No probe of the line was run. Not fixed yet. The reference needs to keep its diode conducting while EN is low and switch its outputs instead, and startup stands in the pending list until then.
