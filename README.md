@@ -87,7 +87,7 @@ Every transient other than start-up begins from a small kick through the tank an
 | cv | plain deck, core driven at 0.3 V and 1.0 V a side over nine VT points, at tt | varactor_swing | 54 k |
 | core_ac | plain deck, small-signal gains of the tap, at tt | tap_ratio | AC only |
 
-The decks cgm_dc, ref_dc, tail_dc and buf_ac print block figures for design work under `signoff sim`, and no row uses them. The whole of `.ci/run` took 17 minutes (994 s, with the specification group at 976 s) on this machine's 8 cores.
+The decks cgm_dc, ref_dc, tail_dc and buf_ac print block figures for design work under `signoff sim`, and no row uses them. The whole of `.ci/run` took 16 minutes (933 s, with the specification group at 917 s) on this machine's 8 cores.
 
 ## Documents
 
