@@ -7,14 +7,10 @@ xrep vg vg vs_rep vs_rep sky130_fd_pr__nfet_g5v0d10v5 w=8 nf=1 l=0.5 ad=2.4 as=2
 * sets the tail headroom, 0.35 V at typical
 xrh vs_rep vss vss sky130_fd_pr__res_high_po w=2 l=34
 
-* varactor diode replica, one finger of the varactor device
-* vb = vdd - 0.31 vd keeps the top of vt short of inversion at every corner
-xdv vd vd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 nf=1 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xr1 vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=62
-xr2 vb vref vss sky130_fd_pr__res_high_po w=0.35 l=58
-xr3 vref vd vss sky130_fd_pr__res_high_po w=0.35 l=80
-* diode current, 11 to 34 uA over the corners
-xrd vd vss vss sky130_fd_pr__res_high_po w=1 l=91
+* varactor gate and c-gm reference taps
+xr1 vdd vb vss sky130_fd_pr__res_high_po w=1 l=112
+xr2 vb vref vss sky130_fd_pr__res_high_po w=1 l=34
+xr3 vref vss vss sky130_fd_pr__res_high_po w=1 l=215
 
 * decoupling
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
