@@ -2,7 +2,8 @@ ref_dc, vco_ref output currents and supply
 .csparam vddc={vdd}
 vdd vdd 0 {vdd}
 vdr vdd vdd_r 0
-iref vdd iref 20u
+* the reference is drawn through the meter, so idd counts the block's whole bias
+iref vdd_r iref 20u
 ven en 0 {vdd}
 xref vdd_r 0 iref en isum icgm ibuf itail vco_ref
 * diode loads near 0.7 v
@@ -39,7 +40,7 @@ echo "ref_idd_ua = $&ref_idd_ua"
 echo "ref_iref_v = $&ref_iref_v"
 * worst deviation from nominal, outputs from 0.4 to 1.1 v
 dc vx 0.4 1.1 0.01
-let es = 100*abs(i(vms2)/75u - 1)
+let es = 100*abs(i(vms2)/50u - 1)
 let ec = 100*abs(i(vmc2)/20u - 1)
 let eb = 100*abs(i(vmb2)/20u - 1)
 let et = 100*abs(i(vmt2)/10u - 1)
@@ -51,14 +52,18 @@ echo "ref_isum_err_pct = $&ref_isum_err_pct"
 echo "ref_icgm_err_pct = $&ref_icgm_err_pct"
 echo "ref_ibuf_err_pct = $&ref_ibuf_err_pct"
 echo "ref_itail_err_pct = $&ref_itail_err_pct"
-* en low
+* en low, the reference diode and the gate line stay biased
 alter ven dc=0
 op
-let ioff = vector(4)
+let ioff = vector(8)
 let ioff[0] = abs(i(vms))
 let ioff[1] = abs(i(vmc))
 let ioff[2] = abs(i(vmb))
 let ioff[3] = abs(i(vmt))
+let ioff[4] = abs(i(vms2))
+let ioff[5] = abs(i(vmc2))
+let ioff[6] = abs(i(vmb2))
+let ioff[7] = abs(i(vmt2))
 let ref_off_ua = vecmax(ioff)*1e6
 let ref_off_idd_ua = abs(i(vdr))*1e6
 echo "ref_off_ua = $&ref_off_ua"
