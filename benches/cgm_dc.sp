@@ -103,6 +103,11 @@ let cgm_en_off_ua = abs(i(vmc))*1e6
 let cgm_en_off_idd_ua = abs(i(vdc))*1e6
 echo "cgm_en_off_ua = $&cgm_en_off_ua"
 echo "cgm_en_off_idd_ua = $&cgm_en_off_idd_ua"
+* en low at vt = vdd
+alter vt dc=$&vddc
+op
+let cgm_en_off_vth_idd_ua = abs(i(vdc))*1e6
+echo "cgm_en_off_vth_idd_ua = $&cgm_en_off_vth_idd_ua"
 * vt and isum at s = 0, 4, 7
 setplot dc1
 let isum_s4_ua = i4
@@ -111,5 +116,23 @@ let isum_s0_ua = dc3.i0
 set wr_singlescale
 set wr_vecnames
 wrdata cgm_dc.txt isum_s0_ua isum_s4_ua isum_s7_ua
+* output compliance at twice the leg unit, s = 7, vt = 0
+setplot dc4
+let ic1 = ic[30]
+alterparam vco_cgm wu=80
+reset
+dc vmc2 0.4 1.1 0.01
+let ic = i(vmc2)
+let dev = 100*abs(ic/ic[30] - 1)
+meas dc cgm_comp_2x_pct max dev
+let cgm_2x_ratio = ic[30]/dc4.ic1
+echo "cgm_comp_2x_pct = $&cgm_comp_2x_pct"
+echo "cgm_2x_ratio = $&cgm_2x_ratio"
+* 4-unit leg, vsd above vdsat at isum = 0.7 v
+op
+let vsd = @m.xcgm2.xm2.msky130_fd_pr__pfet_01v8[vds]
+let vdsat = @m.xcgm2.xm2.msky130_fd_pr__pfet_01v8[vdsat]
+let cgm_2x_leg_margin_v = abs(vsd) - abs(vdsat)
+echo "cgm_2x_leg_margin_v = $&cgm_2x_leg_margin_v"
 .endc
 .end
