@@ -1,29 +1,56 @@
 SIGNOFF ?= signoff
 CONFIG = signoff/wescgm.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: sim test unit signoff plots clean
+.PHONY: sim test unit layout signoff crossings plots clean
 
 # the whole VCO at typical: frequency and LO amplitude
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) lo --corner tt
 
 # every test that CI runs
-test: unit signoff
+test: layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# drawn blocks, each script writes its own GDS
+# magic exits 0 after a script error, so the GDS itself is the check
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+
+# every configuration in signoff/, each run even when one before it fails
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: layout
+	status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
+
+# tune and startup at the crossings of the specification's ranges, outside CI
+# each run prints its rows, and a miss does not stop the next one
+CROSSINGS = ss_cold_low_rc ss_cold_1p98 ff_hot_high_rc ff_hot_1p62_high_rc
+
+crossings:
+	for c in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/crossings.toml tune --corner $$c; \
+	  $(SIGNOFF) sim crossings/crossings.toml startup --corner $$c; \
+	done; true
 
 # plots for the documents, from runs at typical
 # sim exits non-zero when a row misses, and the plot still wants that run
-plots:
+plots: layout
 	-$(SIGNOFF) sim $(CONFIG) cv --corner tt
 	-$(SIGNOFF) sim $(CONFIG) cgm_dc --corner tt
 	-$(SIGNOFF) sim $(CONFIG) sweep --corner tt
 	$(PYTHON) scripts/plots.py build/signoff doc
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vco_tail.gds doc/vco_tail_layout.png
 
 clean:
 	rm -rf build spec

@@ -30,13 +30,17 @@ xbm2 xm gm vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=66 ad=47.85 as=49.3 pd
 
 * mode leg gate switches
 xsgn isum mode gm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsgp isum modeb gm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsgo gm modeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off state parks the gates at xr, about 0.18 v, so that ripple coupled onto gm never takes it below vss
+xsgo gm modeb xr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable pulldowns, sized to sink 110 uA of isum
 xeg isum enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xec itail enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail shunt near 2 f0, tuned against squegging
-xct tail vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* four 22.5 um squares, as a MiM stops at 30 um a side
+xct1 tail vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xct2 tail vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xct3 tail vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+xct4 tail vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 .ends
