@@ -4,7 +4,9 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from wescgm import calibrate, report, spice, trim  # noqa: E402
-from wescgm.vco import Runner  # noqa: E402
+from wescgm.vco import Point, Runner, run  # noqa: E402
+
+OFF_TSTOP = 20e-9
 
 FAILED = {"idd_high_ma": 99, "tail_ratio": 9, "tail_min_v": 0}
 
@@ -21,6 +23,9 @@ def main():
     vts = (0.0, 0.5 * vdd, vdd)
     low = runner.batch([("low", band, slope, vt) for vt in vts])
     high = runner.batch([("high", band, slope, vt) for vt in vts])
+    # en held low for the whole run
+    off = run([Point(mode="low", band=band, slope=slope, vt=0.0, vdd=vdd, tstop=OFF_TSTOP,
+                     window=OFF_TSTOP / 2, enable_at=1.0)], "supply_off")[0]
     if not all(r.oscillates for r in low + high):
         print("supply: a point does not oscillate", file=sys.stderr)
     for r in low + high:
@@ -32,6 +37,7 @@ def main():
     report.figure("idd_low_ma", max(r.idd_a for r in low) * 1e3)
     report.figure("tail_ratio", max(a.tail_a / b.tail_a for a, b in zip(low, high)))
     report.figure("tail_min_v", min(r.tail_min_v for r in high))
+    report.figure("idd_en_low_ua", off.idd_a * 1e6)
     return 0
 
 

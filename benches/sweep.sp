@@ -33,7 +33,7 @@ cload_p lop 0 200f
 cload_n lon 0 200f
 
 * small differential kick
-.ic v(xdut.tp)={vdd+0.05} v(xdut.tn)={vdd-0.05}
+.ic v(xdut.tp)={vdd+0.002} v(xdut.tn)={vdd-0.002}
 .save v(xdut.tp) v(xdut.tn) v(vt)
 
 .control

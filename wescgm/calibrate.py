@@ -17,20 +17,25 @@ def note(text):
 
 def band(runner):
     vdd = runner.vdd
-    runner.batch([(m, REF_BAND, REF_SLOPE, vt) for m in MODES for vt in (0.0, vdd)])
+    runner.batch([(trim.REF_MODE, REF_BAND, REF_SLOPE, vt) for vt in (0.0, vdd)])
 
     def simulate(code, mode, vt):
         r = runner.one(mode, code, REF_SLOPE, vt)
         return r.f_hz if r.oscillates else 0
 
+    def ends(code):
+        runner.batch([(m, code, REF_SLOPE, vt) for m in MODES for vt in (0.0, vdd)])
+
+    low = runner.one(trim.REF_MODE, REF_BAND, REF_SLOPE, 0.0)
+    high = runner.one(trim.REF_MODE, REF_BAND, REF_SLOPE, vdd)
+    if low.oscillates and high.oscillates:
+        ends(trim.rank_codes(low.f_hz, high.f_hz, REF_BAND, STEPS_PF)[0])
     try:
         rec = trim.trim_band(simulate, REF_BAND, STEPS_PF, MODES, vdd)
         note(f"band code {rec.code} after {rec.simulations} simulations")
         return rec.code, True
     except trim.TrimError as e:
         note(str(e))
-        low = runner.one("low", REF_BAND, REF_SLOPE, 0.0)
-        high = runner.one("low", REF_BAND, REF_SLOPE, vdd)
         if not (low.oscillates and high.oscillates):
             raise
         code = trim.rank_codes(low.f_hz, high.f_hz, REF_BAND, STEPS_PF)[0]
@@ -87,19 +92,18 @@ def find_vt(runner, targets, band, slope):
 
 
 def slope(runner, band):
-    edges = [("low", trim.F_LOW), ("low", trim.F_HIGH)]
-    found = find_vt(runner, edges, band, REF_SLOPE)
-    if any(found[e] is None for e in edges):
-        raise trim.TrimError(f"low mode at band code {band} does not reach both band edges")
-    vts = [found[e].point.vt for e in edges]
-    ref = tuple(found[e].tank_v for e in edges)
-    other = 7 if ref[0] < ref[1] else 1
-    alt = runner.batch([("low", band, other, vt) for vt in vts])
+    vdd = runner.vdd
+    ref = runner.batch([("low", band, REF_SLOPE, vt) for vt in (0.0, vdd)])
+    if not all(r.oscillates for r in ref):
+        raise trim.TrimError(f"low mode at band code {band} does not oscillate at both VT ends")
+    amps = tuple(r.tank_v for r in ref)
+    other = 7 if amps[0] < amps[1] else 1
+    alt = runner.batch([("low", band, other, vt) for vt in (0.0, vdd)])
     if not all(r.oscillates for r in alt):
         raise trim.TrimError(f"no oscillation at slope code {other}")
-    code = trim.choose_slope({REF_SLOPE: ref, other: tuple(r.tank_v for r in alt)})
-    note(f"slope code {code} from amplitudes {ref} at S={REF_SLOPE} and "
-         f"{tuple(round(r.tank_v, 4) for r in alt)} at S={other}")
+    code = trim.choose_slope({REF_SLOPE: amps, other: tuple(r.tank_v for r in alt)})
+    note(f"slope code {code} from amplitudes {tuple(round(a, 4) for a in amps)} at S={REF_SLOPE} "
+         f"and {tuple(round(r.tank_v, 4) for r in alt)} at S={other}, both VT ends")
     return code
 
 

@@ -9,6 +9,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = ["spice/vco_wires.spice", "spice/vco_analog.spice"]
 COIL_R = 7.85
 MODES = ("low", "high")
+# the kick is small, as a larger one leaves a charge on the varactor bias nodes that takes microseconds to relax
+KICK_V = 0.002
+TSTOP = 150e-9
+WINDOW = 40e-9
 
 PROBES = ["v(xdut.tp)", "v(xdut.tn)", "v(lop)", "v(lon)", "v(xdut.tail)",
           "v(xdut.xcoil.mid_p)", "v(xdut.xcoil.mid_n)", "i(vdd)"]
@@ -21,8 +25,8 @@ class Point:
     slope: int
     vt: float
     vdd: float
-    tstop: float = 150e-9
-    window: float = 40e-9
+    tstop: float = TSTOP
+    window: float = WINDOW
     enable_at: float | None = None
     saves: tuple = field(default_factory=tuple)
 
@@ -85,7 +89,7 @@ def deck(p):
         "cload_n lon 0 200f",
     ]
     if p.enable_at is None:
-        lines.append(f".ic v(xdut.tp)={v + 0.05} v(xdut.tn)={v - 0.05}")
+        lines.append(f".ic v(xdut.tp)={v + KICK_V} v(xdut.tn)={v - KICK_V}")
     saves = list(dict.fromkeys(PROBES + list(p.saves)))
     lines += [
         ".save " + " ".join(saves),

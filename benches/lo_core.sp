@@ -1,0 +1,51 @@
+wescgm lo at default codes around the drawn core
+.include spice/vco_wires.spice
+.include spice/vco_gbias.spice
+.include spice/vco_ref.spice
+.include spice/vco_cgm.spice
+.include spice/vco_tail.spice
+.include spice/vco_buf.spice
+.include spice/vco_coil.spice
+.include spice/vco_analog.spice
+
+vdd vdd 0 {vdd}
+
+* loop filter and pin drive impedances
+vvt vt_src 0 {vdd/2}
+rvt vt_src vt 1k
+iref vdd iref 20u
+rref vdd iref 10meg
+ven en_src 0 {vdd}
+ren en_src en 1k
+vmode mode_src 0 0
+rmode mode_src mode 1k
+* default codes, B = 1 and S = 4
+vb0 b0_src 0 {vdd}
+rb0 b0_src b0 1k
+vb1 b1_src 0 0
+rb1 b1_src b1 1k
+vs0 s0_src 0 0
+rs0 s0_src s0 1k
+vs1 s1_src 0 0
+rs1 s1_src s1 1k
+vs2 s2_src 0 {vdd}
+rs2 s2_src s2 1k
+
+xdut vdd 0 vt iref en mode b0 b1 s0 s1 s2 lop lon vco_analog
+
+* mixer gate load
+cload_p lop 0 200f
+cload_n lon 0 200f
+
+* small differential kick
+.ic v(xdut.tp)={vdd+0.002} v(xdut.tn)={vdd-0.002}
+.save v(xdut.tp) v(xdut.tn) v(lop) v(lon)
+
+.control
+set num_threads=1
+tran 5p 150n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(xdut.tp) v(xdut.tn) v(lop) v(lon)
+.endc
+.end
