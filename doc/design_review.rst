@@ -134,3 +134,118 @@ stands in the pending list of the signoff configuration, and this table says so.
        project's row band_points, which needs all six points found. One band
        edge is not reached at ss_cold, ss_hot and ff_hot, and band_points
        stands in the pending list there.
+
+Review of the first cut
+-----------------------
+
+The first cut at typical was read as netlists and waveforms, its CI was run on
+a clean clone, lo was run to 1 µs in each mode, and tune was run at four
+crossings. The review of the revised plan added R21 to R24. The figures in the
+last column come from the runs named in the design notes, and a finding whose
+fix is not yet in the circuit says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R13
+     - blocker
+     - No band code covers 740 to 830 MHz in both modes at any corner. The
+       common span of the two modes at one code is 99 MHz at tt against 90 MHz
+       plus a 26 MHz step, because high mode smears the varactor curve.
+     - Planned: each varactor sees at most half the drain swing, a step of 12
+       to 15 MHz, and the amplitudes held in the swing window. The anti-series
+       core was built and dropped (R22), so the fix is not in the circuit.
+     - Rows band_low, band_high and band_points at five corners, tune at the
+       crossings. Open, in the pending list.
+   * - R14
+     - major
+     - The high-mode tuning curve folds at ff_hot (840.3 MHz at VT = 1.683 V,
+       835.8 MHz at 1.98 V).
+     - Planned with R22. Not in the circuit yet.
+     - A project row on the least tuning slope between tune points, which
+       comes with the varactor fix. Open, in the pending list.
+   * - R15
+     - major
+     - Frequencies are read before the varactor bias settles, about 2 MHz high
+       at tt.
+     - The kick is now 2 mV, since a 50 mV kick itself left 40 mV on the
+       coupled gate, and transients run to 200 ns. The settling switch of R24
+       was tried three ways and did not help (design notes).
+     - Long lo runs against the bench reading. At tt the reading is 0.11% high
+       in low mode and 0.2% in high mode. Open, in the pending list.
+   * - R16
+     - major
+     - startup at ss_cold reads 312.9 to 323.6 ns because the reference's gate
+       line is slewed from VDD by 20 µA after EN.
+     - The reference diode and its gate line stay biased while EN is low, and
+       each output is a stack with its switch between two devices whose
+       channel charges balance.
+     - ref_en prints every output at 90% within 5.1 ns of EN at ss_cold and
+       the gate line's largest excursion. Row startup with five samples reads
+       192.0 to 193.7 ns at ss_cold, met, against a 150 ns aim.
+   * - R17
+     - major
+     - stress_thin reads 2.057 V at ff_hot across drain and gate of the C-gm's
+       VT-side device.
+     - A thin cascode on that drain with its gate at VDD and a 1 µA bleed, the
+       input pair in isolated p-wells with bodies at the sources. A gate at
+       VREF clamped the transfer (design notes).
+     - Row stress_thin at five corners with EN high and low. 1.981 V at ff_hot,
+       set by the tail's mode-gate switch, so the row stays open.
+   * - R18
+     - major
+     - The locked corners missed the band's worst case at ff and 1.62 V.
+     - The fifth corner ff_hot_1p62 is in the lock, and the crossings are a
+       make target.
+     - Every row at ff_hot_1p62. The crossings' record is not taken yet.
+   * - R19
+     - minor
+     - The trim picks S = 6 or 7 at every corner.
+     - The C-gm's unit is a parameter that scales the whole C-gm, raised from
+       40 to 50 µm. The trim now equalises the low-mode amplitudes at the two
+       VT ends.
+     - The slope code printed by tune at every corner, 5 at ss_cold
+       (startup run). Open until the varactor fix, which moves the amplitude
+       curve.
+   * - R20
+     - minor
+     - pushing reads 92 to 151 MHz/V against a 20 MHz/V stretch row.
+     - VB follows VDD by design (R21), so pushing stays a printed figure.
+     - pushing at five corners, printed.
+   * - R21
+     - blocker
+     - A VB from IREF into res_high_po moves with the resistor corner and
+       temperature, so no single VB serves both ends of the corners.
+     - VB = VDD − 0.31 V_D from a diode-connected replica of the varactor was
+       built with the anti-series core. The single-varactor core keeps its
+       fixed-ratio VB until the varactor fix lands.
+     - Band rows at five corners. Open.
+   * - R22
+     - major
+     - With both modes near current-limited, high mode puts ±0.7 V or more on
+       a varactor gate that sees the whole drain swing.
+     - The anti-series baseline was built. Its middle node is the varactors'
+       well, which swings from −0.60 to +0.40 V at VT = 0 in high mode, so the
+       n-well junction is forward-biased and the kit's junction diode stops
+       the simulator. The gate-side tap is next.
+     - cv at the high-mode amplitude, band rows, pn_high. Open.
+   * - R23
+     - major
+     - A load on the C-gm's VT side leaves that device at VDD across gate and
+       drain when it is off.
+     - The cascode of R17, which stays on through its bleed.
+     - The stress bench adds a run with EN low at VT = 0 and prints its thin
+       oxide figure beside stress_thin.
+   * - R24
+     - major
+     - A 250 ns bench still reads 0.18 to 0.26% high, and settling by bench time
+       needs 450 to 800 ns.
+     - The shunting switch was tried and left out (R15). The trim was made
+       cheaper so that CI carries 200 ns transients.
+     - The R15 runs and the CI time in the README. Open.

@@ -2,7 +2,7 @@
 
 wescgm is an 800 MHz quasi-tapped LC VCO hard macro on SKY130, a MOS port of a published bipolar design for the local oscillator of a handset radio. A cross-coupled thick-oxide NMOS pair drives a 25 nH differential coil through a capacitive tap, so the drains swing above the supply while the gates stay below it. The tail current follows the tuning voltage VT through a degenerated NMOS transconductor (C-gm tuning), which keeps the loop gain and the tank amplitude flat from 740 to 830 MHz. Two power modes trade phase noise for current, and a 2-bit band code and a 3-bit slope code are chosen for each part by a trim from a few VT points.
 
-Every analog block is first-cut transistors, one subcircuit a file under spice/, joined by vco_analog. The register block vco_ctrl, the layout and the Verilog-A model are not built yet.
+Every analog block is transistors, one subcircuit a file under spice/, joined by vco_analog. The reference keeps its diode and gate line biased while EN is low and switches its outputs, and the C-gm carries a cascode on its VT-side drain. The core is still the first cut's, with one varactor a side that sees the whole coupled swing, so no band code covers the band in both modes yet (design review R13, R22). The tail is drawn and passes its own sign-off, while the whole circuit still simulates its schematic. The core's layout, the register block vco_ctrl and the Verilog-A model are not built yet.
 
 ```
  IREF ─► vco_ref ──┬─────────────────────► vco_buf bias
@@ -25,7 +25,7 @@ Every analog block is first-cut transistors, one subcircuit a file under spice/,
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VT | analog in | tuning voltage from 0 V to VDD, a capacitive load with no DC current |
 | IREF | analog in | 20 µA into the pin |
-| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias divider's |
+| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias divider's and the reference diode's |
 | MODE | digital in | 0 for low loop gain, 1 for high loop gain |
 | B[1:0] | digital in | band code counting bank capacitance, 0 is the highest band |
 | S[2:0] | digital in | C-gm slope code, 0 turns C-gm off |
@@ -65,11 +65,41 @@ The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, fi
 
 The core's large-signal capacitance and the C-gm's output current share the VT axis. The C-gm current falls over the span where the varactors tune.
 
+## Tail layout
+
+layout/vco_tail.tcl draws vco_tail with the kit's transistor and MiM generators and wires it directly on metal 1 to 4. The bottom devices are 5 µm fingers at l = 0.5 µm in three rows, and the cascodes are pairs of 5 µm fingers at l = 0.25 µm in two rows. Each bottom row holds the base and mode fingers in one pattern followed by its mirror image, so the two legs share a centroid in every row, and the three input fingers sit at the middle of the middle row. The two cascode rows hold one pattern and its reverse, which puts the base and mode cascodes on one centroid as well. Every diffusion ends in a dummy finger whose gate is tied to its source. A substrate ring with five rungs holds VSS around and through the array, the tail MiM fills the left side as four 22.5 µm squares, and the bias, switch and inverter devices stand in one row under the array.
+
+| Pin | Metal |
+|---|---|
+| tail, isum, itail | met3, at the top of their vertical straps |
+| vss | met1, on the substrate ring |
+| vdd, en, mode | met2, at the right edge |
+
+`signoff run signoff/vco_tail.toml` gives these results.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 23 devices and 7 ports match |
+| extraction, capacitance only | 1020 fF of wiring |
+| area | 7166 µm² |
+
+The tail bench (benches/tail.sp) drives 65 µA into isum and 10 µA into itail and holds the tail node at 0.35 V in both modes, just under the lowest tail voltage of the oscillating circuit (0.39 V at ss_cold in high mode). With both outputs at one voltage the ratio is the finger count, 20 over 64, on the schematic and on the extracted netlist alike.
+
+| tail_ratio, limit 0.3333 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| schematic | 0.3125 | 0.3125 | 0.3125 |
+| extracted | 0.3125 | 0.3125 | 0.3125 |
+
+With the extracted tail in the whole circuit, the lo bench at tt reads 770.0 MHz and 384.9 mV against 770.4 MHz and 384.5 mV with the schematic tail. It runs about six times as long (129 s against 22 s), because Magic extracts every finger of the drawn tail as its own transistor, 420 in all, where the schematic has 23 instances.
+
+![vco_tail layout](doc/vco_tail_layout.png)
+
 ## Use
 
-Two commands serve the design. `make sim` runs the whole VCO at typical at its default codes and prints the frequency and the LO amplitude. `make test` runs the unit tests of the measurement and trim code and then `signoff run signoff/wescgm.toml`, and `.ci/run` calls it. `make plots` redraws the plots under doc/ from runs at typical.
+The Makefile serves the design. `make sim` runs the whole VCO at typical at its default codes and prints the frequency and the LO amplitude. `make layout` draws the tail with Magic into build/layout. `make test` draws it, runs the unit tests of the measurement and trim code, and then `signoff run` on signoff/vco_tail.toml and signoff/wescgm.toml, and `.ci/run` calls it. `make plots` redraws the plots and the layout picture under doc/.
 
-The project needs `signoff`, the sign-off tool, on PATH, together with ngspice and the kit under $PDK_ROOT. Only SIGNOFF PASS, its last line, is signed off. What is not met yet stands in signoff/pending with its reason, and signoff prints it as open.
+The project needs `signoff`, the sign-off tool, on PATH, together with ngspice, Magic and the kit under $PDK_ROOT. Only SIGNOFF PASS, its last line, is signed off. What is not met yet stands in signoff/pending with its reason, and signoff prints it as open.
 
 ## Benches
 
@@ -87,7 +117,7 @@ Every transient other than start-up begins from a small kick through the tank an
 | cv | plain deck, core driven at 0.3 V and 1.0 V a side over nine VT points, at tt | varactor_swing | 54 k |
 | core_ac | plain deck, small-signal gains of the tap, at tt | tap_ratio | AC only |
 
-The decks cgm_dc, ref_dc, tail_dc and buf_ac print block figures for design work under `signoff sim`, and no row uses them. The whole of `.ci/run` took 16 minutes (933 s, with the specification group at 917 s) on this machine's 8 cores.
+The decks cgm_dc, ref_dc, ref_en, tail_dc and buf_ac print block figures for design work under `signoff sim`, and no row uses them. The whole of `.ci/run` took 16 minutes (933 s, with the specification group at 917 s) on this machine's 8 cores.
 
 ## Documents
 

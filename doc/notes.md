@@ -53,3 +53,31 @@ The stress bench first ran at the default codes, B = 1 and S = 4, where the high
 ## Start-up waits for the reference mirror
 
 At ss_cold the supply current stays below 1 mA for about 205 ns after EN rises and reaches 3 mA about 270 ns after EN, and the tank grows from 10 mV to 90% of its amplitude in the last 30 ns (run startup, ss_cold sample 1, 321.7 ns). While EN is low the reference holds its PMOS gate line at VDD, and after EN only the 20 µA reference current pulls it down. That line is about 960 µm² of thin-oxide gate at l = 2 µm, roughly 8 pF, which puts the delay near 250 ns by estimate. No probe of the line was run. Not fixed yet. The reference needs to keep its diode conducting while EN is low and switch its outputs instead, and startup stands in the pending list until then.
+
+## Anti-series varactors forward-bias their well in high mode
+
+The plan's baseline against high-mode smearing puts two varactors in anti-series on each side, the near gate on the coupling capacitor, the far gates of both sides joined at the differential midpoint and biased at VB, and the tied drain, source and well of each pair on a middle node biased at VT. A core of 14 devices a group (pfet_g5v0d10v5, w = 120 µm, nf = 12, l = 1 µm) with eight 30 µm MiM squares of coupling a side and VB = VDD − 0.31 V_D from a diode-connected replica of the varactor device was built and run. Its C-V stayed monotonic at every corner, and the high-mode swing cost only about 5% of the varactor's capacitance change against 20% before. At tt, B = 1 and S = 4 it tuned from 729.1 to 877.7 MHz in low mode with most of the span between VT = 0.9 and 1.6 V. The middle node is a well, however, and it swings with about half of the near gate's swing. In high mode at VT = 0 (tt, B = 2, S = 4, tank 2.19 V differential) the well went from −0.60 to +0.40 V, which forward-biases the n-well junction to the substrate. With that junction drawn as the kit's ps2dn diode of the well's area (11000 µm²) ngspice stopped with a time step too small within 6 ns of the kick, and it did so with the pw2dn model, a 2 ps step, gear integration, KLU and larger gmin as well. With 1000 µm² it completed, and with the diode left out the well reached −0.60 V. A MiM of 5 pF between the two wells only moved the dip to −0.42 V. The high-mode amplitude can't be lowered enough to keep the well out of forward bias, since the tail ratio holds high mode at three times low mode and the output row holds low mode near 0.6 V. The anti-series core is kept in the history (commit "Anti-series varactor core with its VB from a varactor replica") and the single-varactor core stands again. The gate-side tap, whose varactor well stays at VT and sees no swing, is the next candidate.
+
+## A large kick left charge on the varactor bias nodes
+
+The transients started from a 50 mV differential kick set by .ic on the tank. Because the operating point is solved with the tank held at the kick while the coupling capacitors are open, releasing it moved the coupled varactor gate by about 40 mV (37 mV at tt in the anti-series core), and that charge then relaxes through the 100 kΩ bias resistor for microseconds. The kick is now 2 mV, which starts the oscillation a few nanoseconds later and leaves a charge about 25 times smaller.
+
+## Settling switch on the varactor bias did not help
+
+The varactor bias relaxes for microseconds after start-up (anti-series core, tt, B = 1, S = 4, VT = 0.9 V, 1.5 µs runs in 100 ns windows). Low mode read 737.56 MHz from 100 to 200 ns and 736.49 MHz from 1.4 to 1.5 µs, and high mode 754.54 and 753.46 MHz, still falling by 0.05 MHz each 100 ns. A reading at 200 to 250 ns is therefore about 0.11% high in low mode and about 0.2% in high mode against the 0.1% that the project's row asks. A switch that shunts most of each bias resistor for the first 90 ns after enable (an RC one-shot of res_high_po and MiM into a thin-oxide NOR) was tried three ways. With native nfet_05v0_nvt shunts from VB to each gate node and transmission gates from VT to each well, the shunts rectified the swing and pulled VB down by 40 mV in low mode and 120 mV in high mode, since VB comes from a 45 kΩ divider with 1.8 pF of decoupling while the three gate nodes hold about 48 pF. With shunts on the midpoint and the wells alone the drift after release was unchanged (738.20 MHz at 200 to 250 ns against 737.90 at 350 to 400 ns). With a linear 5 kΩ remainder and wide transmission gates on the wells the wells still sat 10 mV below VT during the pulse and drifted as before. A VB held by an ideal 2 nF capacitor, as a test only, showed that the shunt itself offsets the gate node by 18 mV. A VB source near 1 kΩ and shunts that stay linear over the swing would be needed, which a passive divider can't give within the EN-low current. The switch was left out, and R15 stays open with the figures above.
+
+## Reference outputs spiked when switched at the drain
+
+The first stacked reference switched half of each output in its source and half in its drain. The gate line held within 9 mV at turn-on, but each output pin spiked to 3 to 7 times its current for about 0.5 ns, because the drain-switched node sat at VDD with a full channel and emptied into the output when the switch closed. A cascode with a reset node cut this only to 1.7 to 3.2 times. Source-switched outputs with a dummy MOS capacitor on the gate line kicked it by about 250 mV each way, out of step in time, because the model gives 40% of a forming channel's charge to the drain. Each PMOS unit is now a stack of an upper device (1.5 µm) and a lower one (0.5 µm) with the enable switch between them. With EN low the upper device sits in triode with no current, and at turn-on the charge that it gives up fills the lower channel through the switch, so the gate line holds still (run ref_en, every output at 90% within 5.1 ns of EN at ss_cold, at most 4.1% overshoot at ff_hot). At turn-on each output dips to about −0.05 V for 0.5 ns, which puts 2.04 V across an output device at ff_hot for that time.
+
+## C-gm cascode gate at VREF clamped the transfer
+
+A cascode on the C-gm's VT-side drain with its gate at VREF clamped that drain below the top of the VT span, and I_cgm stopped falling there. Thick-oxide input devices left the tail sinks no headroom at ss_cold. The cascode is a thin device with its gate at VDD, held on by a 1 µA bleed while the VT side is off, and the input pair sits in isolated p-wells with the bodies at the sources, with the degeneration lengthened to 84 µm since the source now follows VT one to one (run cgm_dc, transfer within 2.4% of the earlier one). At ff_hot the largest thin-oxide voltage is then 1.981 V, set by the tail's mode-gate switch whose node dips 0.5 mV below VSS, and exactly 1.980 V with EN low.
+
+## Magic exits 0 after a script error
+
+Magic in batch returns 0 even when the layout script stops on a Tcl error, which can leave an old GDS in place. The layout rule deletes the GDS first and checks that a new one was written.
+
+## Extracted tail slows the whole circuit sixfold
+
+Magic extracts every finger of the drawn tail as its own transistor, 420 in all against 23 instances in the schematic. With the tail's layout key in the whole-circuit configuration, lo at tt took 129 s against 22 s, and the supply bench did not finish within its 40-minute limit. The whole circuit therefore still simulates the tail's schematic, and the extracted tail is judged in its own configuration. A netlist with the parallel fingers merged, or fewer and wider fingers, is needed before the whole circuit can carry it.
