@@ -97,13 +97,13 @@ With the extracted tail in the whole circuit, the lo bench at tt reads 770.0 MHz
 
 ## Use
 
-The Makefile serves the design. `make sim` runs the whole VCO at typical at its default codes and prints the frequency and the LO amplitude. `make layout` draws the tail with Magic into build/layout. `make test` draws it, runs the unit tests of the measurement and trim code, and then `signoff run` on signoff/vco_tail.toml and signoff/wescgm.toml, and `.ci/run` calls it. `make plots` redraws the plots and the layout picture under doc/.
+The Makefile serves the design. `make sim` runs the whole VCO at typical at its default codes and prints the frequency and the LO amplitude. `make layout` draws the tail with Magic into build/layout. `make test` draws it, runs the unit tests of the measurement and trim code, and then `signoff run` on every configuration in signoff/ (vco_core, vco_tail and wescgm), and `.ci/run` calls it. `make plots` redraws the plots and the layout picture under doc/. `make crossings` runs tune and startup at the four crossings of crossings/crossings.toml, outside CI.
 
 The project needs `signoff`, the sign-off tool, on PATH, together with ngspice, Magic and the kit under $PDK_ROOT. Only SIGNOFF PASS, its last line, is signed off. What is not met yet stands in signoff/pending with its reason, and signoff prints it as open.
 
 ## Benches
 
-Every transient other than start-up begins from a small kick through the tank and stops after 150 ns with a 5 ps step, which is 30 k time points. The benches that trim first repeat the trim for themselves, which is most of their time.
+Every transient other than start-up begins from a 2 mV differential kick through the tank and stops after 150 ns with a 5 ps step, which is 30 k time points. The benches that trim first repeat the trim for themselves. The trim simulates low mode at both VT ends at B = 1 and S = 4, predicts the band code in capacitance, checks it at both VT ends in both modes, and takes the slope code from the low-mode amplitudes at the two VT ends at S = 4 and at one other code, which is 8 runs when the predicted code covers the band.
 
 | Bench | Kind | Rows | Time points per corner |
 |---|---|---|---|
@@ -111,8 +111,8 @@ Every transient other than start-up begins from a small kick through the tank an
 | tune | command, trim, then both VT ends in each mode and the VT of 740, 785 and 830 MHz in each mode | band_low, band_high, flatness, output, no_collapse, band_points | 27 to 38 runs, 0.8 to 1.1 M |
 | sweep | plain deck, 1 µs VT ramp with C-gm off and then on, at tt | first_pass | 420 k |
 | startup | command, trim, then EN rising at VT = 0 in low mode, 400 ns, five samples at ss_cold | startup | about 620 k a sample |
-| supply | command, trim, then three VT points in each mode | supply_high, tail_ratio | 19 to 24 runs, 0.6 to 0.7 M |
-| stress | command, B = 0 and S = 7 for the widest swing, both VT ends in each mode, every terminal pair | stress_thin, stress_thick | 120 k |
+| supply | command, trim, then three VT points in each mode and one run with EN low, whose supply current it prints | supply_high, tail_ratio | 14 to 18 runs, 0.4 to 0.6 M |
+| stress | command, B = 0 and S = 7 for the widest swing, both VT ends in each mode and one run with EN low at VT = 0, every terminal pair | stress_thin, stress_thick | 124 k |
 | pushing | command, VDD ± 50 mV at VT = VDD/2 | pushing | 60 k |
 | cv | plain deck, core driven at 0.3 V and 1.0 V a side over nine VT points, at tt | varactor_swing | 54 k |
 | core_ac | plain deck, small-signal gains of the tap, at tt | tap_ratio | AC only |

@@ -81,3 +81,11 @@ Magic in batch returns 0 even when the layout script stops on a Tcl error, which
 ## Extracted tail slows the whole circuit sixfold
 
 Magic extracts every finger of the drawn tail as its own transistor, 420 in all against 23 instances in the schematic. With the tail's layout key in the whole-circuit configuration, lo at tt took 129 s against 22 s, and the supply bench did not finish within its 40-minute limit. The whole circuit therefore still simulates the tail's schematic, and the extracted tail is judged in its own configuration. A netlist with the parallel fingers merged, or fewer and wider fingers, is needed before the whole circuit can carry it.
+
+## Estimate of pn_high at ss_hot
+
+No phase-noise bench exists yet, so pn_high was estimated by hand in Leeson's form. In high mode at ss_hot, B = 1, S = 5 and VT = VDD/2 the tank settles at 2.32 V differential and 757.3 MHz (transient of 150 ns, last 50 ns). The coil gives 1.12 mS differential at that frequency, and the plan's 0.25 mS for varactor, bank and tap was taken as it stands, since the core's AC bench with the pair biased at 1 µA read a negative conductance that can't be used. With R_p = 730 Ω, a loaded Q of 6.1 against the 25 nH coil, a signal power of 3.7 mW, a noise factor of 5 dB and kT at 85 °C, L(10 MHz) comes to −154.9 dBc/Hz at 757 MHz, or −154.4 dBc/Hz referred to 800 MHz. The amplitude already carries the limiting by the pair in triode at 1.62 V, but the extra conductance that triode adds near the peaks is not separated in this estimate. It would have to exceed about 2.7 times the tank's own conductance, averaged over the cycle, before the estimate reaches the −150 dBc/Hz limit.
+
+## Drawn core's wiring pulls the frequency 7% low
+
+A layout of the anti-series core (69,305 µm², 5,176 fF of extracted wiring) passed DRC and LVS in its own configuration, and its planted fault, a p-side varactor row strapped to the n-side well, was caught by LVS. Around it the lo bench read 686.0 MHz against 739 MHz on the schematic at tt, 672.1 against 722 at ss_cold and 703.0 against 760.9 at ff_hot. With the extracted wiring removed the same deck read 743 MHz. The tank nodes carry about 25 MHz of it (drain and source strips of the pair, the CA plates and the tank crossing), the gate-to-well wiring of the varactor rows about 10 MHz, the well to substrate about 5 MHz and the coupling plates and gate trunks most of the rest. The well junction was also counted twice, once as Magic's area capacitance and once as the diode instance. A drawn core needs about 50 MHz of the centring capacitance and bank budget set aside for its wiring, and the well diode must then come from the layout alone. That layout was drawn for the netlist that was dropped, so it is kept only in the history (commit "Layout script of the anti-series core and its LVS fault").
