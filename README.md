@@ -33,33 +33,35 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
 
 ## Results
 
-The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25, on schematic transistors with estimated wire loads. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
+The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25, on schematic transistors with estimated wire loads, since the whole-circuit configuration still simulates every block's schematic. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
-|---|---|---|---|---|---|---|
-| function_tt, frequency at default codes | 740 to 830 MHz | 770.4 | | | | yes |
-| function, LO peak at default codes | at least 200 mV | 384.5 | 372.3 | 367.3 | 382.3 | yes |
-| band_low, VT = 0, higher mode | at most 740 MHz | 730.8 | 718.5 | 715.0 | 744.5 | no |
-| band_high, VT = VDD, lower mode | at least 830 MHz | 829.9 | 820.8 | 815.9 | 835.8 | no |
-| flatness, low mode | at most 1.0 dB | 0.28 | 0.13 | 0.06 | not taken | no |
-| output, least LO peak | at least 200 mV | 409.4 | 416.0 | 364.7 | 343.3 | yes |
-| no_collapse, worse mode | at most 3.0 dB | −0.28 | −0.13 | −0.01 | not taken | no |
-| startup, five mismatch samples | at most 300 ns | | 312.9 to 323.6 | | | no |
-| supply_high | at most 10 mA | 7.41 | | | | yes |
-| tail_ratio | at most 0.3333 | 0.3168 | 0.3134 | 0.3169 | 0.3177 | yes |
-| stress_thin | at most 1.98 V | 1.873 | 1.687 | 1.680 | 2.057 | no |
-| stress_thick | at most 5.5 V | 3.310 | 3.046 | 3.006 | 3.562 | yes |
-| first_pass, C-gm on | at most 1.0 dB | 0.65 | | | | yes |
-| pushing, a stretch row | at most 20 MHz/V | 131.3 | 92.0 | 151.4 | 139.8 | no |
-| band_points, the project's own | 6 | 6 | 5 | 5 | 5 | no |
-| varactor_swing, the project's own | at least 1.1 pF | 0.983 | | | | no |
-| tap_ratio, the project's own | 1.9 to 2.1 | 2.001 | | | | yes |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Met |
+|---|---|---|---|---|---|---|---|
+| function_tt, frequency at default codes | 740 to 830 MHz | 772.4 | | | | | yes |
+| function, LO peak at default codes | at least 200 mV | 419.1 | 404.6 | 399.6 | 416.4 | 394.9 | yes |
+| band_low, VT = 0, higher mode | at most 740 MHz | 730.1 | 717.9 | 713.7 | 741.6 | 716.6 | no |
+| band_high, VT = VDD, lower mode | at least 830 MHz | 829.8 | 820.3 | 815.2 | 836.0 | 814.3 | no |
+| flatness, low mode | at most 1.0 dB | 0.26 | 0.41 | 0.77 | 1.36 | 1.10 | no |
+| output, least LO peak | at least 200 mV | 410.0 | 404.5 | 370.3 | 335.1 | 257.4 | yes |
+| no_collapse, worse mode | at most 3.0 dB | −0.05 | 0.09 | 0.36 | 0.77 | 0.70 | yes |
+| startup, five mismatch samples | at most 300 ns | | 192.0 to 193.7 | | | | yes |
+| supply_high | at most 10 mA | 7.08 | | | | | yes |
+| tail_ratio | at most 0.3333 | 0.3162 | 0.3139 | 0.3155 | 0.3158 | 0.3154 | yes |
+| stress_thin | at most 1.98 V | 1.8002 | 1.6202 | 1.6204 | 1.9801 | 1.6204 | no |
+| stress_thick | at most 5.5 V | 3.438 | 3.132 | 3.063 | 3.695 | 3.149 | yes |
+| first_pass, C-gm on | at most 1.0 dB | 0.30 | | | | | yes |
+| pushing, a stretch row | at most 20 MHz/V | 124.0 | 90.1 | 144.9 | 133.9 | 137.3 | no |
+| band_points, the project's own | 6 | 6 | 5 | 5 | 6 | 5 | no |
+| varactor_swing, the project's own | at least 1.1 pF | 0.983 | | | | | no |
+| tap_ratio, the project's own | 1.9 to 2.1 | 2.001 | | | | | yes |
 
-Where 740 MHz is not reached in low mode, flatness and no_collapse can't be taken, and the bench prints 99 dB so that the row fails. The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN. During the same slow VT ramp the tank amplitude spreads by 3.38 dB across the band with C-gm off and by 0.65 dB with it on.
+The trim picked band code 1 at every corner but ff_hot_1p62, where it picked 2, and slope code 4 at tt, ss_cold and ss_hot and 3 at both fast corners. With EN low the whole circuit draws 135 µA at tt, 107 µA at ss_cold and 170 µA at ff_hot (supply bench), and the thin-oxide figure with EN low equals the supply at every corner (stress bench). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason, so each configuration ends with SIGNOFF OPEN or PASS. signoff/vco_tail.toml passes on the extracted tail (below), and signoff/vco_core.toml runs its row on the schematic, since the core is not drawn. The whole of `.ci/run` took 16 minutes (983 s, with the models configuration's specification group at 931 s) on this machine's 8 cores.
+
+Pushing follows from VB, which is a fixed fraction of VDD, and the tuning slope of about 200 MHz/V near mid-band. A VB that follows VDD is kept by design (design review R20, R21), so pushing stays a printed stretch figure.
 
 ![First pass at tt](doc/first_pass.png)
 
-The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4. With C-gm off the amplitude falls at the low end of the band, where the varactors add loss in accumulation. With C-gm on the tail current rises as VT falls, and the low-end collapse is gone.
+The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4. With C-gm off the amplitude falls at the low end of the band, where the varactors add loss in accumulation. With C-gm on the tail current rises as VT falls, and the low-end collapse is gone. Across the band the tank amplitude spreads by 3.34 dB with C-gm off and by 0.30 dB with it on (sweep in the CI run above).
 
 ![Core C-V and C-gm transfer](doc/cv_cgm.png)
 
@@ -75,23 +77,23 @@ layout/vco_tail.tcl draws vco_tail with the kit's transistor and MiM generators 
 | vss | met1, on the substrate ring |
 | vdd, en, mode | met2, at the right edge |
 
-`signoff run signoff/vco_tail.toml` gives these results.
+`signoff run signoff/vco_tail.toml` in the CI run above gives these results.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 23 devices and 7 ports match |
-| extraction, capacitance only | 1020 fF of wiring |
+| LVS | 22 devices and 7 ports match |
+| extraction, capacitance only | 1017 fF of wiring |
 | area | 7166 µm² |
 
-The tail bench (benches/tail.sp) drives 65 µA into isum and 10 µA into itail and holds the tail node at 0.35 V in both modes, just under the lowest tail voltage of the oscillating circuit (0.39 V at ss_cold in high mode). With both outputs at one voltage the ratio is the finger count, 20 over 64, on the schematic and on the extracted netlist alike.
+The tail bench (benches/tail.sp) drives 65 µA into isum and 10 µA into itail and holds the tail node at 0.35 V in both modes, near the lowest tail voltage of the oscillating circuit (0.37 V at ss_cold in high mode, supply bench). With both outputs at one voltage the ratio is the finger count, 20 over 64, on the schematic and on the extracted netlist alike.
 
 | tail_ratio, limit 0.3333 | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | schematic | 0.3125 | 0.3125 | 0.3125 |
-| extracted | 0.3125 | 0.3125 | 0.3125 |
+| extracted | 0.3125 | 0.3125 | 0.3125 (0.31254) |
 
-With the extracted tail in the whole circuit, the lo bench at tt reads 770.0 MHz and 384.9 mV against 770.4 MHz and 384.5 mV with the schematic tail. It runs about six times as long (129 s against 22 s), because Magic extracts every finger of the drawn tail as its own transistor, 420 in all, where the schematic has 23 instances.
+With the extracted tail in the whole circuit, a run of lo by hand at tt, before the C-gm's unit was raised and the mode gates were parked at the replica node, read 770.0 MHz and 384.9 mV against 770.4 MHz and 384.5 mV with the schematic tail. It ran about six times as long (129 s against 22 s), because Magic extracts every finger of the drawn tail as its own transistor, 420 in all, where the schematic has 22 instances. The whole-circuit configuration therefore still simulates the tail's schematic, and that stands in the pending list.
 
 ![vco_tail layout](doc/vco_tail_layout.png)
 
@@ -117,7 +119,7 @@ Every transient other than start-up begins from a 2 mV differential kick through
 | cv | plain deck, core driven at 0.3 V and 1.0 V a side over nine VT points, at tt | varactor_swing | 54 k |
 | core_ac | plain deck, small-signal gains of the tap, at tt | tap_ratio | AC only |
 
-The decks cgm_dc, ref_dc, ref_en, tail_dc and buf_ac print block figures for design work under `signoff sim`, and no row uses them. The whole of `.ci/run` took 16 minutes (933 s, with the specification group at 917 s) on this machine's 8 cores.
+The decks cgm_dc, ref_dc, ref_en, tail_dc and buf_ac print block figures for design work under `signoff sim`, and no row uses them.
 
 ## Documents
 
