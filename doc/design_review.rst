@@ -203,7 +203,8 @@ fix is not yet in the circuit says so.
      - The locked corners missed the band's worst case at ff and 1.62 V.
      - The fifth corner ff_hot_1p62 is in the lock, and the crossings are a
        make target.
-     - Every row at ff_hot_1p62. The crossings' record is not taken yet.
+     - Every row at ff_hot_1p62, and the crossings' record in the README,
+       where no band code covers the band at any crossing. Open with R13.
    * - R19
      - minor
      - The trim picks S = 6 or 7 at every corner.

@@ -67,6 +67,17 @@ The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, fi
 
 The core's large-signal capacitance and the C-gm's output current share the VT axis. The C-gm current falls over the span where the varactors tune.
 
+## Crossings
+
+`make crossings` ran tune and startup at the four crossings of crossings/crossings.toml on 2026-12-25, outside CI, on schematic transistors. No band code covers the band at any of them, as at the locked corners, and the high-mode band edge is the one that misses. Start-up is met at every crossing.
+
+| Crossing | Process, supply, temperature, passives | Codes B, S | band_low (MHz) | band_high (MHz) | flatness (dB) | output (mV) | band_points | startup (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | ss, 1.62 V, −20 °C, low | 2, 4 | 723.7 | 825.5 | 0.34 | 327.9 | 5 | 183.1 to 184.8 |
+| ss_cold_1p98 | ss, 1.98 V, −20 °C, high | 1, 4 | 719.0 | 819.6 | 0.40 | 441.4 | 5 | 174.1 to 176.6 |
+| ff_hot_high_rc | ff, 1.98 V, 85 °C, high | 1, 3 | 712.2 | 807.2 | 0.86 | 364.4 | 5 | 191.3 to 200.6 |
+| ff_hot_1p62_high_rc | ff, 1.62 V, 85 °C, high | 1, 4 | 712.6 | 808.8 | 0.93 | 361.2 | 5 | 172.4 to 180.8 |
+
 ## Tail layout
 
 layout/vco_tail.tcl draws vco_tail with the kit's transistor and MiM generators and wires it directly on metal 1 to 4. The bottom devices are 5 µm fingers at l = 0.5 µm in three rows, and the cascodes are pairs of 5 µm fingers at l = 0.25 µm in two rows. Each bottom row holds the base and mode fingers in one pattern followed by its mirror image, so the two legs share a centroid in every row, and the three input fingers sit at the middle of the middle row. The two cascode rows hold one pattern and its reverse, which puts the base and mode cascodes on one centroid as well. Every diffusion ends in a dummy finger whose gate is tied to its source. A substrate ring with five rungs holds VSS around and through the array, the tail MiM fills the left side as four 22.5 µm squares, and the bias, switch and inverter devices stand in one row under the array.
