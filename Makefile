@@ -51,6 +51,7 @@ plots: layout
 	-$(SIGNOFF) sim $(CONFIG) sweep --corner tt
 	$(PYTHON) scripts/plots.py build/signoff doc
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vco_tail.gds doc/vco_tail_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vco_core.gds doc/vco_core_layout.png
 
 clean:
 	rm -rf build spec

@@ -17,8 +17,19 @@ xrg2 vg gn vss sky130_fd_pr__res_high_po w=1 l=60
 
 * varactors, gates ac-coupled and biased at vb, wells at vt
 * coupling is about three times the largest varactor capacitance
-xcc1 tp vp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcc2 tn vn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 70 um squares as six 28.58 um units, since the kit's generator stops at 30 um
+xcc1a tp vp sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc1b tp vp sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc1c tp vp sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc1d tp vp sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc1e tp vp sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc1f tp vp sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc2a tn vn sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc2b tn vn sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc2c tn vn sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc2d tn vn sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc2e tn vn sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcc2f tn vn sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 xrb1 vb vp vss sky130_fd_pr__res_high_po w=1 l=60
 xrb2 vb vn vss sky130_fd_pr__res_high_po w=1 l=60
 * l = 1 um trades c ratio (2.3) against accumulation q (about 40)
@@ -46,7 +57,13 @@ xvn08 vt vn vt vt sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=26
 xvn09 vt vn vt vt sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=264 ps=293
 
 * the varactors put a ripple at 2 f0 on vt, shunted here against the loop filter's resistance
-xcvt vt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* a 70 um square split the same way
+xcvta vt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcvtb vt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcvtc vt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcvtd vt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcvte vt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+xcvtf vt vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 
 * band bank, differential switches, b counts capacitance
 xcl0p tp bl0p sky130_fd_pr__cap_mim_m3_1 w=12 l=12

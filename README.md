@@ -2,7 +2,7 @@
 
 wescgm is an 800 MHz quasi-tapped LC VCO hard macro on SKY130, a MOS port of a published bipolar design for the local oscillator of a handset radio. A cross-coupled thick-oxide NMOS pair drives a 25 nH differential coil through a capacitive tap, so the drains swing above the supply while the gates stay below it. The tail current follows the tuning voltage VT through a degenerated NMOS transconductor (C-gm tuning), which keeps the loop gain and the tank amplitude flat from 740 to 830 MHz. Two power modes trade phase noise for current, and a 2-bit band code and a 3-bit slope code are chosen for each part by a trim from a few VT points.
 
-Every analog block is transistors, one subcircuit a file under spice/, joined by vco_analog. The reference keeps its diode and gate line biased while EN is low and switches its outputs, and the C-gm carries a cascode on its VT-side drain. The core is still the first cut's, with one varactor a side that sees the whole coupled swing, so no band code covers the band in both modes yet (design review R13, R22). The tail is drawn and passes its own sign-off, while the whole circuit still simulates its schematic. The core's layout, the register block vco_ctrl and the Verilog-A model are not built yet.
+Every analog block is transistors, one subcircuit a file under spice/, joined by vco_analog. The reference keeps its diode and gate line biased while EN is low and switches its outputs, and the C-gm carries a cascode on its VT-side drain. The core is still the first cut's, with one varactor a side that sees the whole coupled swing, so no band code covers the band in both modes yet (design review R13, R22). The core and the tail are drawn and each passes its own sign-off, while the whole circuit still simulates their schematics. The register block vco_ctrl and the Verilog-A model are not built yet.
 
 ```
  IREF ─► vco_ref ──┬─────────────────────► vco_buf bias
@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 | varactor_swing, the project's own | at least 1.1 pF | 0.983 | | | | | no |
 | tap_ratio, the project's own | 1.9 to 2.1 | 2.001 | | | | | yes |
 
-The trim picked band code 1 at every corner but ff_hot_1p62, where it picked 2, and slope code 4 at tt, ss_cold and ss_hot and 3 at both fast corners. With EN low the whole circuit draws 135 µA at tt, 107 µA at ss_cold and 170 µA at ff_hot (supply bench), and the thin-oxide figure with EN low equals the supply at every corner (stress bench). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason, so each configuration ends with SIGNOFF OPEN or PASS. signoff/vco_tail.toml passes on the extracted tail (below), and signoff/vco_core.toml runs its row on the schematic, since the core is not drawn. The whole of `.ci/run` took 16 minutes (983 s, with the models configuration's specification group at 931 s) on this machine's 8 cores.
+The trim picked band code 1 at every corner but ff_hot_1p62, where it picked 2, and slope code 4 at tt, ss_cold and ss_hot and 3 at both fast corners. With EN low the whole circuit draws 135 µA at tt, 107 µA at ss_cold and 170 µA at ff_hot (supply bench), and the thin-oxide figure with EN low equals the supply at every corner (stress bench). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason, so each configuration ends with SIGNOFF OPEN or PASS. signoff/vco_tail.toml passes on the extracted tail (below), and signoff/vco_core.toml on the extracted core (below). The whole of `.ci/run` took 16 minutes (983 s, with the models configuration's specification group at 931 s) on this machine's 8 cores.
 
 Pushing follows from VB, which is a fixed fraction of VDD, and the tuning slope of about 200 MHz/V near mid-band. A VB that follows VDD is kept by design (design review R20, R21), so pushing stays a printed stretch figure.
 
@@ -77,6 +77,29 @@ The core's large-signal capacitance and the C-gm's output current share the VT a
 | ss_cold_1p98 | ss, 1.98 V, −20 °C, high | 1, 4 | 719.0 | 819.6 | 0.40 | 441.4 | 5 | 174.1 to 176.6 |
 | ff_hot_high_rc | ff, 1.98 V, 85 °C, high | 1, 3 | 712.2 | 807.2 | 0.86 | 364.4 | 5 | 191.3 to 200.6 |
 | ff_hot_1p62_high_rc | ff, 1.62 V, 85 °C, high | 1, 4 | 712.6 | 808.8 | 0.93 | 361.2 | 5 | 172.4 to 180.8 |
+
+## Core layout
+
+layout/vco_core.tcl draws vco_core with the kit's generators and wires it directly. The pair is two rows of ABBA over BAAB with a dummy finger at each end, in an isolated p-well over deep n-well whose tap ring is the tail net, inside a deep n-well ring on vdd. The twenty varactors stand in five rows in one n-well on vt, each row ordered p n n p or n p p n so that both sides share one centroid, with the p groups strapped to a vp bus above each row and the n groups to a vn bus below. The coupling capacitors, six units a side, flank the varactors, the vt capacitor is a row of units above them, and CA, CB and the bank capacitors are mirrored beside the pair. tp and tn each run on one metal 5 spine from the coupling columns to the pair's drain strap and never cross. The bias resistors stand at the edges and the bank switches hang under a channel of metal 2 tracks. Every port is labelled in the top cell.
+
+The kit's MiM generator stops at 30 µm, so each 70 µm MiM of the schematic is six units of 28.58 µm. The split moves the schematic's lo at tt from 772.4 to 772.0 MHz.
+
+| Check, `signoff run signoff/vco_core.toml` | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 62 devices and 12 ports match |
+| extraction, capacitance only | 3284 fF of wiring |
+| area | 45,541 µm² |
+| fault, the n groups of one varactor row strapped to the p side | caught by LVS |
+
+| lo around the core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| schematic, MHz and mV | 772.0, 418.6 | 739.5, 403.9 | 812.9, 416.1 |
+| extracted, MHz and mV | 734.4, 390.6 | 706.7, 386.5 | 770.1, 377.5 |
+
+The locked row function is met on the extracted core at all three corners. The frequency falls by 4.9 to 5.3%, which the band plan must hold once the whole circuit carries the drawn core (design notes). The whole-circuit configuration still simulates the core's schematic, because Magic extracts it as 350 single-finger transistors that slow lo from 20 s to 96 s at tt.
+
+![vco_core layout](doc/vco_core_layout.png)
 
 ## Tail layout
 

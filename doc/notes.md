@@ -89,3 +89,11 @@ No phase-noise bench exists yet, so pn_high was estimated by hand in Leeson's fo
 ## Drawn core's wiring pulls the frequency 7% low
 
 A layout of the anti-series core (69,305 µm², 5,176 fF of extracted wiring) passed DRC and LVS in its own configuration, and its planted fault, a p-side varactor row strapped to the n-side well, was caught by LVS. Around it the lo bench read 686.0 MHz against 739 MHz on the schematic at tt, 672.1 against 722 at ss_cold and 703.0 against 760.9 at ff_hot. With the extracted wiring removed the same deck read 743 MHz. The tank nodes carry about 25 MHz of it (drain and source strips of the pair, the CA plates and the tank crossing), the gate-to-well wiring of the varactor rows about 10 MHz, the well to substrate about 5 MHz and the coupling plates and gate trunks most of the rest. The well junction was also counted twice, once as Magic's area capacitance and once as the diode instance. A drawn core needs about 50 MHz of the centring capacitance and bank budget set aside for its wiring, and the well diode must then come from the layout alone. That layout was drawn for the netlist that was dropped, so it is kept only in the history (commit "Layout script of the anti-series core and its LVS fault").
+
+## Drawn core runs 4.9% below its schematic
+
+The standing core was drawn (45,541 µm², 3,284 fF of extracted wiring) and passes its own configuration. Around the extracted core the lo bench reads 734.4 MHz against 772.0 MHz on the schematic at tt, 706.7 against 739.5 at ss_cold and 770.1 against 812.9 at ff_hot, and the LO falls by 4 to 9%. At tt the extracted transistors alone account for 7.8 MHz, since Magic gives each finger less drain and source area than the schematic's junction figures, the wiring on tp and tn for about 20 MHz, the wiring on vp and vn for 15.2 MHz (89 fF a side of it is the coupling capacitors' bottom plates to the substrate), and metal 4 over metal 3 inside the MiM arrays, which Magic counts under the capacitor's own top plate, for 5.2 MHz. The band plan must hold this shift once the whole circuit carries the drawn core.
+
+## Varactor strips carried gate-to-well wiring capacitance
+
+The first extraction of the drawn core had 212 fF a side from the varactor gates to vt, mostly the metal 1 of the source and drain strips running beside the gate straps. The strips are now contacted over the middle fifth only, which cut it to 100 fF and raised the extracted frequency at tt from 727.2 to 734.4 MHz. A varactor carries almost no current through its source and drain in accumulation and depletion, so the shorter contact costs no Q. That change left the dummy gates floating, because their strap reached only the old end of the strip, and LVS caught it.
