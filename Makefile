@@ -4,9 +4,10 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/extract.tcl,$(wildcard layout/*.tcl)))
+EXTRACTED = $(LAYOUTS:.gds=.spice)
 
-.PHONY: sim test unit layout signoff crossings plots clean
+.PHONY: sim test unit layout extract signoff crossings plots clean
 
 # the whole VCO at typical: frequency and LO amplitude
 sim: layout
@@ -20,11 +21,19 @@ unit:
 
 # drawn blocks, each script writes its own GDS
 # magic exits 0 after a script error, so the GDS itself is the check
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) extract
 
 build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+
+# each drawn block's netlist for the whole circuit, capacitance only, parallel fingers merged
+extract: $(EXTRACTED)
+
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice
+	rm -f $@
+	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
 	test -s $@
 
 # every configuration in signoff/, each run even when one before it fails

@@ -4,8 +4,6 @@ cwtp tp vss 40f
 cwtn tn vss 40f
 cwgp gp vss 15f
 cwgn gn vss 15f
-cwtail tail vss 30f
 cwlop lop vss 20f
 cwlon lon vss 20f
-cwisum isum vss 10f
 .ends

@@ -2,7 +2,7 @@
 
 wescgm is an 800 MHz quasi-tapped LC VCO hard macro on SKY130, a MOS port of a published bipolar design for the local oscillator of a handset radio. A cross-coupled thick-oxide NMOS pair drives a 25 nH differential coil through a capacitive tap, so the drains swing above the supply while the gates stay below it. The tail current follows the tuning voltage VT through a degenerated NMOS transconductor (C-gm tuning), which keeps the loop gain and the tank amplitude flat from 740 to 830 MHz. Two power modes trade phase noise for current, and a 2-bit band code and a 3-bit slope code are chosen for each part by a trim from a few VT points.
 
-Every analog block is transistors, one subcircuit a file under spice/, joined by vco_analog. The reference keeps its diode and gate line biased while EN is low and switches its outputs, and the C-gm carries a cascode on its VT-side drain. The core is still the first cut's, with one varactor a side that sees the whole coupled swing, so no band code covers the band in both modes yet (design review R13, R22). The core and the tail are drawn and each passes its own sign-off, while the whole circuit still simulates their schematics. The register block vco_ctrl and the Verilog-A model are not built yet.
+Every analog block is transistors, one subcircuit a file under spice/, joined by vco_analog. The reference keeps its diode and gate line biased while EN is low and switches its outputs, and the C-gm carries a cascode on its VT-side drain. The core is still the first cut's, with one varactor a side that sees the whole coupled swing, so no band code covers the band in both modes yet (design review R13, R22). The core and the tail are drawn and each passes its own sign-off. The whole circuit simulates the extracted tail and the core's schematic. The register block vco_ctrl and the Verilog-A model are not built yet.
 
 ```
  IREF ─► vco_ref ──┬─────────────────────► vco_buf bias
@@ -33,7 +33,7 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
 
 ## Results
 
-The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25, on schematic transistors with estimated wire loads, since the whole-circuit configuration still simulates every block's schematic. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
+The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25, on transistors with estimated wire loads. The tail is its extracted netlist with merged fingers and every other block is its schematic. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Met |
 |---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ The tail bench (benches/tail.sp) drives 65 µA into isum and 10 µA into itail a
 | schematic | 0.3125 | 0.3125 | 0.3125 |
 | extracted | 0.3125 | 0.3125 | 0.3125 (0.31254) |
 
-With the extracted tail in the whole circuit, a run of lo by hand at tt, before the C-gm's unit was raised and the mode gates were parked at the replica node, read 770.0 MHz and 384.9 mV against 770.4 MHz and 384.5 mV with the schematic tail. It ran about six times as long (129 s against 22 s), because Magic extracts every finger of the drawn tail as its own transistor, 420 in all, where the schematic has 22 instances. The whole-circuit configuration therefore still simulates the tail's schematic, and that stands in the pending list.
+Magic extracts every finger of the drawn tail as its own transistor, 419 in all, where the schematic has 22 instances, and that netlist made the whole-circuit benches about six times as slow. The whole-circuit configuration therefore simulates a netlist that layout/extract.tcl builds from the same GDS with Magic, capacitance only, with parallel fingers merged (`make extract`, part of `make layout`). Around it lo at tt reads 771.9 MHz and 419.4 mV in 22 s, against 771.9 MHz and 419.6 mV on the per-finger netlist in 112 s and 772.4 MHz and 419.1 mV on the schematic tail in 20 s (runs by hand, design notes).
 
 ![vco_tail layout](doc/vco_tail_layout.png)
 

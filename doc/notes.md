@@ -78,9 +78,11 @@ A cascode on the C-gm's VT-side drain with its gate at VREF clamped that drain b
 
 Magic in batch returns 0 even when the layout script stops on a Tcl error, which can leave an old GDS in place. The layout rule deletes the GDS first and checks that a new one was written.
 
-## Extracted tail slows the whole circuit sixfold
+## Extracted tail slowed the whole circuit sixfold
 
-Magic extracts every finger of the drawn tail as its own transistor, 420 in all against 23 instances in the schematic. With the tail's layout key in the whole-circuit configuration, lo at tt took 129 s against 22 s, and the supply bench did not finish within its 40-minute limit. The whole circuit therefore still simulates the tail's schematic, and the extracted tail is judged in its own configuration. A netlist with the parallel fingers merged, or fewer and wider fingers, is needed before the whole circuit can carry it.
+Magic extracts every finger of the drawn tail as its own transistor, 419 in all against 22 instances in the schematic. With that netlist in the whole circuit, lo at tt took 112 s against 20 s, and the supply bench did not finish within its 40-minute limit. layout/extract.tcl now builds the netlist that the whole circuit simulates. It flattens the tail's GDS, takes the port order from the schematic, extracts capacitance only and merges parallel fingers of one width and length into 22 devices with m. The lo bench at tt then takes 22 s and reads 771.9 MHz and 419.4 mV, against 771.9 MHz and 419.6 mV on the per-finger netlist and 772.4 MHz and 419.1 mV on the schematic tail. The supply bench at tt takes 3.1 minutes with two jobs, as it does on the schematic tail. The tail and isum nets lost their estimated wire loads (30 fF and 10 fF), since the extracted tail carries 214 fF and 65 fF of its own wiring to VSS on them.
+
+Merging alone moved the figures to 771.6 MHz and 420.7 mV. A dummy finger whose source and drain are one net has an empty terminal, and ext2spice gives such a terminal the whole node's diffusion, 153.7 µm² on the tail, on top of every finger's own share. Merged, that device carries m = 8, so the tail's junction grew to 1,375 µm². With ext2spice -d each node's diffusion is spread over its devices by width, and the merged tail keeps 153.7 µm². The per-finger netlist still counts the tail's diffusion twice (300 µm²), which is its 0.2 mV.
 
 ## Estimate of pn_high at ss_hot
 
