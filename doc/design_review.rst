@@ -196,8 +196,10 @@ fix is not yet in the circuit says so.
      - A thin cascode on that drain with its gate at VDD and a 1 µA bleed, the
        input pair in isolated p-wells with bodies at the sources. A gate at
        VREF clamped the transfer (design notes).
-     - Row stress_thin at five corners with EN high and low. 1.981 V at ff_hot,
-       set by the tail's mode-gate switch, so the row stays open.
+     - Row stress_thin at five corners with EN high and low. The tail's mode
+       gates now park at the replica node instead of VSS, and 1.9801 V at
+       ff_hot remains on the tail's enable inverter, whose VSS output carries
+       0.09 mV of ripple, so the row stays open.
    * - R18
      - major
      - The locked corners missed the band's worst case at ff and 1.62 V.

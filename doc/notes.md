@@ -99,3 +99,7 @@ The standing core was drawn (45,541 µm², 3,284 fF of extracted wiring) and pas
 ## Varactor strips carried gate-to-well wiring capacitance
 
 The first extraction of the drawn core had 212 fF a side from the varactor gates to vt, mostly the metal 1 of the source and drain strips running beside the gate straps. The strips are now contacted over the middle fifth only, which cut it to 100 fF and raised the extracted frequency at tt from 727.2 to 734.4 MHz. A varactor carries almost no current through its source and drain in accumulation and depletion, so the shorter contact costs no Q. That change left the dummy gates floating, because their strap reached only the old end of the strip, and LVS caught it.
+
+## Tail mode gates dipped below VSS
+
+With the C-gm's cascode in place, stress_thin at ff_hot read 1.981 V on the tail's mode-gate switch (a pfet from isum to the mode leg's gates, body at VDD), because in low mode the gate node was held at VSS and the 2 f0 ripple coupled from the mode leg took it 0.5 mV below. The pfet was removed, as the nfet alone passes isum at 0.6 to 0.7 V, and the off-state pulldown now parks the gates at the replica node xr (about 0.18 V) instead of VSS, which keeps the mode leg off and every gate-to-node voltage below the supply (run stress at ff_hot, the tail's sign-off still passes). The largest thin-oxide figure at ff_hot is then 1.9801 V on the enable inverter, whose output at VSS carries 0.09 mV of ripple. The stress bench prints five digits, so that such an excess is not rounded to 1.98.
