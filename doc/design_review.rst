@@ -188,7 +188,7 @@ fix is not yet in the circuit says so.
        channel charges balance.
      - ref_en prints every output at 90% within 5.1 ns of EN at ss_cold and
        the gate line's largest excursion. Row startup with five samples reads
-       192.0 to 193.7 ns at ss_cold, met, against a 150 ns aim.
+       190.6 to 193.2 ns at ss_cold, met, against a 150 ns aim.
    * - R17
      - major
      - stress_thin reads 2.057 V at ff_hot across drain and gate of the C-gm's
@@ -197,9 +197,9 @@ fix is not yet in the circuit says so.
        input pair in isolated p-wells with bodies at the sources. A gate at
        VREF clamped the transfer (design notes).
      - Row stress_thin at five corners with EN high and low. The tail's mode
-       gates now park at the replica node instead of VSS, and 1.9801 V at
+       gates now park at the replica node instead of VSS, and 1.9806 V at
        ff_hot remains on the tail's enable inverter, whose VSS output carries
-       0.09 mV of ripple, so the row stays open.
+       0.6 mV of ripple in the extracted tail, so the row stays open.
    * - R18
      - major
      - The locked corners missed the band's worst case at ff and 1.62 V.

@@ -37,31 +37,31 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Met |
 |---|---|---|---|---|---|---|---|
-| function_tt, frequency at default codes | 740 to 830 MHz | 772.4 | | | | | yes |
-| function, LO peak at default codes | at least 200 mV | 419.1 | 404.6 | 399.6 | 416.4 | 394.9 | yes |
-| band_low, VT = 0, higher mode | at most 740 MHz | 730.1 | 717.9 | 713.7 | 741.6 | 716.6 | no |
-| band_high, VT = VDD, lower mode | at least 830 MHz | 829.8 | 820.3 | 815.2 | 836.0 | 814.3 | no |
-| flatness, low mode | at most 1.0 dB | 0.26 | 0.41 | 0.77 | 1.36 | 1.10 | no |
-| output, least LO peak | at least 200 mV | 410.0 | 404.5 | 370.3 | 335.1 | 257.4 | yes |
-| no_collapse, worse mode | at most 3.0 dB | −0.05 | 0.09 | 0.36 | 0.77 | 0.70 | yes |
-| startup, five mismatch samples | at most 300 ns | | 192.0 to 193.7 | | | | yes |
-| supply_high | at most 10 mA | 7.08 | | | | | yes |
-| tail_ratio | at most 0.3333 | 0.3162 | 0.3139 | 0.3155 | 0.3158 | 0.3154 | yes |
-| stress_thin | at most 1.98 V | 1.8002 | 1.6202 | 1.6204 | 1.9801 | 1.6204 | no |
-| stress_thick | at most 5.5 V | 3.438 | 3.132 | 3.063 | 3.695 | 3.149 | yes |
-| first_pass, C-gm on | at most 1.0 dB | 0.30 | | | | | yes |
-| pushing, a stretch row | at most 20 MHz/V | 124.0 | 90.1 | 144.9 | 133.9 | 137.3 | no |
+| function_tt, frequency at default codes | 740 to 830 MHz | 771.5 | | | | | yes |
+| function, LO peak at default codes | at least 200 mV | 418.9 | 401.9 | 396.9 | 418.5 | 396.5 | yes |
+| band_low, VT = 0, higher mode | at most 740 MHz | 729.5 | 717.1 | 713.0 | 741.4 | 716.4 | no |
+| band_high, VT = VDD, lower mode | at least 830 MHz | 829.4 | 820.3 | 815.1 | 835.5 | 813.8 | no |
+| flatness, low mode | at most 1.0 dB | 0.26 | 0.42 | 0.78 | 1.34 | 1.07 | no |
+| output, least LO peak | at least 200 mV | 410.2 | 401.6 | 368.0 | 337.7 | 260.0 | yes |
+| no_collapse, worse mode | at most 3.0 dB | −0.04 | 0.10 | 0.36 | 0.76 | 0.69 | yes |
+| startup, five mismatch samples | at most 300 ns | | 190.6 to 193.2 | | | | yes |
+| supply_high | at most 10 mA | 7.09 | | | | | yes |
+| tail_ratio | at most 0.3333 | 0.3161 | 0.3143 | 0.3147 | 0.3154 | 0.3162 | yes |
+| stress_thin | at most 1.98 V | 1.8007 | 1.6208 | 1.6215 | 1.9806 | 1.6214 | no |
+| stress_thick | at most 5.5 V | 3.437 | 3.129 | 3.060 | 3.701 | 3.155 | yes |
+| first_pass, C-gm on | at most 1.0 dB | 0.31 | | | | | yes |
+| pushing, a stretch row | at most 20 MHz/V | 126.8 | 90.5 | 145.8 | 133.2 | 140.0 | no |
 | band_points, the project's own | 6 | 6 | 5 | 5 | 6 | 5 | no |
-| varactor_swing, the project's own | at least 1.1 pF | 0.983 | | | | | no |
+| varactor_swing, the project's own | at least 1.1 pF | 0.985 | | | | | no |
 | tap_ratio, the project's own | 1.9 to 2.1 | 2.001 | | | | | yes |
 
-The trim picked band code 1 at every corner but ff_hot_1p62, where it picked 2, and slope code 4 at tt, ss_cold and ss_hot and 3 at both fast corners. With EN low the whole circuit draws 135 µA at tt, 107 µA at ss_cold and 170 µA at ff_hot (supply bench), and the thin-oxide figure with EN low equals the supply at every corner (stress bench). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason, so each configuration ends with SIGNOFF OPEN or PASS. signoff/vco_tail.toml passes on the extracted tail (below), and signoff/vco_core.toml on the extracted core (below). The whole of `.ci/run` took 16 minutes (983 s, with the models configuration's specification group at 931 s) on this machine's 8 cores.
+The trim picked band code 1 at every corner but ff_hot_1p62, where it picked 2, and slope code 4 at tt, ss_cold and ss_hot and 3 at both fast corners. With EN low the whole circuit draws 135 µA at tt, 107 µA at ss_cold and 170 µA at ff_hot (supply bench), and the thin-oxide figure with EN low equals the supply at every corner (stress bench). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason, so each configuration ends with SIGNOFF OPEN or PASS. signoff/vco_tail.toml passes on the extracted tail (below), and signoff/vco_core.toml on the extracted core (below). The whole of `.ci/run` took 16 minutes (938 s, with the models configuration's specification group at 798 s) on this machine's 8 cores.
 
 Pushing follows from VB, which is a fixed fraction of VDD, and the tuning slope of about 200 MHz/V near mid-band. A VB that follows VDD is kept by design (design review R20, R21), so pushing stays a printed stretch figure.
 
 ![First pass at tt](doc/first_pass.png)
 
-The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4. With C-gm off the amplitude falls at the low end of the band, where the varactors add loss in accumulation. With C-gm on the tail current rises as VT falls, and the low-end collapse is gone. Across the band the tank amplitude spreads by 3.34 dB with C-gm off and by 0.30 dB with it on (sweep in the CI run above).
+The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4. With C-gm off the amplitude falls at the low end of the band, where the varactors add loss in accumulation. With C-gm on the tail current rises as VT falls, and the low-end collapse is gone. Across the band the tank amplitude spreads by 3.39 dB with C-gm off and by 0.31 dB with it on (sweep in the CI run above). The plot comes from a run of sweep at tt on the schematic tail just before it.
 
 ![Core C-V and C-gm transfer](doc/cv_cgm.png)
 
@@ -84,7 +84,7 @@ layout/vco_core.tcl draws vco_core with the kit's generators and wires it direct
 
 The kit's MiM generator stops at 30 µm, so each 70 µm MiM of the schematic is six units of 28.58 µm. The split moves the schematic's lo at tt from 772.4 to 772.0 MHz.
 
-| Check, `signoff run signoff/vco_core.toml` | Result |
+| Check, `signoff run signoff/vco_core.toml` in the CI run above | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 62 devices and 12 ports match |
@@ -133,7 +133,7 @@ Magic extracts every finger of the drawn tail as its own transistor, 419 in all,
 
 ## Use
 
-The Makefile serves the design. `make sim` runs the whole VCO at typical at its default codes and prints the frequency and the LO amplitude. `make layout` draws the tail with Magic into build/layout. `make test` draws it, runs the unit tests of the measurement and trim code, and then `signoff run` on every configuration in signoff/ (vco_core, vco_tail and wescgm), and `.ci/run` calls it. `make plots` redraws the plots and the layout picture under doc/. `make crossings` runs tune and startup at the four crossings of crossings/crossings.toml, outside CI.
+The Makefile serves the design. `make sim` runs the whole VCO at typical at its default codes and prints the frequency and the LO amplitude. `make layout` draws the core and the tail with Magic into build/layout and extracts the netlists that the whole circuit simulates. `make test` draws them, runs the unit tests of the measurement and trim code, and then `signoff run` on every configuration in signoff/ (vco_core, vco_tail and wescgm), and `.ci/run` calls it. `make plots` redraws the plots and the layout picture under doc/. `make crossings` runs tune and startup at the four crossings of crossings/crossings.toml, outside CI.
 
 The project needs `signoff`, the sign-off tool, on PATH, together with ngspice, Magic and the kit under $PDK_ROOT. Only SIGNOFF PASS, its last line, is signed off. What is not met yet stands in signoff/pending with its reason, and signoff prints it as open.
 
