@@ -175,10 +175,12 @@ fix is not yet in the circuit says so.
      - Frequencies are read before the varactor bias settles, about 2 MHz high
        at tt.
      - The kick is now 2 mV, since a 50 mV kick itself left 40 mV on the
-       coupled gate, and transients run to 200 ns. The settling switch of R24
-       was tried three ways and did not help (design notes).
-     - Long lo runs against the bench reading. At tt the reading is 0.11% high
-       in low mode and 0.2% in high mode. Open, in the pending list.
+       coupled gate, and transients still stop at 150 ns. The settling switch
+       of R24 was tried three ways and did not help (design notes).
+     - Long lo runs of 1.5 µs on the anti-series core at tt. A reading at
+       200 to 250 ns was 0.11% high in low mode and about 0.2% in high mode,
+       and the benches read at 110 to 150 ns. No long run was taken on the
+       single-varactor core. Open, in the pending list.
    * - R16
      - major
      - startup at ss_cold reads 312.9 to 323.6 ns because the reference's gate
@@ -250,5 +252,6 @@ fix is not yet in the circuit says so.
      - A 250 ns bench still reads 0.18 to 0.26% high, and settling by bench time
        needs 450 to 800 ns.
      - The shunting switch was tried and left out (R15). The trim was made
-       cheaper so that CI carries 200 ns transients.
+       cheaper, and transients still stop at 150 ns, since longer ones
+       would not reach 0.1% within the CPU budget either.
      - The R15 runs and the CI time in the README. Open.

@@ -92,10 +92,10 @@ The kit's MiM generator stops at 30 µm, so each 70 µm MiM of the schematic is 
 | area | 45,541 µm² |
 | fault, the n groups of one varactor row strapped to the p side | caught by LVS |
 
-| lo around the core | tt | ss_cold | ff_hot |
+| lo around the core (schematic by hand, extracted in the CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | schematic, MHz and mV | 772.0, 418.6 | 739.5, 403.9 | 812.9, 416.1 |
-| extracted, MHz and mV | 734.4, 390.6 | 706.7, 386.5 | 770.1, 377.5 |
+| extracted, MHz and mV | 734.5, 390.6 | 706.7, 386.4 | 770.1, 377.4 |
 
 The locked row function is met on the extracted core at all three corners. The frequency falls by 4.9 to 5.3%, which the band plan must hold once the whole circuit carries the drawn core (design notes). The whole-circuit configuration still simulates the core's schematic, because Magic extracts it as 350 single-finger transistors that slow lo from 20 s to 96 s at tt.
 

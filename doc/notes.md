@@ -68,7 +68,7 @@ The varactor bias relaxes for microseconds after start-up (anti-series core, tt,
 
 ## Reference outputs spiked when switched at the drain
 
-The first stacked reference switched half of each output in its source and half in its drain. The gate line held within 9 mV at turn-on, but each output pin spiked to 3 to 7 times its current for about 0.5 ns, because the drain-switched node sat at VDD with a full channel and emptied into the output when the switch closed. A cascode with a reset node cut this only to 1.7 to 3.2 times. Source-switched outputs with a dummy MOS capacitor on the gate line kicked it by about 250 mV each way, out of step in time, because the model gives 40% of a forming channel's charge to the drain. Each PMOS unit is now a stack of an upper device (1.5 µm) and a lower one (0.5 µm) with the enable switch between them. With EN low the upper device sits in triode with no current, and at turn-on the charge that it gives up fills the lower channel through the switch, so the gate line holds still (run ref_en, every output at 90% within 5.1 ns of EN at ss_cold, at most 4.1% overshoot at ff_hot). At turn-on each output dips to about −0.05 V for 0.5 ns, which puts 2.04 V across an output device at ff_hot for that time.
+The first stacked reference switched half of each output in its source and half in its drain. The gate line held within 9 mV at turn-on, but each output pin spiked to 3 to 7 times its current for about 0.5 ns, because the drain-switched node sat at VDD with a full channel and emptied into the output when the switch closed. A cascode with a reset node cut this only to 1.7 to 3.2 times. Source-switched outputs with a dummy MOS capacitor on the gate line kicked it by about 250 mV each way, out of step in time, because the model gives 40% of a forming channel's charge to the drain. Each PMOS unit is now a stack of an upper device (1.5 µm) and a lower one (0.5 µm) with the enable switch between them. With EN low the upper device sits in triode with no current, and at turn-on the charge that it gives up fills the lower channel through the switch, so the gate line holds still (run ref_en, every output at 90% within 5.1 ns of EN at ss_cold, at most 2.2% overshoot at ff_hot, with the summing output at 10 units). At turn-on each output dips to about −0.05 V for 0.5 ns, which puts 2.04 V across an output device at ff_hot for that time.
 
 ## C-gm cascode gate at VREF clamped the transfer
 
