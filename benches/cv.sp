@@ -6,13 +6,16 @@ vdd vdd 0 {vdd}
 vvt vt 0 {vfrac*vdd}
 vb0 b0 0 {vdd}
 vb1 b1 0 0
-xg vdd 0 vg vb vref vco_gbias
+xg vdd 0 vg vb vbh vref vco_gbias
 * the tail held by a current source, the coil left out
 itail tail 0 1m
 ctail tail 0 4p
 vp tp 0 dc {vdd} sin({vdd} {amp} 800e6)
 vn tn 0 dc {vdd} sin({vdd} {-amp} 800e6)
-xcore tp tn tail gp gn vg vb vt b0 b1 vdd 0 vco_core
+xcore tp tn tail gp gn vg vb vbh vt b0 b1 wp wn vdd 0 vco_core
+* well junctions, as in vco_analog
+xdwp 0 wp sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
+xdwn 0 wn sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
 
 .control
 set num_threads=1

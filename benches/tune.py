@@ -8,7 +8,7 @@ from wescgm.vco import MODES, Runner  # noqa: E402
 
 # printed when the part can't be trimmed, each on the failing side of its row
 FAILED = {"f_low_mhz": 9999, "f_high_mhz": 0, "flat_db": 99, "lo_min_mv": 0, "drop_db": 99,
-          "band_points": 0}
+          "band_points": 0, "slope_min_mhz_per_v": -9999}
 MID = 0.5 * (trim.F_LOW + trim.F_HIGH)
 
 
@@ -48,6 +48,15 @@ def main():
     drop = measure.worst(drops, "max") if len(drops) == len(MODES) else 99.0
     points = len(targets) - len(missing)
     lo_min = min((r.lo_v if r.oscillates else 0.0) for r in final)
+    # least tuning slope between adjacent tune points, the worse mode (design review R14)
+    slopes = []
+    for m in MODES:
+        pts = [(r.point.vt, r.f_hz / 1e6) for r in final if r.point.mode == m]
+        if all(r.oscillates for r in final if r.point.mode == m):
+            slopes.append(measure.least_slope(pts))
+        else:
+            slopes.append(-9999.0)
+    slope_min = measure.worst(slopes, "min")
 
     for r in sorted(final, key=lambda r: (r.point.mode, r.point.vt)):
         print(f"point: {r.point.mode} VT {r.point.vt:.3f} V, {r.f_hz / 1e6:.1f} MHz, "
@@ -62,6 +71,7 @@ def main():
     report.figure("lo_min_mv", lo_min * 1e3)
     report.figure("drop_db", drop)
     report.figure("band_points", points)
+    report.figure("slope_min_mhz_per_v", slope_min)
     return 0
 
 

@@ -158,18 +158,21 @@ fix is not yet in the circuit says so.
      - No band code covers 740 to 830 MHz in both modes at any corner. The
        common span of the two modes at one code is 99 MHz at tt against 90 MHz
        plus a 26 MHz step, because high mode smears the varactor curve.
-     - Planned: each varactor sees at most half the drain swing, a step of 12
-       to 15 MHz, and the amplitudes held in the swing window. The anti-series
-       core was built and dropped (R22), so the fix is not in the circuit.
-     - Rows band_low, band_high and band_points at five corners, tune at the
-       crossings. Open, in the pending list.
+     - Anti-series varactors in two bias groups, so that each device sees
+       half the drain swing (R22), and a bank step of 0.121 pF a side, about
+       14 MHz at mid-band (core_ac at each code, tt).
+     - Rows band_low, band_high and band_points at five corners, met on the
+       core's schematic, and tune at the four crossings, where the band is
+       covered too. The drawn core runs 7% low and is not yet in the whole
+       circuit (pending list).
    * - R14
      - major
      - The high-mode tuning curve folds at ff_hot (840.3 MHz at VT = 1.683 V,
        835.8 MHz at 1.98 V).
-     - Planned with R22. Not in the circuit yet.
-     - A project row on the least tuning slope between tune points, which
-       comes with the varactor fix. Open, in the pending list.
+     - The anti-series varactors (R22), with group a's top of VT at
+       VDD − 0.31 V_D and group b short of it.
+     - Row tuning_slope, the least slope between adjacent tune points in the
+       worse mode, at five corners.
    * - R15
      - major
      - Frequencies are read before the varactor bias settles, about 2 MHz high
@@ -207,17 +210,19 @@ fix is not yet in the circuit says so.
      - The locked corners missed the band's worst case at ff and 1.62 V.
      - The fifth corner ff_hot_1p62 is in the lock, and the crossings are a
        make target.
-     - Every row at ff_hot_1p62, and the crossings' record in the README,
-       where no band code covers the band at any crossing. Open with R13.
+     - Every row at ff_hot_1p62, and the crossings' record in the README. The
+       band is covered at all four crossings, and flatness misses there, so
+       the crossings stay in the pending list.
    * - R19
      - minor
      - The trim picks S = 6 or 7 at every corner.
      - The C-gm's unit is a parameter that scales the whole C-gm, raised from
-       40 to 50 µm. The trim now equalises the low-mode amplitudes at the two
-       VT ends.
-     - The slope code printed by tune at every corner, 5 at ss_cold
-       (startup run). Open until the varactor fix, which moves the amplitude
-       curve.
+       40 to 50 µm. The trim equalises the low-mode amplitudes at the two VT
+       ends. Amplitudes at two points inside the span sent ss_hot to S = 7
+       (design notes).
+     - The slope code printed by tune at every corner and crossing, 3 at tt,
+       4 or 5 at the other corners and 3 to 5 at the crossings (CI run and
+       crossings' record).
    * - R20
      - minor
      - pushing reads 92 to 151 MHz/V against a 20 MHz/V stretch row.
@@ -227,19 +232,22 @@ fix is not yet in the circuit says so.
      - blocker
      - A VB from IREF into res_high_po moves with the resistor corner and
        temperature, so no single VB serves both ends of the corners.
-     - VB = VDD − 0.31 V_D from a diode-connected replica of the varactor was
-       built with the anti-series core. The single-varactor core keeps its
-       fixed-ratio VB until the varactor fix lands.
-     - Band rows at five corners. Open.
+     - VB = VDD − 0.31 V_D from a diode-connected replica of the varactor,
+       with VBH = VDD − 0.09 V_D for the second varactor group and VREF =
+       VDD − 0.37 V_D from the same string.
+     - Band rows and tuning_slope at five corners, tune at the crossings.
    * - R22
      - major
      - With both modes near current-limited, high mode puts ±0.7 V or more on
        a varactor gate that sees the whole drain swing.
-     - The anti-series baseline was built. Its middle node is the varactors'
-       well, which swings from −0.60 to +0.40 V at VT = 0 in high mode, so the
-       n-well junction is forward-biased and the kit's junction diode stops
-       the simulator. The gate-side tap is next.
-     - cv at the high-mode amplitude, band rows, pn_high. Open.
+     - The anti-series baseline, in two bias groups whose knees lie about
+       0.25 V apart in VT. The wells' junctions are the kit's diode with the
+       sidewall folded into the area, since its sidewall term stops ngspice.
+       In high mode at ff_hot and VT = 0 the well goes 0.33 V forward at its
+       lowest, with about 1 µA rectified and no change in supply current
+       (design notes). The gate-side tap was not built.
+     - Row varactor_swing from cv at 1.0 V a side, band rows. pn_high waits
+       for its bench.
    * - R23
      - major
      - A load on the C-gm's VT side leaves that device at VDD across gate and

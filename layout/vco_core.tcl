@@ -6,28 +6,39 @@ set ca_size 23
 set cb_size 7
 set rg_w 1
 set rg_l 60
-set rb_w 1
-set rb_l 60
-set cc_count 6
-set cc_size 28.58
-set cvt_count 6
-set cvt_size 28.58
-set var_count 10
+set cc_count 4
+set cc_size 30
+set var_count 7
 set var_w 120
 set var_nf 12
 set var_l 1
-set var_rows 5
-set bank_size {12 17}
-set bank_w {40 80}
-set bank_nf {4 8}
+set rb_w 0.35
+set rb_l 100
+set centre_size 9
+set bank_size {8 11.3}
+set bank_w {16 32}
+set bank_nf {2 4}
 set bank_l 0.5
 set pd_w 1
 set pu_w 0.35
 set pu_l 200
-set pu_segments 2
 
-if {$pair_nf % 8 || $cc_count % 2 || (2 * $var_count) % $var_rows || (2 * $var_count / $var_rows) % 2} {
-    error "pair fingers must split into four even units, coupling capacitors into two columns a side, varactors into rows of an even group count"
+# varactor gates along a side's rows, bottom to top, an and af near and far of group a, bn and bf of b
+# each kind centres one row, so both groups share one centroid
+set var_patterns {
+    {bf af bn an bn af bf}
+    {af bf an bn an bf af}
+    {an bn af bf af bn an}
+    {bn an bf af bf an bn}
+}
+
+if {$pair_nf % 8 || $cc_count % 2} {
+    error "pair fingers must split into four even units, coupling capacitors into two columns a group"
+}
+foreach kind {an af bn bf} {
+    if {[llength [lsearch -all [concat {*}$var_patterns] $kind]] != $var_count} {
+        error "the varactor rows must hold $var_count devices of kind $kind a side"
+    }
 }
 
 # drawing units and vias
@@ -156,23 +167,6 @@ proc tie_dummy {x y j i nf w l type side} {
     rect m1 [expr {$xs - 0.115}] $y [expr {$xs + 0.115}] $yp
 }
 
-# well tap along a horizontal line inside the varactor well
-proc ntap_line {x0 x1 y} {
-    rect mvnsd $x0 [expr {$y - 0.35}] $x1 [expr {$y + 0.35}]
-    box values [um $x0] [um [expr {$y - 0.085}]] [um $x1] [um [expr {$y + 0.085}]]
-    paint mvnsc
-    box grow e 0.08um
-    box grow w 0.08um
-    paint li
-}
-
-# contacts from a tap up to metal3
-proc tap_drop {x y {w 0.5}} {
-    mcon $x $y $w 0.17
-    via1 $x $y $w 0.26
-    via2 $x $y $w 0.28
-}
-
 set nmv sky130_fd_pr__nfet_g5v0d10v5
 set pmv sky130_fd_pr__pfet_g5v0d10v5
 set mim sky130_fd_pr__cap_mim_m3_1
@@ -195,8 +189,8 @@ set dnw_hx [expr {$pair_hx + 1.6}]
 set dnw_hy [expr {$pair_hy + 1.6}]
 set tp_strap [expr {$pair_x - $dnw_hx - 2.0}]
 set tn_strap [expr {$pair_x + $dnw_hx + 2.0}]
-set gn_column [expr {$pair_x - $dnw_hx - 3.5}]
-set gp_column [expr {$pair_x + $dnw_hx + 3.5}]
+set gp_column [expr {$pair_x - $dnw_hx - 3.5}]
+set gn_column [expr {$pair_x + $dnw_hx + 3.5}]
 array set pair_bus {}
 set pair_rows {{A B B A} {B A A B}}
 foreach units $pair_rows side {-1 1} {
@@ -254,7 +248,7 @@ foreach xt [list $tp_strap $tn_strap] {
     rect m4 [expr {$xt - 0.8}] [expr {$pair_y - $pair_dy - 3.6}] [expr {$xt + 0.8}] [expr {$pair_y + $pair_dy + 3.6}]
 }
 
-# gate buses, gn down the p side and gp down the n side to the channel
+# gate buses, one column each down to the channel
 foreach side {-1 1} {
     foreach net {gp gn} far {0 1} column [list $gp_column $gn_column] {
         set ybus [expr {$pair_y + $side * ($dnw_hy + 1.3 + $far * 1.0)}]
@@ -273,7 +267,116 @@ box values [um [expr {$pair_x - $dnw_hx}]] [um [expr {$pair_y - $dnw_hy}]] [um [
 sky130::mvdeep_nwell_draw
 mcon $pair_x [expr {$pair_y - $dnw_hy - 0.03}] 1.0 0.17
 
-# coupling capacitor blocks, two columns of units a side, sized first since the varactors centre on them
+# varactor rows, wells interleaved P N N P so that both sides share one centroid
+# each row is one generator device, a group of fingers per varactor and a dummy at each end
+# n rows take the p rows' patterns onto the other side's trunks
+set var_fw [expr {$var_w / $var_nf}]
+set var_rows [llength $var_patterns]
+set var_group [llength [lindex $var_patterns 0]]
+set var_row_nf [expr {$var_group * $var_nf + 2}]
+# contacts on the middle fifth of each strip halve the gates' coupling to the well
+# and cost little, since a varactor draws almost no current through its strips
+device core_var_row $pmv w $var_fw l $var_l nf $var_row_nf guard 0 viasrc 10 viadrn 10 diffcov 20
+
+load vco_core -silent
+set var_y0 60
+set var_pitch 16.5
+set var_hx [expr {[strip $var_row_nf $var_row_nf $var_l] + 0.745}]
+set var_hy 6.0
+set trunk_x [expr {$var_hx + 1.7}]
+set trunk_pitch 1.2
+
+# gate kinds, net a side, strap side and bus offset
+array set kind_net {an,-1 vpa af,-1 vma bn,-1 vpb bf,-1 vmb an,1 vna af,1 vma bn,1 vnb bf,1 vmb}
+array set kind_side {an 1 bn 1 af -1 bf -1}
+array set kind_bus {an 0.7 bn 1.5 af 0.7 bf 1.5}
+
+# trunks from the array outwards: well, far gates, near gate b, near gate a
+array set trunk {}
+foreach side {-1 1} well {wp wn} {
+    foreach net [list $well $kind_net(af,$side) $kind_net(bf,$side) $kind_net(bn,$side) $kind_net(an,$side)] k {0 1 2 3 4} {
+        set trunk($net,$side) [expr {$side * ($trunk_x + $k * $trunk_pitch)}]
+    }
+}
+array set trunk_y {}
+array set row_y {-1 {} 1 {}}
+
+set side_rows {0 0}
+for {set k 0} {$k < 2 * $var_rows} {incr k} {
+    set y [expr {$var_y0 + $k * $var_pitch}]
+    set p_row [expr {$k % 4 == 0 || $k % 4 == 3}]
+    set side [expr {$p_row ? -1 : 1}]
+    set well [expr {$p_row ? "wp" : "wn"}]
+    set index [lindex $side_rows $p_row]
+    lset side_rows $p_row [expr {$index + 1}]
+    set pattern [lindex $var_patterns $index]
+    if {[llength $pattern] != $var_group} {
+        error "every varactor row must hold $var_group groups"
+    }
+    place core_var_row 0 $y
+    lappend row_y($side) $y
+    set nf $var_row_nf
+
+    # every strip is on the well through one narrow bar, since metal over the gates adds to the varactor's fixed part
+    for {set i 0} {$i <= $nf} {incr i} {
+        via1 [strip $i $nf $var_l] $y 0.26 0.26 v
+    }
+    set xe $trunk($well,$side)
+    rect m2 [expr {min(-$var_hx - 0.3, $xe - 0.3)}] [expr {$y - 0.18}] [expr {max($var_hx + 0.3, $xe + 0.3)}] [expr {$y + 0.18}]
+    foreach xt [list [expr {-$var_hx}] $var_hx] {
+        via1 $xt $y 0.26 1.0 v
+        mcon $xt $y 0.17 1.0
+    }
+    via2 $xe $y 0.28 1.0
+    lappend trunk_y($well,$side) $y
+    box values [um [expr {-$var_hx}]] [um [expr {$y - $var_hy}]] [um $var_hx] [um [expr {$y + $var_hy}]]
+    sky130::mvnwell_draw
+
+    # gate bars on both sides, near gates strapped up and far gates down
+    array unset reach
+    for {set group 0} {$group < $var_group} {incr group} {
+        set j0 [expr {1 + $group * $var_nf}]
+        set j1 [expr {$j0 + $var_nf - 1}]
+        set kind [lindex $pattern $group]
+        set s $kind_side($kind)
+        gate_bar 0 $y $j0 $j1 $nf $var_fw $var_l $pmv [expr {-$s}]
+        set yb [gate_bar 0 $y $j0 $j1 $nf $var_fw $var_l $pmv $s]
+        set ybus [expr {$y + $s * ($var_hy + $kind_bus($kind))}]
+        set xb [expr {([finger $j0 $nf $var_l] + [finger $j1 $nf $var_l]) / 2.0}]
+        rect m1 [expr {$xb - 0.15}] [expr {min($yb, $ybus)}] [expr {$xb + 0.15}] [expr {max($yb, $ybus)}]
+        via1 $xb $ybus 0.26 0.26 v
+        lappend reach($kind) $xb
+    }
+    foreach s {-1 1} {
+        tie_dummy 0 $y 0 0 $nf $var_fw $var_l $pmv $s
+        tie_dummy 0 $y [expr {$nf - 1}] $nf $nf $var_fw $var_l $pmv $s
+    }
+    foreach kind {an bn af bf} {
+        set net $kind_net($kind,$side)
+        set ybus [expr {$y + $kind_side($kind) * ($var_hy + $kind_bus($kind))}]
+        set xe $trunk($net,$side)
+        set xs [lsort -real [concat $reach($kind) $xe]]
+        rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$ybus - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$ybus + 0.25}]
+        via2 $xe $ybus
+        lappend trunk_y($net,$side) $ybus
+    }
+}
+
+# substrate taps between the rows, on vss, railed out to the outer ring
+set var_taps {}
+for {set k 0} {$k <= 2 * $var_rows} {incr k} {
+    set y [expr {$var_y0 + ($k - 0.5) * $var_pitch}]
+    tap_line [expr {-$var_hx}] $y $var_hx $y
+    mcon 0 $y [expr {2 * $var_hx - 1}] 0.17
+    lappend var_taps $y
+}
+set var_top [expr {$var_y0 + (2 * $var_rows - 0.5) * $var_pitch}]
+set var_bottom [expr {$var_y0 - 0.5 * $var_pitch}]
+set var_centre [expr {($var_top + $var_bottom) / 2.0}]
+
+# coupling capacitors, two blocks a side, group a above group b
+# the generator joins a block's bottom plates on metal4, so each group is a block of its own
+# b's plates pass under a's trunk on metal2
 set cc_ny [expr {$cc_count / 2}]
 device core_cc $mim w $cc_size l $cc_size nx 2 ny $cc_ny
 device core_cc_unit $mim w $cc_size l $cc_size
@@ -282,121 +385,66 @@ lassign $half(core_cc) cc_hx cc_hy
 lassign $half(core_cc_unit) cu_hx cu_hy
 set cc_pitch_x [expr {2 * $cu_hx + 1.2}]
 set cc_pitch_y [expr {2 * $cu_hy + 1.2}]
-
-# tank spines on metal5 run between the tap capacitors and the coupling blocks
-set cap_floor 3.0
-set spine_y [expr {$cap_floor + $ca_size + 5.0}]
-set var_centre [expr {$spine_y + 4.0 + $cc_hy}]
-
-# varactor rows in one well on vt, each row p n n p or n p p n, so both sides share one centroid
-set var_fw [expr {$var_w / $var_nf}]
-set var_group [expr {2 * $var_count / $var_rows}]
-set var_row_nf [expr {$var_group * $var_nf + 2}]
-# contacts cover only the middle fifth of each strip, which halves the gates' coupling to vt
-# and costs little, since in accumulation and depletion the varactor draws almost nothing through them
-device core_var_row $pmv w $var_fw l $var_l nf $var_row_nf guard 0 viasrc 10 viadrn 10 diffcov 20
-
-load vco_core -silent
-set var_pitch 14.5
-set var_y0 [expr {$var_centre - ($var_rows - 1) * $var_pitch / 2.0}]
-set var_hx [expr {[strip $var_row_nf $var_row_nf $var_l] + 0.745}]
-set var_bus [expr {[pad_y $var_fw $pmv] + 0.78}]
-set trunk_x [expr {$var_hx + 1.7}]
-array set trunk_y {}
-for {set k 0} {$k < $var_rows} {incr k} {
-    set y [expr {$var_y0 + $k * $var_pitch}]
-    set p_first [expr {$k % 2 == 0}]
-    place core_var_row 0 $y
-    set nf $var_row_nf
-
-    # every strip on vt through one narrow bar, since metal over the gates adds to the fixed part
-    for {set i 0} {$i <= $nf} {incr i} {
-        via1 [strip $i $nf $var_l] $y 0.26 0.26 v
-    }
-    rect m2 [expr {-$var_hx}] [expr {$y - 0.18}] $var_hx [expr {$y + 0.18}]
-    foreach xt [list [expr {-$var_hx}] $var_hx] {
-        via1 $xt $y 0.26 0.26 v
-        mcon $xt $y 0.17 0.5
-    }
-
-    # gates: p groups strapped on top and up to the vp bus, n groups on the bottom and down to the vn bus
-    set bus(vp) [expr {$y + $var_bus}]
-    set bus(vn) [expr {$y - $var_bus}]
-    set reach(vp) {}
-    set reach(vn) {}
-    for {set group 0} {$group < $var_group} {incr group} {
-        set j0 [expr {1 + $group * $var_nf}]
-        set j1 [expr {$j0 + $var_nf - 1}]
-        set net [expr {(min($group, $var_group - 1 - $group) % 2 == 0) == $p_first ? "vp" : "vn"}]
-        set s [expr {$net eq "vp" ? 1 : -1}]
-        set yb [gate_bar 0 $y $j0 $j1 $nf $var_fw $var_l $pmv $s]
-        set xb [expr {([finger $j0 $nf $var_l] + [finger $j1 $nf $var_l]) / 2.0}]
-        rect m1 [expr {$xb - 0.15}] [expr {min($yb, $bus($net))}] [expr {$xb + 0.15}] [expr {max($yb, $bus($net))}]
-        via1 $xb $bus($net) 0.26 0.26 v
-        lappend reach($net) $xb
-    }
-    foreach s {-1 1} {
-        tie_dummy 0 $y 0 0 $nf $var_fw $var_l $pmv $s
-        tie_dummy 0 $y [expr {$nf - 1}] $nf $nf $var_fw $var_l $pmv $s
-    }
-    foreach net {vp vn} side {-1 1} {
-        set xe [expr {$side * $trunk_x}]
-        set xs [lsort -real [concat $reach($net) $xe]]
-        rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$bus($net) - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$bus($net) + 0.25}]
-        via2 $xe $bus($net)
-        lappend trunk_y($side) $bus($net)
-    }
-}
-
-# one well with its tap ring, and taps between the rows, all on vt
-set var_top [expr {$var_y0 + ($var_rows - 0.5) * $var_pitch}]
-set var_bottom [expr {$var_y0 - 0.5 * $var_pitch}]
-box values [um [expr {-$var_hx}]] [um $var_bottom] [um $var_hx] [um $var_top]
-sky130::mvnwell_draw
-for {set k 1} {$k < $var_rows} {incr k} {
-    ntap_line [expr {-$var_hx}] $var_hx [expr {$var_y0 + ($k - 0.5) * $var_pitch}]
-}
-
-# gate trunks on metal3 beside the well
-foreach side {-1 1} {
-    set xt [expr {$side * $trunk_x}]
-    set ys [lsort -real $trunk_y($side)]
-    rect m3 [expr {$xt - 0.25}] [expr {[lindex $ys 0] - 0.5}] [expr {$xt + 0.25}] [expr {[lindex $ys end] + 0.5}]
-}
-
-# coupling blocks, bottom plates merged on metal3 into the gate trunk
+# the blocks' end vias meet on one row between them
+set cc_dy [expr {$cc_hy + 1.6}]
+set cc_top [expr {$var_centre + $cc_dy + $cc_hy}]
 array set cc_column {}
 foreach side {-1 1} orient {0 h} {
-    set edge [expr {$side * ($trunk_x + 0.7)}]
+    set near_a $kind_net(an,$side)
+    set near_b $kind_net(bn,$side)
+    set edge [expr {$trunk($near_a,$side) + $side * 1.6}]
     set xc [expr {$edge + $side * $cc_hx}]
-    place core_cc $xc $var_centre $orient
-    rect m3 [expr {$xc - $cc_hx}] [expr {$var_centre - $cc_hy}] [expr {$xc + $cc_hx}] [expr {$var_centre + $cc_hy}]
-    rect m3 $edge [expr {$var_centre - $cc_hy}] [expr {$side * ($trunk_x - 0.25)}] [expr {$var_centre + $cc_hy}]
+    set ya [expr {$var_centre + $cc_dy}]
+    set yb [expr {$var_centre - $cc_dy}]
+    foreach yc [list $ya $yb] {
+        place core_cc $xc $yc $orient
+        rect m3 [expr {$xc - $cc_hx}] [expr {$yc - $cc_hy}] [expr {$xc + $cc_hx}] [expr {$yc + $cc_hy}]
+    }
+    rect m3 $edge [expr {$ya - $cc_hy}] [expr {$trunk($near_a,$side) - $side * 0.25}] [expr {$ya + $cc_hy}]
+    # jumpers at the other side's row centres, where metal2 is free outside the array
+    foreach y $row_y([expr {-$side}]) {
+        if {abs($y - $yb) > $cc_hy - 1.0} {
+            continue
+        }
+        set xv [expr {$trunk($near_a,$side) + $side * 1.225}]
+        rect m3 [expr {$trunk($near_a,$side) + $side * 0.85}] [expr {$y - 0.6}] $edge [expr {$y + 0.6}]
+        via2 $xv $y 0.28 1.0
+        rect m2 $xv [expr {$y - 0.5}] $trunk($near_b,$side) [expr {$y + 0.5}]
+        via2 $trunk($near_b,$side) $y 0.28 1.0
+        lappend trunk_y($near_b,$side) $y
+    }
     # capm sits 0.73 um off the unit's centre, towards the side away from its contact strip
     foreach column {0 1} {
         set xu [expr {$xc + (2 * $column - 1) * $cc_pitch_x / 2.0 - $side * 0.73}]
         lappend cc_column($side) $xu
         # via4 may not sit on the plate contacts, so it lands between the units and past the ends
-        for {set n 0} {$n <= $cc_ny} {incr n} {
-            set yu [expr {$var_centre + ($n - $cc_ny / 2.0) * $cc_pitch_y}]
-            if {$n == 0} {
-                set yu [expr {$yu - 1.6}]
-                rect m4 [expr {$xu - 0.78}] [expr {$yu - 0.78}] [expr {$xu + 0.78}] [expr {$yu + 2.595}]
-            } elseif {$n == $cc_ny} {
-                set yu [expr {$yu + 1.6}]
-                rect m4 [expr {$xu - 0.78}] [expr {$yu - 2.595}] [expr {$xu + 0.78}] [expr {$yu + 0.78}]
-            } else {
-                rect m4 [expr {$xu - 0.78}] [expr {$yu - 0.995}] [expr {$xu + 0.78}] [expr {$yu + 0.995}]
+        foreach yc [list $ya $yb] {
+            for {set n 0} {$n <= $cc_ny} {incr n} {
+                set yu [expr {$yc + ($n - $cc_ny / 2.0) * $cc_pitch_y}]
+                if {$n == 0} {
+                    set yu [expr {$yu - 1.6}]
+                    rect m4 [expr {$xu - 0.78}] [expr {$yu - 0.78}] [expr {$xu + 0.78}] [expr {$yu + 2.595}]
+                } elseif {$n == $cc_ny} {
+                    set yu [expr {$yu + 1.6}]
+                    rect m4 [expr {$xu - 0.78}] [expr {$yu - 2.595}] [expr {$xu + 0.78}] [expr {$yu + 0.78}]
+                } else {
+                    rect m4 [expr {$xu - 0.78}] [expr {$yu - 0.995}] [expr {$xu + 0.78}] [expr {$yu + 0.995}]
+                }
+                via4 $xu $yu
             }
-            via4 $xu $yu
         }
     }
     set cc_outer($side) [expr {$xc + $side * $cc_hx}]
 }
-set cc_top [expr {$var_centre + $cc_hy + 2.5}]
 
 # columns that come down into the channel: x, net, top
 set above {}
+foreach key [array names trunk_y] {
+    lassign [split $key ,] net side
+    set ys [lsort -real $trunk_y($key)]
+    rect m3 [expr {$trunk($net,$side) - 0.25}] [lindex $ys 0] [expr {$trunk($net,$side) + 0.25}] [expr {[lindex $ys end] + 0.5}]
+    lappend above [list $trunk($net,$side) $net [lindex $ys 0]]
+}
 lappend above [list $gp_column gp [expr {$pair_y + $dnw_hy + 1.3}]]
 lappend above [list $gn_column gn [expr {$pair_y + $dnw_hy + 2.3}]]
 set y [expr {$pair_y - $dnw_hy - 0.03}]
@@ -417,7 +465,7 @@ proc cap_cell {size} {
     return $cell
 }
 
-# edge is the cell's inner edge, the returned value its outer edge
+# x is the cell's inner edge, the returned value its outer edge
 set tank_via {}
 proc cap_at {size edge y side top bottom} {
     global half above tank_via
@@ -437,38 +485,49 @@ proc cap_at {size edge y side top bottom} {
         rect m4 [expr {$xo - 0.8}] [expr {$yt + 1.8}] [expr {$xo + 0.8}] [expr {$yt + 2.6}]
         via3 $xo [expr {$yt + 2.2}]
         lappend above [list $xo $top [expr {$yt + 2.2}]]
-        set hx [expr {$hx + 2.3}]
     }
     rect m3 [expr {$xm - 0.5}] [expr {$y - $hy}] [expr {$xm + 0.5}] [expr {$y - $hy + 0.5}]
     lappend above [list $xm $bottom [expr {$y - $hy + 0.5}]]
     return [expr {$xc + $side * $hx}]
 }
 
-# tap capacitor next to the pair, then the bank, then the gate's capacitor to ground
-array set band_outer {}
-foreach side {-1 1} tank {tp tn} gate {gn gp} bank_net {p n} {
-    set column [expr {$side < 0 ? $gn_column : $gp_column}]
+set cap_floor 3.0
+foreach side {-1 1} tank {tp tn} gate {gn gp} own {gp gn} bank_net {p n} {
+    set column [expr {$side < 0 ? $gp_column : $gn_column}]
     set edge [expr {$column + $side * 1.0}]
-    set y [expr {$cap_floor + [lindex $half([cap_cell $ca_size]) 1]}]
-    set edge [expr {[cap_at $ca_size $edge $y $side $tank $gate] + $side * 2.0}]
+    set size $ca_size
+    cap_at $size $edge [expr {$cap_floor + [lindex $half([cap_cell $size]) 1]}] $side $tank $gate
+    set edge [expr {$trunk($kind_net(an,$side),$side) + $side * 0.7}]
     foreach size $bank_size bit {0 1} {
         set y [expr {$cap_floor + [lindex $half([cap_cell $size]) 1]}]
         set edge [expr {[cap_at $size $edge $y $side $tank bl$bit$bank_net] + $side * 2.0}]
     }
     set y [expr {$cap_floor + [lindex $half([cap_cell $cb_size]) 1]}]
-    set band_outer($side) [cap_at $cb_size $edge $y $side $gate vss]
+    cap_at $cb_size $edge $y $side $own vss
 }
 
-# tank spines on metal5, from the outer coupling column to the pair's drain strap
+# centring capacitor between the spines, top plate on tp
+set centre_cell [cap_cell $centre_size]
+lassign $half($centre_cell) hx hy
+set spine_y 43
+place $centre_cell 0 $spine_y
+set xl [expr {-$hx + 0.2}]
+rect m4 [expr {$xl - 2.6}] [expr {$spine_y - 0.8}] [expr {$xl + 0.2}] [expr {$spine_y + 0.8}]
+via4 [expr {$xl - 1.7}] $spine_y
+rect m4 [expr {$hx - 0.5}] [expr {$spine_y - 0.8}] [expr {$hx + 2.6}] [expr {$spine_y + 0.8}]
+via4 [expr {$hx + 1.7}] $spine_y
+set spine_end(-1) [expr {$xl - 1.7}]
+set spine_end(1) [expr {$hx + 1.7}]
+
+# tank spines on metal5
 foreach side {-1 1} net {tp tn} strap [list $tp_strap $tn_strap] {
     set outer [lindex [lsort -real $cc_column($side)] [expr {$side < 0 ? 0 : "end"}]]
-    rect m5 [expr {$outer - 1.5}] [expr {$spine_y - 1.5}] [expr {$outer + 1.5}] [expr {$spine_y + 1.5}]
-    rect m5 $outer [expr {$spine_y - 1.5}] [expr {$strap + $side * 1.0}] [expr {$spine_y + 1.5}]
+    rect m5 [expr {$outer - $side * 1.5}] [expr {$spine_y - 1.5}] [expr {$spine_end($side) - $side * 0.8}] [expr {$spine_y + 1.5}]
     foreach xu $cc_column($side) {
-        rect m5 [expr {$xu - 1.5}] [expr {$spine_y - 1.5}] [expr {$xu + 1.5}] [expr {$var_centre + $cc_hy + 2.5}]
+        rect m5 [expr {$xu - 1.5}] [expr {$spine_y - 1.5}] [expr {$xu + 1.5}] [expr {$cc_top + 2.5}]
     }
     via4 $strap $pair_y 1.18 [expr {2 * $pair_dy + 5.0}]
-    rect m5 [expr {$strap - 1.0}] [expr {$pair_y - $pair_dy - 3.0}] [expr {$strap + 1.0}] [expr {$spine_y + 1.5}]
+    rect m5 [expr {$strap - 1.0}] [expr {$pair_y - $pair_dy - 3.0}] [expr {$strap + 1.0}] $spine_y
     foreach item $tank_via {
         lassign $item name xv yv
         if {$name eq $net} {
@@ -476,6 +535,7 @@ foreach side {-1 1} net {tp tn} strap [list $tp_strap $tn_strap] {
         }
     }
 }
+
 
 proc res_cell {w l} {
     set cell core_res_[string map {. p} "${w}_$l"]
@@ -488,56 +548,35 @@ proc res_cell {w l} {
     return $cell
 }
 
-# resistors stand up the outer edges, innermost the varactor bias, whose top end goes straight into the coupling plates
-# the others bring both ends down into the channel, a long one as segments joined at alternate ends
+# long resistors stand up the outer edges, the low end into the channel and the high end brought down beside them
 set edge_res {
-    {-1 rb vb vp} {-1 rg gn vg} {-1 pu bl0p vdd} {-1 pu bl1p vdd}
-    {1 rb vb vn} {1 rg gp vg} {1 pu bl0n vdd} {1 pu bl1n vdd}
+    {-1 xpu0p pu bl0p vdd} {-1 xpu1p pu bl1p vdd} {-1 xrg1 rg gp vg} {-1 xrbpa rb vpa vb} {-1 xrbpb rb vpb vbh} {-1 xrwp rb wp vt} {-1 xrbma rb vma vb}
+    {1 xpu0n pu bl0n vdd} {1 xpu1n pu bl1n vdd} {1 xrg2 rg gn vg} {1 xrbna rb vna vb} {1 xrbnb rb vnb vbh} {1 xrwn rb wn vt} {1 xrbmb rb vmb vbh}
 }
-foreach side {-1 1} {
-    set edge_x($side) [expr {$side * (max(abs($cc_outer($side)), abs($band_outer($side))) + 2.5)}]
-}
+set edge_x(-1) [expr {$cc_outer(-1) - 3.0}]
+set edge_x(1) [expr {$cc_outer(1) + 3.0}]
 foreach item $edge_res {
-    lassign $item side kind low high
+    lassign $item side name kind low high
     set w [set ${kind}_w]
     set l [set ${kind}_l]
-    set count [expr {$kind eq "pu" ? $pu_segments : 1}]
-    set cell [res_cell $w [expr {$l / $count}]]
+    set cell [res_cell $w $l]
     lassign $half($cell) hx hy
+    set x [expr {$edge_x($side) + $side * $hx}]
+    set edge_x($side) [expr {$x + $side * ($hx + 2.2)}]
     set y [expr {1.5 + $hy}]
+    place $cell $x $y
     set yb [expr {$y - $hy + 1.28}]
     set yt [expr {$y + $hy - 1.28}]
-    set xs {}
-    for {set n 0} {$n < $count} {incr n} {
-        set x [expr {$edge_x($side) + $side * $hx}]
-        set edge_x($side) [expr {$x + $side * ($hx + 2.2)}]
-        place $cell $x $y
-        foreach ye [list $yb $yt] {
-            rect m1 [expr {$x - max(0.13, $w / 2.0 - 0.1)}] [expr {$ye - 0.9}] [expr {$x + max(0.13, $w / 2.0 - 0.1)}] [expr {$ye + 0.9}]
-            via1 $x $ye 0.26 1.2 v
-        }
-        if {$n > 0} {
-            set ye [expr {$n % 2 ? $yt : $yb}]
-            rect m2 [expr {min($x, $xp) - 0.13}] [expr {$ye - 0.2}] [expr {max($x, $xp) + 0.13}] [expr {$ye + 0.2}]
-        }
-        set xp $x
-        lappend xs $x
+    foreach ye [list $yb $yt] {
+        rect m1 [expr {$x - max(0.13, $w / 2.0 - 0.1)}] [expr {$ye - 0.9}] [expr {$x + max(0.13, $w / 2.0 - 0.1)}] [expr {$ye + 0.9}]
+        via1 $x $ye 0.26 1.2 v
     }
-    set x0 [lindex $xs 0]
-    via2 $x0 $yb 0.28 1.2
-    lappend above [list $x0 $low $yb]
-    if {$count % 2 == 0} {
-        via2 $x $yb 0.28 1.2
-        lappend above [list $x $high $yb]
-    } elseif {$high in {vp vn}} {
-        via2 $x $yt 0.28 1.2
-        rect m3 $x [expr {$yt - 0.4}] [expr {$cc_outer($side) - $side * 0.5}] [expr {$yt + 0.4}]
-    } else {
-        set xh [expr {$x - $side * 1.0}]
-        rect m2 [expr {min($x, $xh) - 0.13}] [expr {$yt - 0.2}] [expr {max($x, $xh) + 0.13}] [expr {$yt + 0.2}]
-        via2 $xh $yt
-        lappend above [list $xh $high $yt]
-    }
+    via2 $x $yb 0.28 1.2
+    lappend above [list $x $low $yb]
+    set xh [expr {$x - $side * 1.0}]
+    rect m2 [expr {min($x, $xh) - 0.13}] [expr {$yt - 0.2}] [expr {max($x, $xh) + 0.13}] [expr {$yt + 0.2}]
+    via2 $xh $yt
+    lappend above [list $xh $high $yt]
 }
 
 # the band switches hang below the channel, pins on metal3 columns up to the tracks
@@ -701,31 +740,7 @@ foreach net [array names track_x] {
 }
 
 
-
-# vt capacitor, one row of units over the coupling blocks
-# top plates run down past the units to a metal4 bar, and from there to the varactor well's ring
-device core_cvt $mim w $cvt_size l $cvt_size nx $cvt_count ny 1
-load vco_core -silent
-lassign $half(core_cvt) cvt_hx cvt_hy
-set cvt_y [expr {$cc_top + 4.0 + $cvt_hy}]
-place core_cvt 0 $cvt_y
-set cvt_bottom [expr {$cvt_y - $cvt_hy}]
-rect m3 [expr {-$cvt_hx}] $cvt_bottom $cvt_hx [expr {$cvt_y + $cvt_hy}]
-set vt_bar [expr {$cvt_bottom - 1.6}]
-set xs {}
-for {set n 0} {$n < $cvt_count} {incr n} {
-    set xu [expr {-$cvt_hx + $cu_hx + $n * $cc_pitch_x - 0.73}]
-    rect m4 [expr {$xu - 2.0}] [expr {$vt_bar - 0.5}] [expr {$xu + 2.0}] [expr {$cvt_bottom + 1.0}]
-    lappend xs $xu
-}
-rect m4 [expr {[lindex $xs 0] - 2.0}] [expr {$vt_bar - 0.5}] [expr {[lindex $xs end] + 2.0}] [expr {$vt_bar + 0.5}]
-foreach x {-20 0 20} {
-    via3 $x $vt_bar 1.0 0.8
-    rect m3 [expr {$x - 0.5}] $var_top [expr {$x + 0.5}] [expr {$vt_bar + 0.4}]
-    tap_drop $x $var_top 1.0
-}
-
-# outer substrate ring on vss
+# outer substrate ring on vss, with the varactor taps railed out to it
 select top cell
 lassign [box values] bx0 by0 bx1 by1
 set ring [list [expr {$bx0 * 0.005 - 2.5}] [expr {$by0 * 0.005 - 2.5}] [expr {$bx1 * 0.005 + 2.5}] [expr {$by1 * 0.005 + 2.5}]]
@@ -743,14 +758,11 @@ foreach {x0 y0 x1 y1} [list $rx0 $ry0 $rx1 $ry0 $rx0 $ry1 $rx1 $ry1 $rx0 $ry0 $r
         mcon $x0 [expr {($y0 + $y1) / 2}] 0.17 [expr {$y1 - $y0 - 1.0}]
     }
 }
+foreach y $var_taps {
+    rect m1 $rx0 [expr {$y - 0.2}] $rx1 [expr {$y + 0.2}]
+}
 rect m2 $rx0 [expr {$track(vss) - 0.2}] [lindex [lsort -real $track_x(vss)] 0] [expr {$track(vss) + 0.2}]
 via1 $rx0 $track(vss) 0.26 0.26 v
-
-# the vt capacitor's bottom plates up to the ring
-foreach x {-60 0 60} {
-    rect m3 [expr {$x - 0.5}] [expr {$cvt_y + $cvt_hy - 0.5}] [expr {$x + 0.5}] [expr {$ry1 + 0.3}]
-    tap_drop $x $ry1 1.0
-}
 
 # ports
 proc port_label {name layer x y} {
@@ -759,12 +771,11 @@ proc port_label {name layer x y} {
     port make
 }
 set outer [lindex [lsort -real $cc_column(-1)] 0]
-port_label tp m5 $outer $spine_y
+port_label tp m5 [expr {$outer - 0.5}] $spine_y
 set outer [lindex [lsort -real $cc_column(1)] end]
-port_label tn m5 $outer $spine_y
+port_label tn m5 [expr {$outer + 0.5}] $spine_y
 port_label tail m2 $pair_x [expr {$pair_y - $pair_dy}]
-port_label vt m4 0 $vt_bar
-foreach net {gp gn vg vb b0 b1 vdd vss} {
+foreach net {gp gn vg vb vbh vt b0 b1 wp wn vdd vss} {
     port_label $net m2 [expr {[lindex [lsort -real $track_x($net)] 0] - 0.1}] $track($net)
 }
 

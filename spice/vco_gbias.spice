@@ -1,4 +1,4 @@
-.subckt vco_gbias vdd vss vg vb vref
+.subckt vco_gbias vdd vss vg vb vbh vref
 
 * gate bias, replica of one pair device at high-mode density
 * the pair is 400 um at 3 mA, the replica 8 um at about 60 uA
@@ -7,13 +7,21 @@ xrep vg vg vs_rep vs_rep sky130_fd_pr__nfet_g5v0d10v5 w=8 nf=1 l=0.5 ad=2.4 as=2
 * sets the tail headroom, 0.35 V at typical
 xrh vs_rep vss vss sky130_fd_pr__res_high_po w=2 l=34
 
-* varactor gate and c-gm reference taps
-xr1 vdd vb vss sky130_fd_pr__res_high_po w=1 l=112
-xr2 vb vref vss sky130_fd_pr__res_high_po w=1 l=34
-xr3 vref vss vss sky130_fd_pr__res_high_po w=1 l=215
+* varactor diode replica, one finger of the varactor device
+* vb = vdd - 0.31 vd keeps the top of vt short of inversion at every corner
+* vbh = vdd - 0.09 vd puts the second varactor group's knee about 0.25 v higher
+* vref = vdd - 0.37 vd centres the c-gm over the two knees
+xdv vd vd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 nf=1 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xr1a vdd vbh vss sky130_fd_pr__res_high_po w=0.35 l=18
+xr1b vbh vb vss sky130_fd_pr__res_high_po w=0.35 l=44
+xr2 vb vref vss sky130_fd_pr__res_high_po w=0.35 l=12
+xr3 vref vd vss sky130_fd_pr__res_high_po w=0.35 l=126
+* diode current, 11 to 34 uA over the corners
+xrd vd vss vss sky130_fd_pr__res_high_po w=1 l=91
 
 * decoupling
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbh vbh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

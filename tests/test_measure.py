@@ -5,7 +5,7 @@ import pytest
 
 from wescgm.measure import (
     MeasureError, NoOscillation, amplitude, band_spread_db, crossings, drop_db, envelope,
-    frequency, read_wrdata, settle_time, spread_db, worst)
+    frequency, least_slope, read_wrdata, settle_time, spread_db, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 STEP = 5e-12
@@ -170,6 +170,25 @@ def test_drop_rejects():
         drop_db(0.0, 0.3)
     with pytest.raises(MeasureError):
         drop_db(0.3, float("nan"))
+
+
+def test_least_slope_known_curve():
+    # 100 MHz/V, then 50 MHz/V, then 200 MHz/V
+    pts = [(0.0, 700.0), (1.0, 800.0), (1.2, 810.0), (1.5, 870.0)]
+    assert least_slope(pts) == pytest.approx(50.0)
+    assert least_slope(list(reversed(pts))) == pytest.approx(50.0)
+
+
+def test_least_slope_sign():
+    assert least_slope([(0.0, 800.0), (1.0, 790.0), (2.0, 900.0)]) == pytest.approx(-10.0)
+    assert least_slope([(2.0, 900.0), (0.0, 800.0), (1.0, 790.0)]) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("pts", [[], [(0.0, 1.0)], [(0.0, 1.0), (0.0, 2.0)], [(0.0, 1.0), "x"],
+                                 [(0.0, 1.0), (1.0, float("nan"))], [(0.0, 1.0), (1.0,)]])
+def test_least_slope_rejects(pts):
+    with pytest.raises(MeasureError):
+        least_slope(pts)
 
 
 def test_worst_both_orders():

@@ -4,7 +4,7 @@ from wescgm import trim
 from wescgm.vco import MODES
 
 # bank capacitance per side at each band code, from the tank bench at tt
-STEPS_PF = [0.0, 0.28, 0.55, 0.83]
+STEPS_PF = [0.0, 0.121, 0.242, 0.363]
 REF_BAND = 1
 REF_SLOPE = 4
 TOLERANCE_HZ = 3e6

@@ -190,6 +190,24 @@ def drop_db(edge, mid):
     return 20 * math.log10(m / e)
 
 
+def least_slope(points):
+    pts = []
+    for p in points:
+        try:
+            x, y = (float(v) for v in p)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{p!r} is not a pair of numbers") from None
+        if not (math.isfinite(x) and math.isfinite(y)):
+            raise MeasureError(f"point {p!r} is not finite")
+        pts.append((x, y))
+    if len(pts) < 2:
+        raise MeasureError(f"{len(pts)} points, at least 2 needed for a slope")
+    pts.sort()
+    if any(b[0] == a[0] for a, b in zip(pts, pts[1:])):
+        raise MeasureError("two points share one abscissa")
+    return min((b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(pts, pts[1:]))
+
+
 def worst(values, key="max"):
     vals = [float(x) for x in values]
     if not vals:

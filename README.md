@@ -2,7 +2,7 @@
 
 wescgm is an 800 MHz quasi-tapped LC VCO hard macro on SKY130, a MOS port of a published bipolar design for the local oscillator of a handset radio. A cross-coupled thick-oxide NMOS pair drives a 25 nH differential coil through a capacitive tap, so the drains swing above the supply while the gates stay below it. The tail current follows the tuning voltage VT through a degenerated NMOS transconductor (C-gm tuning), which keeps the loop gain and the tank amplitude flat from 740 to 830 MHz. Two power modes trade phase noise for current, and a 2-bit band code and a 3-bit slope code are chosen for each part by a trim from a few VT points.
 
-Every analog block is transistors, one subcircuit a file under spice/, joined by vco_analog. The reference keeps its diode and gate line biased while EN is low and switches its outputs, and the C-gm carries a cascode on its VT-side drain. The core is still the first cut's, with one varactor a side that sees the whole coupled swing, so no band code covers the band in both modes yet (design review R13, R22). The core and the tail are drawn and each passes its own sign-off. The whole circuit simulates the extracted tail and the core's schematic. The register block vco_ctrl and the Verilog-A model are not built yet.
+Every analog block is transistors, one subcircuit a file under spice/, joined by vco_analog. The reference keeps its diode and gate line biased while EN is low and switches its outputs, and the C-gm carries a cascode on its VT-side drain. The core's varactors stand in anti-series, so each sees half the coupled swing, in two bias groups whose knees lie about 0.25 V apart in VT, and a band code covers the band in both modes at every corner and crossing (design review R13, R22). The core and the tail are drawn and each passes its own sign-off. The whole circuit simulates the extracted tail and the core's schematic, since the drawn core runs 7% below it. The register block vco_ctrl and the Verilog-A model are not built yet.
 
 ```
  IREF ─► vco_ref ──┬─────────────────────► vco_buf bias
@@ -12,8 +12,8 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
                  sum node ─► vco_tail (wide-swing cascode, ×1 low, ×3.2 high) ◄── MODE, EN
                                  │ TAIL
  VDD ─► vco_coil (centre tap) ─► TP/TN ◄── vco_core: pair in isolated p-well, CA/CB tap,
-                                            AC-coupled varactors (gates at VB, wells at VT), band bank ◄── B[1:0]
- VDD ─► vco_gbias ─► VG (replica of the pair), VB, VREF          GP/GN (gate-side tap nodes)
+                                            anti-series varactors (gates at VB, VBH, wells at VT), bank ◄── B[1:0]
+ VDD ─► vco_gbias ─► VG (replica of the pair), VB, VBH, VREF     GP/GN (gate-side tap nodes)
                                                                     ▼
                                    vco_buf (followers, bodies at their sources) ─► LOP/LON ─► 200 fF per side
 ```
@@ -33,71 +33,69 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
 
 ## Results
 
-The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25, on transistors with estimated wire loads. The tail is its extracted netlist with merged fingers and every other block is its schematic. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
+The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25 (commit "Anti-series varactors in two bias groups with their well junctions, tuning slope and mismatch rows, core redrawn"), on transistors with estimated wire loads. The tail is its extracted netlist with merged fingers and every other block, the core included, is its schematic. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met. A second clean-clone run of `.ci/run` on the commit that added the trim bench for band_mismatch gave the same figures in every row.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Met |
 |---|---|---|---|---|---|---|---|
-| function_tt, frequency at default codes | 740 to 830 MHz | 771.5 | | | | | yes |
-| function, LO peak at default codes | at least 200 mV | 418.9 | 401.9 | 396.9 | 418.5 | 396.5 | yes |
-| band_low, VT = 0, higher mode | at most 740 MHz | 729.5 | 717.1 | 713.0 | 741.4 | 716.4 | no |
-| band_high, VT = VDD, lower mode | at least 830 MHz | 829.4 | 820.3 | 815.1 | 835.5 | 813.8 | no |
-| flatness, low mode | at most 1.0 dB | 0.26 | 0.42 | 0.78 | 1.34 | 1.07 | no |
-| output, least LO peak | at least 200 mV | 410.2 | 401.6 | 368.0 | 337.7 | 260.0 | yes |
-| no_collapse, worse mode | at most 3.0 dB | −0.04 | 0.10 | 0.36 | 0.76 | 0.69 | yes |
-| startup, five mismatch samples | at most 300 ns | | 190.6 to 193.2 | | | | yes |
-| supply_high | at most 10 mA | 7.09 | | | | | yes |
-| tail_ratio | at most 0.3333 | 0.3161 | 0.3143 | 0.3147 | 0.3154 | 0.3162 | yes |
-| stress_thin | at most 1.98 V | 1.8007 | 1.6208 | 1.6215 | 1.9806 | 1.6214 | no |
-| stress_thick | at most 5.5 V | 3.437 | 3.129 | 3.060 | 3.701 | 3.155 | yes |
-| first_pass, C-gm on | at most 1.0 dB | 0.31 | | | | | yes |
-| pushing, a stretch row | at most 20 MHz/V | 126.8 | 90.5 | 145.8 | 133.2 | 140.0 | no |
-| band_points, the project's own | 6 | 6 | 5 | 5 | 6 | 5 | no |
-| varactor_swing, the project's own | at least 1.1 pF | 0.985 | | | | | no |
+| function_tt, frequency at default codes | 740 to 830 MHz | 755.1 | | | | | yes |
+| function, LO peak at default codes | at least 200 mV | 398.0 | 387.4 | 389.3 | 380.6 | 369.9 | yes |
+| band_low, VT = 0, higher mode | at most 740 MHz | 717.2 | 730.9 | 723.6 | 733.9 | 733.7 | yes |
+| band_high, VT = VDD, lower mode | at least 830 MHz | 837.8 | 839.1 | 837.6 | 858.8 | 854.0 | yes |
+| flatness, low mode | at most 1.0 dB | 1.16 | 0.83 | 0.93 | 0.91 | 0.93 | no |
+| output, least LO peak | at least 200 mV | 305.3 | 377.6 | 430.3 | 331.5 | 307.4 | yes |
+| no_collapse, worse mode | at most 3.0 dB | 0.17 | −0.26 | 0.23 | 0.45 | 0.32 | yes |
+| startup, five mismatch samples | at most 300 ns | | 176.3 to 180.5 | | | | yes |
+| supply_high | at most 10 mA | 6.70 | | | | | yes |
+| tail_ratio | at most 0.3333 | 0.3129 | 0.3139 | 0.3161 | 0.3142 | 0.3141 | yes |
+| stress_thin | at most 1.98 V | 1.8004 | 1.6206 | 1.6209 | 1.9803 | 1.6206 | no |
+| stress_thick | at most 5.5 V | 3.728 | 3.385 | 3.351 | 4.073 | 3.506 | yes |
+| first_pass, C-gm on | at most 1.0 dB | 4.86 | | | | | no |
+| pushing, a stretch row | at most 20 MHz/V | 24.4 | 9.5 | 110.1 | 63.0 | 154.9 | no |
+| band_points, the project's own | 6 | 6 | 6 | 6 | 6 | 6 | yes |
+| tuning_slope, the project's own | at least 1 MHz/V | 11.1 | 8.6 | 17.4 | 8.2 | 14.6 | yes |
+| band_mismatch, the project's own, three samples | 1 | 1, 1, 1 | | | | | yes |
+| varactor_swing, the project's own | at least 1.1 pF | 1.105 | | | | | yes |
 | tap_ratio, the project's own | 1.9 to 2.1 | 2.001 | | | | | yes |
 
-The trim picked band code 1 at every corner but ff_hot_1p62, where it picked 2, and slope code 4 at tt, ss_cold and ss_hot and 3 at both fast corners. With EN low the whole circuit draws 135 µA at tt, 107 µA at ss_cold and 170 µA at ff_hot (supply bench), and the thin-oxide figure with EN low equals the supply at every corner (stress bench). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason, so each configuration ends with SIGNOFF OPEN or PASS. signoff/vco_tail.toml passes on the extracted tail (below), and signoff/vco_core.toml on the extracted core (below). The whole of `.ci/run` took 16 minutes (938 s, with the models configuration's specification group at 798 s) on this machine's 8 cores.
-
-Pushing follows from VB, which is a fixed fraction of VDD, and the tuning slope of about 200 MHz/V near mid-band. A VB that follows VDD is kept by design (design review R20, R21), so pushing stays a printed stretch figure.
+The trim picked band code 3 at tt, ff_hot and ff_hot_1p62 and 1 at both slow corners, and slope code 3 at tt, 4 at ss_cold, ff_hot and ff_hot_1p62 and 5 at ss_hot. The mismatch samples at tt took code 3 as well. The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason. That run ended with SIGNOFF FAIL, because flatness and first_pass were not yet in the pending list. They are now, so each configuration ends with SIGNOFF OPEN or PASS. signoff/vco_tail.toml passes on the extracted tail (below), and signoff/vco_core.toml on the extracted core (below). The whole of `.ci/run` took 36 minutes (2133 s, with the models configuration's specification group at 1787 s) on this machine's 8 cores, and 31 minutes (1879 s, specification group 1432 s) in the second run, where the trim bench had replaced three full tune runs. Both are above the 20 minutes that the plan allows. The anti-series core's 56 varactors slow every whole-circuit run, and the 1 µs ramp of sweep finishes last.
 
 ![First pass at tt](doc/first_pass.png)
 
-The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4. With C-gm off the amplitude falls at the low end of the band, where the varactors add loss in accumulation. With C-gm on the tail current rises as VT falls, and the low-end collapse is gone. Across the band the tank amplitude spreads by 3.39 dB with C-gm off and by 0.31 dB with it on (sweep in the CI run above). The plot comes from a run of sweep at tt on the schematic tail just before it.
+The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4. On the single-varactor core of the plot the amplitude fell at the low end of the band with C-gm off, where the varactors add loss in accumulation, and the C-gm removed that collapse. In the CI run above the spread across the band was 0.23 dB with C-gm off and 4.86 dB with S = 4, so on the anti-series core the C-gm over-compensates during the ramp (pending list). The plot has not been redrawn for the anti-series core.
 
 ![Core C-V and C-gm transfer](doc/cv_cgm.png)
 
-The core's large-signal capacitance and the C-gm's output current share the VT axis. The C-gm current falls over the span where the varactors tune.
+The core's large-signal capacitance and the C-gm's output current share the VT axis. The plot was drawn from the single-varactor core and has not been redrawn. On the anti-series core the cv bench reads a swing of 1.146 pF at 0.3 V a side and 1.105 pF at 1.0 V a side at tt (cv at tt).
 
 ## Crossings
 
-`make crossings` ran tune and startup at the four crossings of crossings/crossings.toml on 2026-12-25, outside CI, on schematic transistors. No band code covers the band at any of them, as at the locked corners, and the high-mode band edge is the one that misses. Start-up is met at every crossing.
+The commands of `make crossings`, tune and then startup at each of the four crossings of crossings/crossings.toml, ran on 2026-12-25 outside CI on schematic transistors, one crossing per checkout side by side. A band code covers the band at every crossing, and the tuning curve rises everywhere. Flatness misses at all four, by 0.08 to 0.58 dB, and start-up is met at every crossing.
 
-| Crossing | Process, supply, temperature, passives | Codes B, S | band_low (MHz) | band_high (MHz) | flatness (dB) | output (mV) | band_points | startup (ns) |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_low_rc | ss, 1.62 V, −20 °C, low | 2, 4 | 723.7 | 825.5 | 0.34 | 327.9 | 5 | 183.1 to 184.8 |
-| ss_cold_1p98 | ss, 1.98 V, −20 °C, high | 1, 4 | 719.0 | 819.6 | 0.40 | 441.4 | 5 | 174.1 to 176.6 |
-| ff_hot_high_rc | ff, 1.98 V, 85 °C, high | 1, 3 | 712.2 | 807.2 | 0.86 | 364.4 | 5 | 191.3 to 200.6 |
-| ff_hot_1p62_high_rc | ff, 1.62 V, 85 °C, high | 1, 4 | 712.6 | 808.8 | 0.93 | 361.2 | 5 | 172.4 to 180.8 |
+| Crossing | Process, supply, temperature, passives | Codes B, S | band_low (MHz) | band_high (MHz) | flatness (dB) | output (mV) | band_points | tuning_slope (MHz/V) | startup (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | ss, 1.62 V, −20 °C, low | 3, 3 | 735.5 | 850.2 | 1.08 | 289.9 | 6 | 8.5 | 173.2 to 178.5 |
+| ss_cold_1p98 | ss, 1.98 V, −20 °C, high | 2, 3 | 716.4 | 833.2 | 1.58 | 335.3 | 6 | 5.7 | 169.0 to 175.5 |
+| ff_hot_high_rc | ff, 1.98 V, 85 °C, high | 2, 4 | 714.8 | 834.3 | 1.49 | 360.5 | 6 | 9.4 | 167.1 to 171.8 |
+| ff_hot_1p62_high_rc | ff, 1.62 V, 85 °C, high | 1, 5 | 729.6 | 841.3 | 1.17 | 416.6 | 6 | 11.1 | 167.9 to 175.1 |
 
 ## Core layout
 
-layout/vco_core.tcl draws vco_core with the kit's generators and wires it directly. The pair is two rows of ABBA over BAAB with a dummy finger at each end, in an isolated p-well over deep n-well whose tap ring is the tail net, inside a deep n-well ring on vdd. The twenty varactors stand in five rows in one n-well on vt, each row ordered p n n p or n p p n so that both sides share one centroid, with the p groups strapped to a vp bus above each row and the n groups to a vn bus below. The coupling capacitors, six units a side, flank the varactors, the vt capacitor is a row of units above them, and CA, CB and the bank capacitors are mirrored beside the pair. tp and tn each run on one metal 5 spine from the coupling columns to the pair's drain strap and never cross. The bias resistors stand at the edges and the bank switches hang under a channel of metal 2 tracks. Every port is labelled in the top cell.
-
-The kit's MiM generator stops at 30 µm, so each 70 µm MiM of the schematic is six units of 28.58 µm. The split moves the schematic's lo at tt from 772.4 to 772.0 MHz.
+layout/vco_core.tcl draws vco_core with the kit's generators and wires it directly. The pair is two rows of ABBA over BAAB with a dummy finger at each end, in an isolated p-well over deep n-well whose tap ring is the tail net, inside a deep n-well ring on vdd. Each side's 28 varactors stand in four rows of seven in that side's own n-well on wp or wn. A small pattern table orders every row so that the near and far gates of groups a and b each sit once at a row's centre and in mirrored pairs elsewhere, which gives the two groups of a side one centroid, and the n side repeats the p side's rows. Near gates strap up to the buses above a row and far gates down to those below, and each side carries five trunks, for the well, vma, vmb and the near gates of each group. The coupling capacitors are two arrays of four units a side, group a above group b, since the kit's MiM generator joins an array's bottom plates on metal 4 and one array can't serve two nets. CA, CB, the centring capacitor and the bank are mirrored beside the pair, and the seven bias resistors of a side stand at its edge. Every port is labelled in the top cell.
 
 | Check, `signoff run signoff/vco_core.toml` in the CI run above | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 62 devices and 12 ports match |
-| extraction, capacitance only | 3284 fF of wiring |
-| area | 45,541 µm² |
-| fault, the n groups of one varactor row strapped to the p side | caught by LVS |
+| LVS | 103 devices and 15 ports match |
+| extraction, capacitance only | 5,186 fF of wiring, 868 fF of it on each tank node |
+| area | 73,692 µm² |
+| fault, one near varactor of group a strapped to group b's bus | caught by LVS |
 
-| lo around the core (schematic by hand, extracted in the CI run) | tt | ss_cold | ff_hot |
+| lo_core around the core (schematic with `signoff sim --schematic`, extracted in the CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| schematic, MHz and mV | 772.0, 418.6 | 739.5, 403.9 | 812.9, 416.1 |
-| extracted, MHz and mV | 734.5, 390.6 | 706.7, 386.4 | 770.1, 377.4 |
+| schematic, MHz and mV | 755.2, 398.0 | 739.6, 389.2 | 774.9, 380.0 |
+| extracted, MHz and mV | 701.9, 393.6 | 688.5, 385.7 | 716.0, 369.7 |
 
-The locked row function is met on the extracted core at all three corners. The frequency falls by 4.9 to 5.3%, which the band plan must hold once the whole circuit carries the drawn core (design notes). The whole-circuit configuration still simulates the core's schematic, because Magic extracts it as 350 single-finger transistors that slow lo from 20 s to 96 s at tt.
+The locked row function is met on the extracted core at all three corners. The frequency falls by 6.9 to 7.6%, mostly through the wiring of the tank nodes and the varactor gates (design notes). That would put function_tt and band_high out of reach, so the whole-circuit configuration still simulates the core's schematic until the band plan sets the shift aside.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
@@ -144,7 +142,8 @@ Every transient other than start-up begins from a 2 mV differential kick through
 | Bench | Kind | Rows | Time points per corner |
 |---|---|---|---|
 | lo | plain deck, B = 1, S = 4, VT = VDD/2, low mode | function_tt, function | 30 k |
-| tune | command, trim, then both VT ends in each mode and the VT of 740, 785 and 830 MHz in each mode | band_low, band_high, flatness, output, no_collapse, band_points | 27 to 38 runs, 0.8 to 1.1 M |
+| tune | command, trim, then both VT ends in each mode and the VT of 740, 785 and 830 MHz in each mode | band_low, band_high, flatness, output, no_collapse, band_points, tuning_slope | 27 to 38 runs, 0.8 to 1.1 M |
+| trim | command, the band trim alone, three mismatch samples at tt | band_mismatch | about 6 runs a sample, 0.2 M |
 | sweep | plain deck, 1 µs VT ramp with C-gm off and then on, at tt | first_pass | 420 k |
 | startup | command, trim, then EN rising at VT = 0 in low mode, 400 ns, five samples at ss_cold | startup | about 620 k a sample |
 | supply | command, trim, then three VT points in each mode and one run with EN low, whose supply current it prints | supply_high, tail_ratio | 14 to 18 runs, 0.4 to 0.6 M |

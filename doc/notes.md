@@ -40,11 +40,11 @@ The first choice of VB put the default-code frequency at VT = VDD/2 above 830 MH
 
 ## Supply pushing follows the varactor bias
 
-Pushing reads 92 to 151 MHz/V over the corners (signoff run of CI), against 20 MHz/V. VB is a fixed fraction (0.69) of VDD, so a supply step moves the varactor bias by 0.69 of the step while VT stays put. With a tuning slope near 205 MHz/V at mid-band (run tune at ss_cold, 741.5 to 831.8 MHz over 0.808 to 1.248 V) that accounts for about 141 MHz/V. Not fixed yet. VB needs a source that does not follow VDD, such as IREF into a resistor, and the row stays a printed stretch figure until then.
+Pushing reads 92 to 151 MHz/V over the corners (signoff run of CI), against 20 MHz/V. VB is a fixed fraction (0.69) of VDD, so a supply step moves the varactor bias by 0.69 of the step while VT stays put. With a tuning slope near 205 MHz/V at mid-band (run tune at ss_cold, 741.5 to 831.8 MHz over 0.808 to 1.248 V) that accounts for about 141 MHz/V. VB now sits at VDD − 0.31 V_D from the varactor replica (design review R21), so it follows VDD one to one, and pushing stays a printed stretch figure.
 
 ## High mode narrows the tuning range
 
-In high mode the tank swings 2.1 to 3.0 V differential, and the band it covers is 15 to 55 MHz narrower than in low mode (run tune at each corner). band_high misses in high mode at tt, ss_cold and ss_hot, and at ff_hot no band code covers 740 to 830 MHz in both modes. The cv bench puts the cause in the varactor, whose large-signal swing falls from 1.24 pF at the low-mode amplitude to 0.98 pF at the high-mode one, against the 1.1 pF that the plan budgets in the worse mode. Not fixed yet. It stands in the pending list as varactor_swing and band_high.
+In high mode the tank swings 2.1 to 3.0 V differential, and the band it covers is 15 to 55 MHz narrower than in low mode (run tune at each corner). band_high misses in high mode at tt, ss_cold and ss_hot, and at ff_hot no band code covers 740 to 830 MHz in both modes. The cv bench puts the cause in the varactor, whose large-signal swing falls from 1.24 pF at the low-mode amplitude to 0.98 pF at the high-mode one, against the 1.1 pF that the plan budgets in the worse mode. The anti-series varactors, which see half the swing each, ended it (entries below).
 
 ## Stress at the default codes understated the swing
 
@@ -56,7 +56,7 @@ At ss_cold the supply current stays below 1 mA for about 205 ns after EN rises a
 
 ## Anti-series varactors forward-bias their well in high mode
 
-The plan's baseline against high-mode smearing puts two varactors in anti-series on each side, the near gate on the coupling capacitor, the far gates of both sides joined at the differential midpoint and biased at VB, and the tied drain, source and well of each pair on a middle node biased at VT. A core of 14 devices a group (pfet_g5v0d10v5, w = 120 µm, nf = 12, l = 1 µm) with eight 30 µm MiM squares of coupling a side and VB = VDD − 0.31 V_D from a diode-connected replica of the varactor device was built and run. Its C-V stayed monotonic at every corner, and the high-mode swing cost only about 5% of the varactor's capacitance change against 20% before. At tt, B = 1 and S = 4 it tuned from 729.1 to 877.7 MHz in low mode with most of the span between VT = 0.9 and 1.6 V. The middle node is a well, however, and it swings with about half of the near gate's swing. In high mode at VT = 0 (tt, B = 2, S = 4, tank 2.19 V differential) the well went from −0.60 to +0.40 V, which forward-biases the n-well junction to the substrate. With that junction drawn as the kit's ps2dn diode of the well's area (11000 µm²) ngspice stopped with a time step too small within 6 ns of the kick, and it did so with the pw2dn model, a 2 ps step, gear integration, KLU and larger gmin as well. With 1000 µm² it completed, and with the diode left out the well reached −0.60 V. A MiM of 5 pF between the two wells only moved the dip to −0.42 V. The high-mode amplitude can't be lowered enough to keep the well out of forward bias, since the tail ratio holds high mode at three times low mode and the output row holds low mode near 0.6 V. The anti-series core is kept in the history (commit "Anti-series varactor core with its VB from a varactor replica") and the single-varactor core stands again. The gate-side tap, whose varactor well stays at VT and sees no swing, is the next candidate.
+The plan's baseline against high-mode smearing puts two varactors in anti-series on each side, the near gate on the coupling capacitor, the far gates of both sides joined at the differential midpoint and biased at VB, and the tied drain, source and well of each pair on a middle node biased at VT. A core of 14 devices a group (pfet_g5v0d10v5, w = 120 µm, nf = 12, l = 1 µm) with eight 30 µm MiM squares of coupling a side and VB = VDD − 0.31 V_D from a diode-connected replica of the varactor device was built and run. Its C-V stayed monotonic at every corner, and the high-mode swing cost only about 5% of the varactor's capacitance change against 20% before. At tt, B = 1 and S = 4 it tuned from 729.1 to 877.7 MHz in low mode with most of the span between VT = 0.9 and 1.6 V. The middle node is a well, however, and it swings with about half of the near gate's swing. In high mode at VT = 0 (tt, B = 2, S = 4, tank 2.19 V differential) the well went from −0.60 to +0.40 V, which forward-biases the n-well junction to the substrate. With that junction drawn as the kit's ps2dn diode of the well's area (11000 µm²) ngspice stopped with a time step too small within 6 ns of the kick, and it did so with the pw2dn model, a 2 ps step, gear integration, KLU and larger gmin as well. With 1000 µm² it completed, and with the diode left out the well reached −0.60 V. A MiM of 5 pF between the two wells only moved the dip to −0.42 V. The high-mode amplitude can't be lowered enough to keep the well out of forward bias, since the tail ratio holds high mode at three times low mode and the output row holds low mode near 0.6 V. The anti-series core was set aside for a while and the single-varactor core stood again. The next entry gives the cause of the stop, and the anti-series core now stands.
 
 ## A large kick left charge on the varactor bias nodes
 
@@ -94,7 +94,7 @@ A layout of the anti-series core (69,305 µm², 5,176 fF of extracted wiring) pa
 
 ## Drawn core runs 4.9% below its schematic
 
-The standing core was drawn (45,541 µm², 3,284 fF of extracted wiring) and passes its own configuration. Around the extracted core the lo bench reads 734.4 MHz against 772.0 MHz on the schematic at tt, 706.7 against 739.5 at ss_cold and 770.1 against 812.9 at ff_hot, and the LO falls by 4 to 9%. At tt the extracted transistors alone account for 7.8 MHz, since Magic gives each finger less drain and source area than the schematic's junction figures, the wiring on tp and tn for about 20 MHz, the wiring on vp and vn for 15.2 MHz (89 fF a side of it is the coupling capacitors' bottom plates to the substrate), and metal 4 over metal 3 inside the MiM arrays, which Magic counts under the capacitor's own top plate, for 5.2 MHz. The band plan must hold this shift once the whole circuit carries the drawn core.
+The single-varactor core was drawn (45,541 µm², 3,284 fF of extracted wiring) and passes its own configuration. Around the extracted core the lo bench reads 734.4 MHz against 772.0 MHz on the schematic at tt, 706.7 against 739.5 at ss_cold and 770.1 against 812.9 at ff_hot, and the LO falls by 4 to 9%. At tt the extracted transistors alone account for 7.8 MHz, since Magic gives each finger less drain and source area than the schematic's junction figures, the wiring on tp and tn for about 20 MHz, the wiring on vp and vn for 15.2 MHz (89 fF a side of it is the coupling capacitors' bottom plates to the substrate), and metal 4 over metal 3 inside the MiM arrays, which Magic counts under the capacitor's own top plate, for 5.2 MHz. That core was later replaced by the two-group anti-series core (below).
 
 ## Varactor strips carried gate-to-well wiring capacitance
 
@@ -103,3 +103,37 @@ The first extraction of the drawn core had 212 fF a side from the varactor gates
 ## Tail mode gates dipped below VSS
 
 With the C-gm's cascode in place, stress_thin at ff_hot read 1.981 V on the tail's mode-gate switch (a pfet from isum to the mode leg's gates, body at VDD), because in low mode the gate node was held at VSS and the 2 f0 ripple coupled from the mode leg took it 0.5 mV below. The pfet was removed, as the nfet alone passes isum at 0.6 to 0.7 V, and the off-state pulldown now parks the gates at the replica node xr (about 0.18 V) instead of VSS, which keeps the mode leg off and every gate-to-node voltage below the supply (run stress at ff_hot, the tail's sign-off still passes). The largest thin-oxide figure at ff_hot is then 1.9801 V on the enable inverter, whose output at VSS carries 0.09 mV of ripple. The stress bench prints five digits, so that such an excess is not rounded to 1.98.
+
+## Kit junction diode stopped the simulator at its sidewall term
+
+The stop of the anti-series core with its well junction was traced to the junction's sidewall. Run alone against a sine through a coupling capacitor the kit's ps2dn diode of 11000 µm² and 450 µm of edge clamped the well at −0.55 V without trouble, but in the whole circuit (tt, high mode, B = 2, S = 4, VT = 0) ngspice stopped at 3.96 ns with a time step too small. With 1000 µm² and the same edge it stopped at 3.23 ns, as the well reached 0.27 V forward, which is where the sidewall's depletion charge leaves its power law (half of its built-in voltage). The same diode with its edge set near zero ran to 12 ns, and so did a plain diode with the kit's area terms and a level-3 one with the kit's sidewall current added, while the level-3 one stopped at 3.96 ns once it carried the kit's sidewall capacitance. Each well junction is therefore the kit's ps2dn with the edge folded into the area. At 0.5 V reverse the edge adds 0.32 pF to the area's 0.62 pF, so the instance is 16700 µm² with a negligible edge.
+
+With the junction in place the well no longer reaches −0.6 V. In high mode at ff_hot, B = 3, S = 4, VT = 0 (150 ns, last 50 ns) the well's lowest point is −0.33 V and its mean rises to +0.09 V, which puts about 1 µA of rectified current through the 100 kΩ bias resistor, and the supply current is unchanged at 7.62 mA. The junction's capacitance pulls the frequency from 742.0 to 730.7 MHz at that point, and every bench now carries it.
+
+## Anti-series tuning gathered in one knee
+
+The anti-series core covered the band at tt and ff_hot_1p62 on its first run with the junction in place (tune, codes 2 and 3), but flatness read 1.43 dB at both. Each device sees only half the swing, so in low mode the C-V keeps its sharp knee between accumulation and depletion, and 60 MHz of tuning fell within 0.2 V of VT (827.8 MHz at 1.071 V and 836.2 MHz at 1.083 V at ff_hot_1p62) while the C-gm spread its current change over about 1 V. The amplitude dipped by 1.4 dB where the C-gm had already cut the current and the frequency had not yet moved. The varactors are now two groups of equal size a side. Group a is biased at VB and group b at VBH = VDD − 0.09 V_D, a higher tap of the same string, so its knee falls about 0.25 V higher in VT, and VREF was moved up to VDD − 0.37 V_D to sit over the two knees. Group b stays further from inversion at the top of VT, so the spreading costs no fold. Flatness then read 0.83 to 0.96 dB over the five corners with band and slope codes from the trim (tune at each corner). A VBH of VDD − 0.06 V_D spread the tuning further and gave 0.73 to 0.81 dB, but its large-signal swing was 1.093 pF against the 1.1 pF of the varactor_swing row, and the tap was set at 0.09 V_D, where the swing is 1.105 pF.
+
+## Slope trim at two points inside the span landed at the top code
+
+The plan's trim takes the slope code from two low-mode amplitudes inside the tuning span. At 0.45 VDD and 0.8 VDD, near where the band edges fall, flatness improved at ss_hot to 0.46 dB, but the code went to S = 7 there and S = 3 at tt. The amplitude's sensitivity to the slope code at those points differs by about 1.7 times between ss_hot and tt, since the amplitude there sits close to the oscillation threshold in low mode. A low-mode current of 40 µA against 50 µA made it worse (S = 2 at tt and ss_cold with 1.22 and 1.69 dB, and LO 198 mV at ff_hot_1p62). The trim keeps its amplitudes at the two VT ends, where the slope codes come out at 3 to 5 over the corners (CI run).
+
+## Drawn two-group core runs 7% below its schematic
+
+The two-group anti-series core is drawn (73,692 µm², 5,186 fF of extracted wiring) and passes its own configuration. Around the extracted core lo_core reads 701.9 MHz against 755.2 MHz on the schematic at tt, 688.5 against 739.6 at ss_cold and 716.0 against 774.9 at ff_hot (CI run), with the LO 1 to 3% lower. On a first extraction that read 698.9 MHz at tt, removing one class of extracted capacitance at a time gave 760.9 MHz with no wiring at all. The tank's wiring to VSS, the tail and the gates costs 18.6 MHz, the varactor gates to VSS 13.1 MHz, the gates to the wells 9.8 MHz, the wells to VSS 5.8 MHz and the tank to its own coupling nodes 1.8 MHz. Each tank node carries 868 fF of wiring, 660 fF of it to its own coupling nodes in parallel with the coupling capacitors. The whole circuit still simulates the core's schematic, since this shift would put function_tt and band_high out of reach. Before the extracted core goes in, the centring capacitance and the band plan must set aside about 55 MHz, and the wells must lose either Magic's area capacitance (670 fF a well) or the diode instance, which would otherwise count the junction twice.
+
+## MiM arrays joined the two groups' coupling plates
+
+The first drawing of the two groups split each side's coupling array on metal 3, and LVS found vpa shorted to vpb and vna to vnb. The kit's MiM generator joins an array's bottom plates on metal 4 between unit rows, so a cut in the painted metal 3 does not separate them. Each group now has its own array, 3.2 µm from the other.
+
+## Narrow strip contacts raised the well capacitance
+
+Contacting the varactor strips over the middle fifth only, as in the single-varactor drawing, cut the gate-to-well wiring, but Magic's well-to-substrate figure rose from 490 to 670 fF a well, close to the whole n-well area. The net gain was 2.9 MHz and 9 mV at tt.
+
+## Balanced margins put the tt band past the C-gm's centre
+
+With the bank steps measured at 0.121 pF a side (core_ac at each code, tt) the trim's prediction picks the code with the most margin at both band edges, which at tt is code 3 (717.2 and 852.8 MHz at the VT ends, tune in the CI run) where the earlier, larger steps had led it to code 2 (730.9 and 850.2 MHz). At code 3 the band lies between VT = 1.09 and 1.62 V, above the C-gm's centre, and flatness reads 1.156 dB against 0.96 dB at code 2. Not fixed yet. The C-gm's centre and the varactor knees need to move together with the band code that the trim picks, and flatness stands in the pending list.
+
+## C-gm over-compensates the anti-series core in the VT ramp
+
+The sweep bench ramps VT over 1 µs at B = 1 and S = 4. On the anti-series core its spread across the band is 0.231 dB with C-gm off and 4.861 dB with C-gm on (CI run), where the single-varactor core read 3.39 and 0.31 dB. The anti-series devices add little loss in accumulation, so the tank conductance hardly changes over the band, while the trim's slope code is set by the amplitudes at the VT ends. The wells follow VT through 100 kΩ and lag a 1 µs ramp, but a 10 kΩ well bias only brought the spread to 3.925 dB (sweep at tt), so the lag is not the main cause. Not fixed yet, and first_pass stands in the pending list.
