@@ -13,9 +13,10 @@ proc via {kind x y width height} {
     sky130::${kind}_draw
 }
 
-# one kit device a cell, its bounding box centred on the origin
+# one kit device a cell, its gate centred on the origin
+# a thick pfet's cell also holds its own well, so the diffusion and poly set the placement
 proc device {cell type args} {
-    global size finger
+    global finger diffusion poly_top
     load $cell -silent
     set parameters [sky130::${type}_defaults]
     foreach {key value} $args {
@@ -24,9 +25,12 @@ proc device {cell type args} {
     sky130::${type}_draw $parameters
     set finger($cell) [dict get $parameters w]
     select top cell
-    set bbox [box values]
-    set size($cell) [list [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}] \
-        [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]]
+    select area ndiff,pdiff,mvndiff,mvpdiff
+    set diffusion($cell) [lmap value [select bbox] {expr {$value * 0.005}}]
+    select top cell
+    select area poly
+    set poly_top($cell) [expr {[lindex [select bbox] 3] * 0.005}]
+    select clear
 }
 
 proc place {cell x y {orient 0}} {
@@ -35,7 +39,6 @@ proc place {cell x y {orient 0}} {
 
 # mirror devices
 set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
 device tail_bottom $nfet w 5 l 0.5 nf 1 guard 0
 device tail_cascode $nfet w 5 l 0.25 nf 2 guard 0
 
@@ -44,10 +47,15 @@ set single {guard 0 topc 1 botc 0 min_allc 0}
 device tail_ci $nfet w 5 l 0.25 nf 3 {*}$single
 device tail_cr $nfet w 1.7 l 0.25 nf 1 {*}$single
 device tail_br $nfet w 1.5 l 2 nf 1 {*}$single
-device tail_n1 $nfet w 1 l 0.15 nf 1 {*}$single
 device tail_n2 $nfet w 2 l 0.15 nf 1 {*}$single
-device tail_n4 $nfet w 4 l 0.15 nf 1 {*}$single
-device tail_p2 $pfet w 2 l 0.15 nf 1 {*}$single
+
+# thick-oxide switches and inverters
+set nmv sky130_fd_pr__nfet_g5v0d10v5
+set pmv sky130_fd_pr__pfet_g5v0d10v5
+device tail_hn1 $nmv w 1 l 0.5 nf 1 {*}$single
+device tail_hn2 $nmv w 2 l 0.5 nf 1 {*}$single
+device tail_hn4 $nmv w 4 l 0.5 nf 1 {*}$single
+device tail_hp2 $pmv w 2 l 0.5 nf 1 {*}$single
 device tail_mim sky130_fd_pr__cap_mim_m3_1 w 22.5 l 22.5
 
 load vco_tail -silent
@@ -265,7 +273,7 @@ rect m2 [expr {$ring_left - 0.3}] [expr {$mim_y - 24.1}] [expr {$ring_left + 1.3
 via via2 [expr {$ring_left + 1.0}] $mim_y 0.28 48
 
 # channel under the array, a metal2 track a net
-set channel {vss isum gm itail xi xr enb modeb en mode vdd}
+set channel {vss isum gm itail xi xr enb modeb mode vdd en}
 set index 0
 foreach net $channel {
     set track($net) [expr {-4.6 - 0.9 * $index}]
@@ -281,23 +289,22 @@ proc pin_column {net x y} {
     lappend column($net) $x
 }
 
-# the poly ends 0.13 under the diffusion, the gate contact is 0.33 high
+# every diffusion centred on the row, the gate contact is 0.33 high
 proc centre {cell} {
-    global size finger row_y
-    return [expr {$row_y + [lindex $size($cell) 1] / 2 - 0.13 - $finger($cell) / 2.0}]
+    global diffusion finger row_y
+    return [expr {$row_y - $finger($cell) / 2.0 - [lindex $diffusion($cell) 1]}]
 }
 
 proc gate_y {cell} {
-    global size
-    return [expr {[centre $cell] + [lindex $size($cell) 1] / 2 - 0.165}]
+    global poly_top
+    return [expr {[centre $cell] + $poly_top($cell) - 0.165}]
 }
 
 proc small {cell x nets {reach 1.0}} {
-    global size row_y
-    lassign $size($cell) width height
+    global diffusion row_y
     place $cell $x [centre $cell]
     set gate [gate_y $cell]
-    set strip [expr {$width / 2 - 0.145}]
+    set strip [expr {[lindex $diffusion($cell) 2] - 0.145}]
     lassign $nets left gate_net right
     # the two strip contacts are staggered to clear each other on metal1
     foreach side {-1 1} net [list $left $right] {
@@ -340,31 +347,46 @@ pin_column xi [expr {$x + 1.6}] [expr {$row_y - 1.2}]
 # replica, switches and inverters, left strip, gate, right strip
 small tail_cr 6.6 {itail itail xr}
 small tail_br 10.5 {xr itail vss} 1.9
-small tail_n2 14.4 {itail enb vss}
-small tail_n4 17.4 {isum enb vss}
-small tail_n2 20.4 {isum mode gm}
-small tail_n1 23.4 {gm modeb xr}
-small tail_n1 26.4 {modeb mode vss}
-small tail_n1 29.4 {enb en vss}
-small tail_p2 36.9 {modeb mode vdd}
-small tail_p2 39.9 {enb en vdd}
+small tail_hn2 14.4 {itail enb vss}
+small tail_hn4 17.4 {isum enb vss}
+small tail_hn1 20.4 {gm modeb xr}
+small tail_hn4 23.4 {modeb mode vss}
+small tail_hn4 26.4 {enb en vss}
+small tail_hp2 36.9 {modeb mode vdd}
+small tail_hp2 39.9 {enb en vdd}
 
-# n-well of the three pfets, tapped to vdd
+# n-well of the two pfets, tapped to vdd
+# the tap diffusion is widened so that its thick-oxide marker is wide enough
 rect nwell 32.4 -21.2 43.2 -16.6
+rect mvnsd 32.9 -20.85 42.7 -20.15
 box values [um 33.0] [um -20.585] [um 42.6] [um -20.415]
-paint nsc
+paint mvnsc
 box grow e 0.08um
 box grow w 0.08um
 paint li
-box grow e 0.04um
-box grow w 0.04um
-paint nsd
 box values [um 33.0] [um -20.585] [um 42.6] [um -20.415]
 sky130::mcon_draw
 via via1 41.6 -20.5 0.26 0.26
 rect m2 41.4 -20.69 42.6 -20.31
 via via2 42.4 -20.5 0.28 0.28
 pin_column vdd 42.4 -20.5
+
+# high-mode gate switch in an isolated p-well tied to gm
+# on the substrate its gate would hold vdd over vss, and a thick device can't pass isum at ss_cold
+set x 51.5
+set well_y [expr {$row_y + 0.25}]
+small tail_n2 $x {isum mode gm}
+box values [um [expr {$x - 1.6}]] [um [expr {$well_y - 1.95}]] [um [expr {$x + 1.6}]] [um [expr {$well_y + 1.95}]]
+sky130::subconn_guard_draw
+rect li [expr {$x + 0.135}] [expr {$row_y - 0.9}] [expr {$x + 1.6}] [expr {$row_y - 0.73}]
+box values [um [expr {$x - 3.2}]] [um [expr {$well_y - 3.55}]] [um [expr {$x + 3.2}]] [um [expr {$well_y + 3.55}]]
+sky130::deep_nwell_draw
+set y [expr {$well_y + 3.58}]
+via mcon [expr {$x + 1.6}] $y 0.6 0.17
+via via1 [expr {$x + 1.6}] $y 0.6 0.26
+rect m2 [expr {$x + 1.2}] [expr {$y - 0.18}] [expr {$x + 2.6}] [expr {$y + 0.18}]
+via via2 [expr {$x + 2.4}] $y 0.28 0.28
+pin_column vdd [expr {$x + 2.4}] $y
 tap_row $ring_left 31.8 -14.6
 
 # tracks, joined to the spines where the array uses them

@@ -2,10 +2,12 @@
 * cascodes are short, their noise is degenerated and the bias line runs on 10 uA
 
 * enable and mode inverters
-xien enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinen enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xipm modeb mode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinm modeb mode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* thick oxide, since each output rests on one rail with the full supply across the off device
+* wide nfets hold enb and modeb against the ripple that the switches couple back
+xien enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinen enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xipm modeb mode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinm modeb mode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode bias from itail, vc is the itail pin
 * replica cascode at unit density
@@ -29,13 +31,16 @@ xbm1 xm gm vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=66 ad=47.85 as=49.3 pd
 xbm2 xm gm vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
 
 * mode leg gate switches
-xsgn isum mode gm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* isolated p-well on gm, since its gate holds vdd in high mode and a thick device can't pass isum at ss_cold
+xsgn isum mode gm gm sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * off state parks the gates at xr, about 0.18 v, so that ripple coupled onto gm never takes it below vss
-xsgo gm modeb xr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* thick oxide, its gate sits at vdd over the substrate in low mode
+xsgo gm modeb xr vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* enable pulldowns, sized to sink 110 uA of isum
-xeg isum enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xec itail enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enable pulldowns, thick oxide since enb sits at vdd while off
+* sized to hold 110 uA of isum under 0.15 V at ss_cold
+xeg isum enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xec itail enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail shunt near 2 f0, tuned against squegging
 * four 22.5 um squares, as a MiM stops at 30 um a side
