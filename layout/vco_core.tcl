@@ -12,9 +12,12 @@ set var_count 7
 set var_w 120
 set var_nf 12
 set var_l 1
-set rb_w 0.35
-set rb_l 100
-set centre_size 9
+set rn_w 0.35
+set rn_l 20
+set rm_w 0.35
+set rm_l 5
+set rw_w 0.35
+set rw_l 2
 set bank_size {8 11.3}
 set bank_w {16 32}
 set bank_nf {2 4}
@@ -506,18 +509,10 @@ foreach side {-1 1} tank {tp tn} gate {gn gp} own {gp gn} bank_net {p n} {
     cap_at $cb_size $edge $y $side $own vss
 }
 
-# centring capacitor between the spines, top plate on tp
-set centre_cell [cap_cell $centre_size]
-lassign $half($centre_cell) hx hy
+# the spines stop short of the centre line, the gap is what the centring capacitor once took
 set spine_y 43
-place $centre_cell 0 $spine_y
-set xl [expr {-$hx + 0.2}]
-rect m4 [expr {$xl - 2.6}] [expr {$spine_y - 0.8}] [expr {$xl + 0.2}] [expr {$spine_y + 0.8}]
-via4 [expr {$xl - 1.7}] $spine_y
-rect m4 [expr {$hx - 0.5}] [expr {$spine_y - 0.8}] [expr {$hx + 2.6}] [expr {$spine_y + 0.8}]
-via4 [expr {$hx + 1.7}] $spine_y
-set spine_end(-1) [expr {$xl - 1.7}]
-set spine_end(1) [expr {$hx + 1.7}]
+set spine_end(-1) -6.2
+set spine_end(1) 6.2
 
 # tank spines on metal5
 foreach side {-1 1} net {tp tn} strap [list $tp_strap $tn_strap] {
@@ -550,8 +545,8 @@ proc res_cell {w l} {
 
 # long resistors stand up the outer edges, the low end into the channel and the high end brought down beside them
 set edge_res {
-    {-1 xpu0p pu bl0p vdd} {-1 xpu1p pu bl1p vdd} {-1 xrg1 rg gp vg} {-1 xrbpa rb vpa vb} {-1 xrbpb rb vpb vbh} {-1 xrwp rb wp vt} {-1 xrbma rb vma vb}
-    {1 xpu0n pu bl0n vdd} {1 xpu1n pu bl1n vdd} {1 xrg2 rg gn vg} {1 xrbna rb vna vb} {1 xrbnb rb vnb vbh} {1 xrwn rb wn vt} {1 xrbmb rb vmb vbh}
+    {-1 xpu0p pu bl0p vdd} {-1 xpu1p pu bl1p vdd} {-1 xrg1 rg gp vg} {-1 xrbpa rn vpa vb} {-1 xrbpb rn vpb vbh} {-1 xrwp rw wp vt} {-1 xrbma rm vma vb}
+    {1 xpu0n pu bl0n vdd} {1 xpu1n pu bl1n vdd} {1 xrg2 rg gn vg} {1 xrbna rn vna vb} {1 xrbnb rn vnb vbh} {1 xrwn rw wn vt} {1 xrbmb rm vmb vbh}
 }
 set edge_x(-1) [expr {$cc_outer(-1) - 3.0}]
 set edge_x(1) [expr {$cc_outer(1) + 3.0}]

@@ -20,7 +20,7 @@ xmt2 sb ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=1
 xmboff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pair in isolated p-wells, bodies at sources
 * vt rides above vdd by the 2 f0 ripple, too much for a gate over a body at vss
-xma ca vt sa sa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+xma ca vtf sa sa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 xmr pg vref sb sb sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 * vt-side cascode, off the output path, so it adds no noise
 * gate at vdd, since at vref it clamps sa below the top of the vt span and i_cgm stops falling
@@ -28,10 +28,9 @@ xmr pg vref sb sb sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 
 xmc vdd vdd ca ca sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 * 1 ua bleed, holds the cascode on while the vt side is off
 xmt3 ca ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* degeneration, about 39 kohm, sets 20 ua over 1 v of vt
-* longer than with bodies at vss, since the source now follows vt one to one
-xr1 sa rm vss sky130_fd_pr__res_high_po w=1.41 l=84
-xr2 rm sb vss sky130_fd_pr__res_high_po w=1.41 l=84
+* degeneration, about 28 kohm, sets 20 ua over 0.7 v of vt, the span where the varactors tune
+xr1 sa rm vss sky130_fd_pr__res_high_po w=1.41 l=60
+xr2 rm sb vss sky130_fd_pr__res_high_po w=1.41 l=60
 * pmos diode, 3 units of 40 um, with an always-on copy of the leg switch
 xmd pg pg pd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=264 ps=264
 xsd pd vss vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
@@ -44,4 +43,8 @@ xm1 isum pg p1 vdd sky130_fd_pr__pfet_01v8 w={2*wu} l=1 nf={0.2*wu} ad={0.58*wu}
 xs1 p1 s1b vdd vdd sky130_fd_pr__pfet_01v8 w={wu/2} l=0.15 nf={ceil(wu/20)} ad={0.145*wu} as={0.145*wu} pd={1.03*wu} ps={1.03*wu}
 xm2 isum pg p2 vdd sky130_fd_pr__pfet_01v8 w={4*wu} l=1 nf={0.4*wu} ad={1.16*wu} as={1.16*wu} pd={8.8*wu} ps={8.8*wu}
 xs2 p2 s2b vdd vdd sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf={ceil(wu/10)} ad={0.29*wu} as={0.29*wu} pd={2.06*wu} ps={2.06*wu}
+* vt filter, 90 ns, the lag of the varactor bias behind vt
+* so that during a vt move the tail current follows the frequency, not vt
+xrf vt vtf vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcf vtf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

@@ -34,16 +34,18 @@ xccnb1 tn vnb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccnb2 tn vnb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccnb3 tn vnb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* varactor bias, 100 kohm each
-* group a at vb, group b at vbh, so the two knees of the c-v fall at different vt
-xrbpa vb vpa vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrbna vb vna vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrbma vb vma vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrbpb vbh vpb vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrbnb vbh vnb vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrbmb vbh vmb vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrwp vt wp vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrwn vt wn vss sky130_fd_pr__res_high_po w=0.35 l=100
+* varactor bias, group a at vb, group b at vbh, so the two knees of the c-v fall at different vt
+* the near gates swing with the tank, 20 kohm keeps their loss near a tenth of the tank's
+xrbpa vb vpa vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrbna vb vna vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrbpb vbh vpb vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrbnb vbh vnb vss sky130_fd_pr__res_high_po w=0.35 l=20
+* midpoints, a differential ground, 5 kohm
+xrbma vb vma vss sky130_fd_pr__res_high_po w=0.35 l=5
+xrbmb vbh vmb vss sky130_fd_pr__res_high_po w=0.35 l=5
+* wells are the tuning port, 2 kohm against 12 pF follows a 1 us ramp within 45 mV
+xrwp vt wp vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrwn vt wn vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * varactors in anti-series, near gate on the coupling cap, far gates joined at the midpoint
 * wells at wp and wn, so each device sees half the gate swing
@@ -103,9 +105,6 @@ xvnbf3 wn vmb wn wn sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=
 xvnbf4 wn vmb wn wn sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=264 ps=293
 xvnbf5 wn vmb wn wn sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=264 ps=293
 xvnbf6 wn vmb wn wn sky130_fd_pr__pfet_g5v0d10v5 w=120 nf=12 l=1 ad=35 as=38 pd=264 ps=293
-
-* centring capacitor, across the tank
-xcc tp tn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * band bank, differential switches, b counts capacitance
 xcl0p tp bl0p sky130_fd_pr__cap_mim_m3_1 w=8 l=8

@@ -122,6 +122,8 @@ The plan's trim takes the slope code from two low-mode amplitudes inside the tun
 
 The two-group anti-series core is drawn (73,692 µm², 5,186 fF of extracted wiring) and passes its own configuration. Around the extracted core lo_core reads 701.9 MHz against 755.2 MHz on the schematic at tt, 688.5 against 739.6 at ss_cold and 716.0 against 774.9 at ff_hot (CI run), with the LO 1 to 3% lower. On a first extraction that read 698.9 MHz at tt, removing one class of extracted capacitance at a time gave 760.9 MHz with no wiring at all. The tank's wiring to VSS, the tail and the gates costs 18.6 MHz, the varactor gates to VSS 13.1 MHz, the gates to the wells 9.8 MHz, the wells to VSS 5.8 MHz and the tank to its own coupling nodes 1.8 MHz. Each tank node carries 868 fF of wiring, 660 fF of it to its own coupling nodes in parallel with the coupling capacitors. The whole circuit still simulates the core's schematic, since this shift would put function_tt and band_high out of reach. Before the extracted core goes in, the centring capacitance and the band plan must set aside about 55 MHz, and the wells must lose either Magic's area capacitance (670 fF a well) or the diode instance, which would otherwise count the junction twice.
 
+The centring capacitor (9 µm MiM across the tank) was then taken out of the schematic and the drawing, the estimated wire loads of tp, tn, gp and gn were dropped, and the well diode instance was cut to 4800 µm², the part of the kit's junction at 0.5 V reverse that Magic's linear 0.67 pF a well does not already carry, so that the junction is counted once while its forward current stays in the circuit. Every whole-circuit row now runs on the extracted core and tail. lo at tt reads 748.7 MHz on the extracted core, and tune covers the band at all five corners with codes 1 to 3 (runs at each corner).
+
 ## MiM arrays joined the two groups' coupling plates
 
 The first drawing of the two groups split each side's coupling array on metal 3, and LVS found vpa shorted to vpb and vna to vnb. The kit's MiM generator joins an array's bottom plates on metal 4 between unit rows, so a cut in the painted metal 3 does not separate them. Each group now has its own array, 3.2 µm from the other.
@@ -132,8 +134,12 @@ Contacting the varactor strips over the middle fifth only, as in the single-vara
 
 ## Balanced margins put the tt band past the C-gm's centre
 
-With the bank steps measured at 0.121 pF a side (core_ac at each code, tt) the trim's prediction picks the code with the most margin at both band edges, which at tt is code 3 (717.2 and 852.8 MHz at the VT ends, tune in the CI run) where the earlier, larger steps had led it to code 2 (730.9 and 850.2 MHz). At code 3 the band lies between VT = 1.09 and 1.62 V, above the C-gm's centre, and flatness reads 1.156 dB against 0.96 dB at code 2. Not fixed yet. The C-gm's centre and the varactor knees need to move together with the band code that the trim picks, and flatness stands in the pending list.
+With the bank steps measured at 0.121 pF a side (core_ac at each code, tt) the trim's prediction picks the code with the most margin at both band edges, which at tt is code 3 (717.2 and 852.8 MHz at the VT ends, tune in the CI run) where the earlier, larger steps had led it to code 2 (730.9 and 850.2 MHz). At code 3 the band lies between VT = 1.09 and 1.62 V, above the C-gm's centre, and flatness reads 1.156 dB against 0.96 dB at code 2. The C-gm's centre was later moved up to the varactors' knees (entry "C-gm fell before the varactors tuned"), after which flatness read 0.11 to 0.86 dB over the five corners on the extracted core.
 
-## C-gm over-compensates the anti-series core in the VT ramp
+## VT ramp outran the varactor bias
 
-The sweep bench ramps VT over 1 µs at B = 1 and S = 4. On the anti-series core its spread across the band is 0.231 dB with C-gm off and 4.861 dB with C-gm on (CI run), where the single-varactor core read 3.39 and 0.31 dB. The anti-series devices add little loss in accumulation, so the tank conductance hardly changes over the band, while the trim's slope code is set by the amplitudes at the VT ends. The wells follow VT through 100 kΩ and lag a 1 µs ramp, but a 10 kΩ well bias only brought the spread to 3.925 dB (sweep at tt), so the lag is not the main cause. Not fixed yet, and first_pass stands in the pending list.
+The sweep bench ramps VT over 1 µs at B = 1 and S = 4. On the anti-series core its spread across the band read 0.231 dB with C-gm off and 4.861 dB with C-gm on (CI run). It was first put down to the C-gm over-compensating, and a 10 kΩ well bias, which gave 3.925 dB, seemed to rule out the lag, but the waveform showed the cause. During the ramp the frequency moved only from 737 to 745 MHz, where runs at fixed VT give 737 to 894 MHz at the same codes (tt, 150 ns each), so the band was never crossed and the C-gm's fall had nothing to compensate. The wells follow VT through 100 kΩ against about 12 pF, and the gate nodes of a group hold about 26 pF behind a VB that comes from a 43 kΩ divider, so as VT moved the wells the gates followed them through the varactors. With 10 kΩ on the wells, 20 kΩ on the near gates and 5 kΩ on the midpoints the spread was 3.744 dB, and with an ideal buffer on VB and VBH (a test only) the well still lagged VT by 0.21 V. The wells are the tuning port and now take 2 kΩ, the midpoints, which carry no differential swing, 5 kΩ, and the near gates 20 kΩ, which keeps their loss near a tenth of the tank's. The gbias string runs at 8 times its former current through w = 2.85 µm resistors and an eight-finger replica, which puts VB behind 5.3 kΩ and, with the former taps, held VB, VBH and VREF within 1 mV of the former string at tt, ss_cold and ff_hot (operating point of the old and new string side by side). The spread was then 1.537 dB. What lag is left, about 0.15 V of VT, is matched by a 90 ns filter of 50 kΩ and 1.8 pF at the C-gm's VT input, so that during a move the tail current follows the frequency rather than VT, and the spread became 0.572 dB on the schematic with the C-gm move of the next entry (sweep at tt). The filter also keeps the 2 f0 ripple on VT off the C-gm's gate. At VT = 0 with C-gm off the faster bias costs about 8% of the low-mode amplitude (438 mV against 475 mV, tt, B = 1).
+
+## C-gm fell before the varactors tuned
+
+With the bias fixed, the amplitude at B = 1 and S = 4 (tt, fixed VT) fell from 898 mV at VT = 0 to 802 mV near 774 MHz and rose to 868 mV at 837 MHz. The C-gm's current started to fall at VT = 0.6 V, while the frequency only starts to move near 0.9 V, and its fall was spread over 1 V of VT. VREF moved from VDD − 0.37 V_D to VDD − 0.20 V_D, between VBH and VB on the same string, and the degeneration went from 84 to 60 µm (about 28 kΩ), so that the current falls over about 0.7 V of VT where the varactors tune. The spread inside the band at S = 4 then came to 0.40 dB at B = 1 and 0.24 dB at B = 3, against 0.79 dB before (runs at fixed VT, tt). VREF at 0.25 V_D with the old degeneration gave 0.71 dB at B = 1. Tune at tt read 0.46 dB at code 3 and S = 3 on the schematic, against 1.156 dB in the CI run.
