@@ -3,21 +3,24 @@
 * scales the whole c-gm in steps of 10 um, up to wu=250 where the 4-unit leg meets the 1000 um model bin
 .param wu=50
 * control inverters
-xien_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xien_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xi0_n s0b s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi0_p s0b s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xi1_n s1b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi1_p s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xi2_n s2b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi2_p s2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* thick oxide, since each output rests on one rail with the full supply across the off device
+* wide nfets hold enb and the code outputs against the ripple that the switches couple back
+xien_n enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xien_p enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi0_n s0b s0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi0_p s0b s0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1_n s1b s1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi1_p s1b s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2_n s2b s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi2_p s2b s2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail sinks, 10 ua each from the 20 ua diode
 * wide for a low vdsat
 * at ss_cold the vt-side sink still falls into triode at low vt, which sets the full scale
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=8 ad=46.4 as=46.4 pd=325 ps=325
 xmt1 sa ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3
 xmt2 sb ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3
-xmboff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off pulldown, thick oxide since enb sits at vdd while off
+xmboff ibias enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pair in isolated p-wells, bodies at sources
 * vt rides above vdd by the 2 f0 ripple, too much for a gate over a body at vss
 xma ca vt sa sa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
@@ -34,14 +37,17 @@ xr1 sa rm vss sky130_fd_pr__res_high_po w=1.41 l=84
 xr2 rm sb vss sky130_fd_pr__res_high_po w=1.41 l=84
 * pmos diode, 3 units of 40 um, with an always-on copy of the leg switch
 xmd pg pg pd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=264 ps=264
-xsd pd vss vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
-xpu pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switches are thick oxide, since an on switch holds the full supply from gate to source
+* twice the thin width, about 5 mv of drop at ss_cold
+xsd pd vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.6 ps=123.6
+* off pull-up, thick oxide since its gate is the en pin
+xpu pg en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output legs of 1, 2 and 4 units, switched at the source
 * switches scale with the unit, so their drop matches xsd
 xm0 isum pg p0 vdd sky130_fd_pr__pfet_01v8 w={wu} l=1 nf={0.1*wu} ad={0.29*wu} as={0.29*wu} pd={2.2*wu} ps={2.2*wu}
-xs0 p0 s0b vdd vdd sky130_fd_pr__pfet_01v8 w={wu/4} l=0.15 nf={ceil(wu/40)} ad={0.0725*wu} as={0.0725*wu} pd={0.515*wu} ps={0.515*wu}
+xs0 p0 s0b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={wu/2} l=0.5 nf={ceil(wu/20)} ad={0.145*wu} as={0.145*wu} pd={1.03*wu} ps={1.03*wu}
 xm1 isum pg p1 vdd sky130_fd_pr__pfet_01v8 w={2*wu} l=1 nf={0.2*wu} ad={0.58*wu} as={0.58*wu} pd={4.4*wu} ps={4.4*wu}
-xs1 p1 s1b vdd vdd sky130_fd_pr__pfet_01v8 w={wu/2} l=0.15 nf={ceil(wu/20)} ad={0.145*wu} as={0.145*wu} pd={1.03*wu} ps={1.03*wu}
+xs1 p1 s1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={wu} l=0.5 nf={ceil(wu/10)} ad={0.29*wu} as={0.29*wu} pd={2.06*wu} ps={2.06*wu}
 xm2 isum pg p2 vdd sky130_fd_pr__pfet_01v8 w={4*wu} l=1 nf={0.4*wu} ad={1.16*wu} as={1.16*wu} pd={8.8*wu} ps={8.8*wu}
-xs2 p2 s2b vdd vdd sky130_fd_pr__pfet_01v8 w={wu} l=0.15 nf={ceil(wu/10)} ad={0.29*wu} as={0.29*wu} pd={2.06*wu} ps={2.06*wu}
+xs2 p2 s2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*wu} l=0.5 nf={ceil(wu/5)} ad={0.58*wu} as={0.58*wu} pd={4.12*wu} ps={4.12*wu}
 .ends

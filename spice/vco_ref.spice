@@ -9,8 +9,8 @@
 * upper to lower length 3 to 1 sets the charge balance of pg at turn-on
 .param lt=1.5
 .param lb=0.5
-* switch width per unit
-.param wsw=2.5
+* switch width per unit, twice the thin width for about the same drop
+.param wsw=5
 
 * iref diode and its copy, long for matching
 xmr ra iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
@@ -21,27 +21,29 @@ xc1 pg iref rb vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=88 p
 
 * pmos diode, 4 units stacked like an output, its switch held on
 xdt dio_t pg vdd vdd sky130_fd_pr__pfet_01v8 w={4*wu} l={lt} nf=8 ad={0.29*4*wu} as={0.29*4*wu} pd={2.2*4*wu} ps={2.2*4*wu}
-xdw dio_b vss dio_t vdd sky130_fd_pr__pfet_01v8 w={4*wsw} l=0.3 nf=1 ad={0.29*4*wsw} as={0.29*4*wsw} pd={2*4*wsw+0.58} ps={2*4*wsw+0.58}
+xdw dio_b vss dio_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*wsw} l=0.5 nf=1 ad={0.29*4*wsw} as={0.29*4*wsw} pd={2*4*wsw+0.58} ps={2*4*wsw+0.58}
 xdb pg pg dio_b vdd sky130_fd_pr__pfet_01v8 w={4*wu} l={lb} nf=8 ad={0.29*4*wu} as={0.29*4*wu} pd={2.2*4*wu} ps={2.2*4*wu}
 
-* enable inverter, minimum pull-up so its turn-off kick on enb stays small
-xip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xin enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enable inverter, thick oxide since its output rests on a rail with the full supply across the off device
+* minimum pull-up so its turn-off kick on enb stays small
+xip enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide pulldown holds enb against the ripple that the switches couple back
+xin enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * outputs
 * with en low the upper device of each stack sits in triode with no current and the lower one is off.
 * at turn-on the charge that the upper channel gives up fills the lower one through the switch, so pg holds still.
-* switches are 0.3 um long to hold their off leakage at ff_hot to picoamps.
+* switches are thick oxide, since an on switch holds the full supply from its gate to its well.
 xmst sum_t pg vdd vdd sky130_fd_pr__pfet_01v8 w={n_sum*wu} l={lt} nf={2*n_sum} ad={0.29*n_sum*wu} as={0.29*n_sum*wu} pd={2.2*n_sum*wu} ps={2.2*n_sum*wu}
-xmsw sum_b enb sum_t vdd sky130_fd_pr__pfet_01v8 w={n_sum*wsw} l=0.3 nf=1 ad={0.29*n_sum*wsw} as={0.29*n_sum*wsw} pd={2*n_sum*wsw+0.58} ps={2*n_sum*wsw+0.58}
+xmsw sum_b enb sum_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={n_sum*wsw} l=0.5 nf=1 ad={0.29*n_sum*wsw} as={0.29*n_sum*wsw} pd={2*n_sum*wsw+0.58} ps={2*n_sum*wsw+0.58}
 xmsb isum pg sum_b vdd sky130_fd_pr__pfet_01v8 w={n_sum*wu} l={lb} nf={2*n_sum} ad={0.29*n_sum*wu} as={0.29*n_sum*wu} pd={2.2*n_sum*wu} ps={2.2*n_sum*wu}
 xmct cgm_t pg vdd vdd sky130_fd_pr__pfet_01v8 w={n_cgm*wu} l={lt} nf={2*n_cgm} ad={0.29*n_cgm*wu} as={0.29*n_cgm*wu} pd={2.2*n_cgm*wu} ps={2.2*n_cgm*wu}
-xmcw cgm_b enb cgm_t vdd sky130_fd_pr__pfet_01v8 w={n_cgm*wsw} l=0.3 nf=1 ad={0.29*n_cgm*wsw} as={0.29*n_cgm*wsw} pd={2*n_cgm*wsw+0.58} ps={2*n_cgm*wsw+0.58}
+xmcw cgm_b enb cgm_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={n_cgm*wsw} l=0.5 nf=1 ad={0.29*n_cgm*wsw} as={0.29*n_cgm*wsw} pd={2*n_cgm*wsw+0.58} ps={2*n_cgm*wsw+0.58}
 xmcb icgm pg cgm_b vdd sky130_fd_pr__pfet_01v8 w={n_cgm*wu} l={lb} nf={2*n_cgm} ad={0.29*n_cgm*wu} as={0.29*n_cgm*wu} pd={2.2*n_cgm*wu} ps={2.2*n_cgm*wu}
 xmbt buf_t pg vdd vdd sky130_fd_pr__pfet_01v8 w={n_buf*wu} l={lt} nf={2*n_buf} ad={0.29*n_buf*wu} as={0.29*n_buf*wu} pd={2.2*n_buf*wu} ps={2.2*n_buf*wu}
-xmbw buf_b enb buf_t vdd sky130_fd_pr__pfet_01v8 w={n_buf*wsw} l=0.3 nf=1 ad={0.29*n_buf*wsw} as={0.29*n_buf*wsw} pd={2*n_buf*wsw+0.58} ps={2*n_buf*wsw+0.58}
+xmbw buf_b enb buf_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={n_buf*wsw} l=0.5 nf=1 ad={0.29*n_buf*wsw} as={0.29*n_buf*wsw} pd={2*n_buf*wsw+0.58} ps={2*n_buf*wsw+0.58}
 xmbb ibuf pg buf_b vdd sky130_fd_pr__pfet_01v8 w={n_buf*wu} l={lb} nf={2*n_buf} ad={0.29*n_buf*wu} as={0.29*n_buf*wu} pd={2.2*n_buf*wu} ps={2.2*n_buf*wu}
 xmtt tail_t pg vdd vdd sky130_fd_pr__pfet_01v8 w={n_tail*wu} l={lt} nf={2*n_tail} ad={0.29*n_tail*wu} as={0.29*n_tail*wu} pd={2.2*n_tail*wu} ps={2.2*n_tail*wu}
-xmtw tail_b enb tail_t vdd sky130_fd_pr__pfet_01v8 w={n_tail*wsw} l=0.3 nf=1 ad={0.29*n_tail*wsw} as={0.29*n_tail*wsw} pd={2*n_tail*wsw+0.58} ps={2*n_tail*wsw+0.58}
+xmtw tail_b enb tail_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={n_tail*wsw} l=0.5 nf=1 ad={0.29*n_tail*wsw} as={0.29*n_tail*wsw} pd={2*n_tail*wsw+0.58} ps={2*n_tail*wsw+0.58}
 xmtb itail pg tail_b vdd sky130_fd_pr__pfet_01v8 w={n_tail*wu} l={lb} nf={2*n_tail} ad={0.29*n_tail*wu} as={0.29*n_tail*wu} pd={2.2*n_tail*wu} ps={2.2*n_tail*wu}
 .ends
