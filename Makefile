@@ -31,10 +31,15 @@ build/layout/%.gds: layout/%.tcl
 # each drawn block's netlist for the whole circuit, capacitance only, parallel fingers merged
 extract: $(EXTRACTED)
 
-build/layout/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice
+# the varactor wells' junction to the substrate is the kit's diode in vco_analog,
+# which carries its voltage dependence and forward current, so Magic's linear copy of it is dropped
+JUNCTIONS_vco_core = wp wn
+
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl spice/%.spice scripts/junctions.py
 	rm -f $@
 	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
 	test -s $@
+	$(if $(JUNCTIONS_$*),$(PYTHON) scripts/junctions.py $@ $(JUNCTIONS_$*) || { rm -f $@; exit 1; })
 
 # every configuration in signoff/, each run even when one before it fails
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

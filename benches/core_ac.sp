@@ -13,8 +13,8 @@ ldn vdd tn 10u
 iac tp tn dc 0 ac 1
 xcore tp tn tail gp gn vg vb vbh vt b0 b1 wp wn vdd 0 vco_core
 * well junctions, as in vco_analog
-xdwp 0 wp sky130_fd_pr__model__parasitic__diode_ps2dn area=4800 perim=0.001
-xdwn 0 wn sky130_fd_pr__model__parasitic__diode_ps2dn area=4800 perim=0.001
+xdwp 0 wp sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
+xdwn 0 wn sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
 * the buffer as the gate-side load
 ibuf vdd ibias 20u
 ven en 0 {vdd}

@@ -13,8 +13,8 @@ vp tp 0 dc {vdd} sin({vdd} {amp} 800e6)
 vn tn 0 dc {vdd} sin({vdd} {-amp} 800e6)
 xcore tp tn tail gp gn vg vb vbh vt b0 b1 wp wn vdd 0 vco_core
 * well junctions, as in vco_analog
-xdwp 0 wp sky130_fd_pr__model__parasitic__diode_ps2dn area=4800 perim=0.001
-xdwn 0 wn sky130_fd_pr__model__parasitic__diode_ps2dn area=4800 perim=0.001
+xdwp 0 wp sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
+xdwn 0 wn sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 set pair_w 400
 set pair_nf 40
 set pair_l 0.5
-set ca_size 23
+set ca_size 24.3
 set cb_size 7
 set rg_w 1
 set rg_l 60

@@ -5,11 +5,11 @@ xcgm vdd vss vt vref icgm en s0 s1 s2 isum vco_cgm
 xtail vdd vss isum itail tail mode en vco_tail
 xcore tp tn tail gp gn vg vb vbh vt b0 b1 wp wn vdd vss vco_core
 * well junctions of the varactors, which the pfet model leaves out
-* each well sits in deep n-well, 11000 um2 with 450 um of edge, 0.94 pF at 0.5 v reverse
-* the drawn core already carries 0.67 pF of it as linear capacitance to vss, so the diode gives the rest and the forward current
+* each well sits in deep n-well, 11000 um2 with 450 um of edge
 * ngspice stops at the forward knee of the kit's sidewall term, so the edge is folded into the area
-xdwp vss wp sky130_fd_pr__model__parasitic__diode_ps2dn area=4800 perim=0.001
-xdwn vss wn sky130_fd_pr__model__parasitic__diode_ps2dn area=4800 perim=0.001
+* the extracted core leaves out its own linear copy of this junction (Makefile)
+xdwp vss wp sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
+xdwn vss wn sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
 xcoil tp tn vdd vco_coil
 xbuf vdd vss gp gn lop lon ibuf en vco_buf
 xwires lop lon vss vco_wires

@@ -6,8 +6,8 @@ xm1 tp gp tail tail sky130_fd_pr__nfet_g5v0d10v5 w=400 nf=40 l=0.5 ad=120 as=126
 xm2 tn gn tail tail sky130_fd_pr__nfet_g5v0d10v5 w=400 nf=40 l=0.5 ad=120 as=126 pd=424 ps=445
 
 * quasi-tapping, drain to opposite gate, n = 2 with the pair's cgs and cgd and the buffer's 156 fF
-xca1 tp gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xca2 tn gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xca1 tp gn sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+xca2 tn gp sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 xcb1 gp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcb2 gn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

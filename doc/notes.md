@@ -122,7 +122,7 @@ The plan's trim takes the slope code from two low-mode amplitudes inside the tun
 
 The two-group anti-series core is drawn (73,692 µm², 5,186 fF of extracted wiring) and passes its own configuration. Around the extracted core lo_core reads 701.9 MHz against 755.2 MHz on the schematic at tt, 688.5 against 739.6 at ss_cold and 716.0 against 774.9 at ff_hot (CI run), with the LO 1 to 3% lower. On a first extraction that read 698.9 MHz at tt, removing one class of extracted capacitance at a time gave 760.9 MHz with no wiring at all. The tank's wiring to VSS, the tail and the gates costs 18.6 MHz, the varactor gates to VSS 13.1 MHz, the gates to the wells 9.8 MHz, the wells to VSS 5.8 MHz and the tank to its own coupling nodes 1.8 MHz. Each tank node carries 868 fF of wiring, 660 fF of it to its own coupling nodes in parallel with the coupling capacitors. The whole circuit still simulates the core's schematic, since this shift would put function_tt and band_high out of reach. Before the extracted core goes in, the centring capacitance and the band plan must set aside about 55 MHz, and the wells must lose either Magic's area capacitance (670 fF a well) or the diode instance, which would otherwise count the junction twice.
 
-The centring capacitor (9 µm MiM across the tank) was then taken out of the schematic and the drawing, the estimated wire loads of tp, tn, gp and gn were dropped, and the well diode instance was cut to 4800 µm², the part of the kit's junction at 0.5 V reverse that Magic's linear 0.67 pF a well does not already carry, so that the junction is counted once while its forward current stays in the circuit. Every whole-circuit row now runs on the extracted core and tail. lo at tt reads 748.7 MHz on the extracted core, and tune covers the band at all five corners with codes 1 to 3 (runs at each corner).
+The centring capacitor (9 µm MiM across the tank) was then taken out of the schematic and the drawing, the estimated wire loads of tp, tn, gp and gn were dropped, and the junction is counted once. Cutting the diode instance to the 4800 µm² that Magic's linear 0.67 pF a well leaves over at 0.5 V reverse was tried first, but it took the varactor swing from 1.104 to 1.045 pF (cv at tt), since the junction's own capacitance falls as VT rises and adds to the tuning. The extraction step now drops Magic's linear well capacitance instead, and the diode instance keeps the whole junction with its voltage dependence and forward current. Every whole-circuit row now runs on the extracted core and tail. lo at tt reads 748.7 MHz on the extracted core, and tune covers the band at all five corners with codes 1 to 3 (runs at each corner).
 
 ## MiM arrays joined the two groups' coupling plates
 
@@ -143,3 +143,15 @@ The sweep bench ramps VT over 1 µs at B = 1 and S = 4. On the anti-series core 
 ## C-gm fell before the varactors tuned
 
 With the bias fixed, the amplitude at B = 1 and S = 4 (tt, fixed VT) fell from 898 mV at VT = 0 to 802 mV near 774 MHz and rose to 868 mV at 837 MHz. The C-gm's current started to fall at VT = 0.6 V, while the frequency only starts to move near 0.9 V, and its fall was spread over 1 V of VT. VREF moved from VDD − 0.37 V_D to VDD − 0.20 V_D, between VBH and VB on the same string, and the degeneration went from 84 to 60 µm (about 28 kΩ), so that the current falls over about 0.7 V of VT where the varactors tune. The spread inside the band at S = 4 then came to 0.40 dB at B = 1 and 0.24 dB at B = 3, against 0.79 dB before (runs at fixed VT, tt). VREF at 0.25 V_D with the old degeneration gave 0.71 dB at B = 1. Tune at tt read 0.46 dB at code 3 and S = 3 on the schematic, against 1.156 dB in the CI run.
+
+## Tail logic held the full supply on thin oxide
+
+stress_thin read 1.9803 V at ff_hot on the tail's enable inverter pfet. Its output enb rested at VSS with VDD across the device, and ripple coupled back from the pulldowns took enb a fraction of a millivolt below VSS. The tail's inverters, enable pulldowns and low-mode gate switch are now thick-oxide devices at l = 0.5 µm. The high-mode gate switch passes isum near 0.8 V, which a thick device can't do at ss_cold (5.8 MΩ at w = 10 µm), so it stays thin in an isolated p-well with its body on gm, which also cut the settling into high mode at ss_cold from 304 to 45 ns (schematic tail, MODE through 1 kΩ). Moving the en track to the bottom of the tail's channel removed a 0.31 fF coupling to itail. The tail's thin devices now peak at 1.51 V (stress at ff_hot), and vco_tail still passes its own sign-off.
+
+## Logic inputs rode above the supply
+
+With the tail's logic thick, stress_thin at ff_hot read 1.98006 V from gate to source of the reference's enable inverter. The en pin is driven from VDD through 1 kΩ, and 2 f0 ripple coupled back through the devices lifted it about 60 µV above VDD. The C-gm's and buffer's enable inverters, the slope-code inverters and every thin switch whose gate an inverter drives from rail to rail were exposed in the same way. All of them, with the off pull-ups and pulldowns, are now thick-oxide devices at l = 0.5 µm, with the switches at twice their thin width. stress_thin at ff_hot then reads 1.98 V, which is 1.97999994 V with EN low from drain to well of the reference's output devices, and at most 1.969 V with EN high (stress at ff_hot). The reference turns on about 0.6 ns later (ref_en, 5.6 ns to 90% at ss_cold), and start-up read 177.5 to 183.2 ns (startup at ss_cold, five samples).
+
+## Extracted wiring raised the tap ratio
+
+On the extracted core the tap ratio read 2.118 against the row's 1.9 to 2.1 (core_ac at tt), since the wiring adds about 0.1 pF to each gate node. The tap capacitor went from 23 µm to 24.3 µm a side, and the ratio reads 1.989.
