@@ -162,9 +162,9 @@ fix is not yet in the circuit says so.
        half the drain swing (R22), and a bank step of 0.121 pF a side, about
        14 MHz at mid-band (core_ac at each code, tt).
      - Rows band_low, band_high and band_points at five corners, met on the
-       core's schematic, and tune at the four crossings, where the band is
-       covered too. The drawn core runs 7% low and is not yet in the whole
-       circuit (pending list).
+       extracted core and tail, and tune at the four crossings. The drawn
+       core ran 7% below its schematic until the centring capacitor came out
+       and the well junction was counted once (design notes).
    * - R14
      - major
      - The high-mode tuning curve folds at ff_hot (840.3 MHz at VT = 1.683 V,
@@ -178,12 +178,16 @@ fix is not yet in the circuit says so.
      - Frequencies are read before the varactor bias settles, about 2 MHz high
        at tt.
      - The kick is now 2 mV, since a 50 mV kick itself left 40 mV on the
-       coupled gate, and transients still stop at 150 ns. The settling switch
-       of R24 was tried three ways and did not help (design notes).
-     - Long lo runs of 1.5 µs on the anti-series core at tt. A reading at
-       200 to 250 ns was 0.11% high in low mode and about 0.2% in high mode,
-       and the benches read at 110 to 150 ns. No long run was taken on the
-       single-varactor core. Open, in the pending list.
+       coupled gate. The wells, midpoints and near gates now sit on 2, 5 and
+       20 kΩ and VB behind 5.3 kΩ, in place of 100 kΩ and 43 kΩ. The
+       settling switch of R24 was tried three ways and did not help (design
+       notes).
+     - Long runs of 1 µs at tt on the extracted core. At VT = 0.9 V the
+       150 ns reading is 0.08% above the 1 µs one in low mode and 0.14% in
+       high mode. At VT = 1.3 V in low mode (core's schematic, 3 µs) the
+       frequency dips 1.1% near 500 ns and comes back to within 0.16% of the
+       150 ns reading. The row is not built, and R15 stays in the pending
+       list.
    * - R16
      - major
      - startup at ss_cold reads 312.9 to 323.6 ns because the reference's gate
@@ -201,10 +205,11 @@ fix is not yet in the circuit says so.
      - A thin cascode on that drain with its gate at VDD and a 1 µA bleed, the
        input pair in isolated p-wells with bodies at the sources. A gate at
        VREF clamped the transfer (design notes).
-     - Row stress_thin at five corners with EN high and low. The tail's mode
-       gates now park at the replica node instead of VSS, and 1.9806 V at
-       ff_hot remains on the tail's enable inverter, whose VSS output carries
-       0.6 mV of ripple in the extracted tail, so the row stays open.
+     - Row stress_thin at five corners with EN high and low. Every device
+       whose gate sits on a logic pin or on an inverter's output, in the
+       tail, the reference, the C-gm and the buffer, is now thick oxide, and
+       stress_thin at ff_hot reads 1.98 V, the supply itself with EN low, and
+       at most 1.969 V with EN high.
    * - R18
      - major
      - The locked corners missed the band's worst case at ff and 1.62 V.
@@ -219,10 +224,10 @@ fix is not yet in the circuit says so.
      - The C-gm's unit is a parameter that scales the whole C-gm, raised from
        40 to 50 µm. The trim equalises the low-mode amplitudes at the two VT
        ends. Amplitudes at two points inside the span sent ss_hot to S = 7
-       (design notes).
-     - The slope code printed by tune at every corner and crossing, 3 at tt,
-       4 or 5 at the other corners and 3 to 5 at the crossings (CI run and
-       crossings' record).
+       (design notes). The C-gm's centre now sits at VREF = VDD − 0.20 V_D
+       with its fall over about 0.7 V of VT, where the varactors tune.
+     - The slope code printed by tune at every corner and crossing (README,
+       results and crossings).
    * - R20
      - minor
      - pushing reads 92 to 151 MHz/V against a 20 MHz/V stretch row.
@@ -234,7 +239,8 @@ fix is not yet in the circuit says so.
        temperature, so no single VB serves both ends of the corners.
      - VB = VDD − 0.31 V_D from a diode-connected replica of the varactor,
        with VBH = VDD − 0.09 V_D for the second varactor group and VREF =
-       VDD − 0.37 V_D from the same string.
+       VDD − 0.20 V_D from the same string, which runs at eight times its
+       first current so that VB holds while VT moves.
      - Band rows and tuning_slope at five corners, tune at the crossings.
    * - R22
      - major
@@ -246,8 +252,9 @@ fix is not yet in the circuit says so.
        In high mode at ff_hot and VT = 0 the well goes 0.33 V forward at its
        lowest, with about 1 µA rectified and no change in supply current
        (design notes). The gate-side tap was not built.
-     - Row varactor_swing from cv at 1.0 V a side, band rows. pn_high waits
-       for its bench.
+     - Row varactor_swing from cv at 1.0 V a side, 1.078 pF against 1.1 pF
+       on the extracted core and in the pending list, and the band rows,
+       met. pn_high waits for its bench.
    * - R23
      - major
      - A load on the C-gm's VT side leaves that device at VDD across gate and
@@ -259,7 +266,7 @@ fix is not yet in the circuit says so.
      - major
      - A 250 ns bench still reads 0.18 to 0.26% high, and settling by bench time
        needs 450 to 800 ns.
-     - The shunting switch was tried and left out (R15). The trim was made
-       cheaper, and transients still stop at 150 ns, since longer ones
-       would not reach 0.1% within the CPU budget either.
+     - The shunting switch was tried and left out (R15). The bias network
+       was made faster instead (R15), the trim was made cheaper, and
+       transients still stop at 150 ns.
      - The R15 runs and the CI time in the README. Open.

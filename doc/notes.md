@@ -155,3 +155,11 @@ With the tail's logic thick, stress_thin at ff_hot read 1.98006 V from gate to s
 ## Extracted wiring raised the tap ratio
 
 On the extracted core the tap ratio read 2.118 against the row's 1.9 to 2.1 (core_ac at tt), since the wiring adds about 0.1 pF to each gate node. The tap capacitor went from 23 µm to 24.3 µm a side, and the ratio reads 1.989.
+
+## Varactor swing on the extracted core
+
+The cv bench read 1.002 pF of large-signal swing at tt on the extracted core, against 1.105 pF on the schematic before the bias changes and the project's row of 1.1 pF. Four things were tried (cv at tt). With the well junction counted once, through the full diode instance and without Magic's linear copy, it read 1.078 pF, and that is how the core stands. VBH at VDD − 0.13 V_D gave 1.092 pF. VBH at VDD − 0.17 V_D gave 1.103 pF and widened the band at every corner tried (tune at tt, ss_cold and ff_hot_1p62), but the two groups' knees then lie only 0.17 V apart and flatness at ff_hot_1p62 read 1.109 dB, so VBH stayed at 0.09 V_D. The band rows, which the swing row budgets for, are met at all five corners on the extracted core. The row stays in the pending list with 1.078 pF. More coupling capacitance, six MiM squares a group in place of four, would raise the swing by about a tenth but lower the band by 2 to 3%, and would need the band plan set again.
+
+## Stiffer gate-bias string costs standby current
+
+The gate-bias string that holds VB and VBH against the varactor gates runs at about 8 times its former current, so the supply current with EN low rose to 272 µA at tt (supply). An EN-gated copy of the string beside the former one was tried, with switches at its top, its bottom and under its diode, but with EN low its middle resistors still sit in parallel with the former string between the taps and moved VB from 1.41 to 1.62 V (operating point at tt). Gating it properly needs a switch at each tap, and a thick-oxide pfet there barely conducts at VB = 1.22 V at ss_cold. The string stays on, and the EN-low current is printed by the supply bench.
