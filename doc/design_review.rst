@@ -9,8 +9,8 @@ limit was eased. The first cut reaches the swing that R2 budgets only at the
 low-mode amplitude, and that shortfall is open.
 
 The last column names the bench or test that covers the finding. Figures are
-from the signoff run of the models configuration named in the README, on
-schematic transistors with estimated wire loads. A row that is not built yet
+from the signoff run of the models configuration named in the README, on the
+extracted core and tail with every other block as schematic transistors. A row that is not built yet
 stands in the pending list of the signoff configuration, and this table says so.
 
 .. list-table::
@@ -40,10 +40,10 @@ stands in the pending list of the signoff configuration, and this table says so.
      - The band is budgeted in pF in the worse mode, with an effective varactor
        swing of 1.1 pF per side at typical.
      - Row varactor_swing of bench cv takes the worse of the swings at the
-       low-mode and high-mode amplitudes. It reads 1.24 pF and 0.98 pF, misses,
-       and stands in the pending list. band_low and band_high run at four
-       corners. The crossing runs outside CI are not made yet and stand in the
-       pending list.
+       low-mode and high-mode amplitudes. On the extracted core it reads
+       1.118 pF and 1.078 pF, misses, and stands in the pending list with
+       what was tried. band_low and band_high are met at five corners and at
+       the four crossings.
    * - R3
      - blocker
      - A PMOS C-gm pair conducts only at low VT, where frequency is flat, so
@@ -205,19 +205,21 @@ fix is not yet in the circuit says so.
      - A thin cascode on that drain with its gate at VDD and a 1 µA bleed, the
        input pair in isolated p-wells with bodies at the sources. A gate at
        VREF clamped the transfer (design notes).
-     - Row stress_thin at five corners with EN high and low. Every device
-       whose gate sits on a logic pin or on an inverter's output, in the
-       tail, the reference, the C-gm and the buffer, is now thick oxide, and
-       stress_thin at ff_hot reads 1.98 V, the supply itself with EN low, and
-       at most 1.969 V with EN high.
+     - Row stress_thin at five corners with EN high and low, met. The enable,
+       mode and slope-code logic of the tail, the reference, the C-gm and the
+       buffer is now thick oxide, all but the tail's high-mode gate switch,
+       which stays thin in an isolated p-well, and stress_thin at ff_hot
+       reads 1.98 V, the supply itself across a reference output device with
+       EN low (design notes).
    * - R18
      - major
      - The locked corners missed the band's worst case at ff and 1.62 V.
      - The fifth corner ff_hot_1p62 is in the lock, and the crossings are a
        make target.
      - Every row at ff_hot_1p62, and the crossings' record in the README. The
-       band is covered at all four crossings, and flatness misses there, so
-       the crossings stay in the pending list.
+       band is covered at all four crossings, and flatness misses at
+       ff_hot_1p62_high_rc with 1.18 dB, so the crossings stay in the pending
+       list.
    * - R19
      - minor
      - The trim picks S = 6 or 7 at every corner.

@@ -2,11 +2,11 @@
 
 wescgm is an 800 MHz quasi-tapped LC VCO hard macro on SKY130, a MOS port of a published bipolar design for the local oscillator of a handset radio. A cross-coupled thick-oxide NMOS pair drives a 25 nH differential coil through a capacitive tap, so the drains swing above the supply while the gates stay below it. The tail current follows the tuning voltage VT through a degenerated NMOS transconductor (C-gm tuning), which keeps the loop gain and the tank amplitude flat from 740 to 830 MHz. Two power modes trade phase noise for current, and a 2-bit band code and a 3-bit slope code are chosen for each part by a trim from a few VT points.
 
-Every analog block is transistors, one subcircuit a file under spice/, joined by vco_analog. The reference keeps its diode and gate line biased while EN is low and switches its outputs, and the C-gm carries a cascode on its VT-side drain. The core's varactors stand in anti-series, so each sees half the coupled swing, in two bias groups whose knees lie about 0.25 V apart in VT, and a band code covers the band in both modes at every corner and crossing (design review R13, R22). The core and the tail are drawn and each passes its own sign-off. The whole circuit simulates the extracted tail and the core's schematic, since the drawn core runs 7% below it. The register block vco_ctrl and the Verilog-A model are not built yet.
+Every analog block is transistors, one subcircuit a file under spice/, joined by vco_analog. The reference keeps its diode and gate line biased while EN is low and switches its outputs. The C-gm carries a cascode on its VT-side drain and sees VT through a 90 ns filter that matches the lag of the varactor bias, and its current falls over the span where the varactors tune. The core's varactors stand in anti-series, so each sees half the coupled swing, in two bias groups whose knees lie about 0.25 V apart in VT, and the wells that carry VT sit on 2 kΩ so that the tuning port follows a 1 µs ramp (design review R13, R15, R22). The enable, mode and slope-code logic is thick oxide, all but the tail's high-mode gate switch, which stays thin in an isolated p-well. The core and the tail are drawn, each passes its own sign-off, and the whole circuit simulates both extracted netlists. The register block vco_ctrl and the Verilog-A model are not built yet.
 
 ```
  IREF ─► vco_ref ──┬─────────────────────► vco_buf bias
-                   ├─► vco_cgm ◄── VT, VREF            S[2:0]
+                   ├─► vco_cgm ◄── VT (filtered), VREF  S[2:0]
                    │      │ I_cgm (falls as VT rises, slope set by S)
                    ▼      ▼
                  sum node ─► vco_tail (wide-swing cascode, ×1 low, ×3.2 high) ◄── MODE, EN
@@ -25,7 +25,7 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VT | analog in | tuning voltage from 0 V to VDD, a capacitive load with no DC current |
 | IREF | analog in | 20 µA into the pin |
-| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias divider's and the reference diode's |
+| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias divider's and the reference diode's, 0.17 to 0.41 mA over the corners |
 | MODE | digital in | 0 for low loop gain, 1 for high loop gain |
 | B[1:0] | digital in | band code counting bank capacitance, 0 is the highest band |
 | S[2:0] | digital in | C-gm slope code, 0 turns C-gm off |
@@ -33,75 +33,76 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
 
 ## Results
 
-The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25 (commit "Anti-series varactors in two bias groups with their well junctions, tuning slope and mismatch rows, core redrawn"), on transistors with estimated wire loads. The tail is its extracted netlist with merged fingers and every other block, the core included, is its schematic. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met. A second clean-clone run of `.ci/run` on the commit that added the trim bench for band_mismatch gave the same figures in every row.
+The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25 (commit "Sweep listed first, plots redrawn on the extracted core, pending list, review table and notes for the bias, C-gm and extraction changes"). The core and the tail are their extracted netlists, capacitance only with parallel fingers merged, and every other block is its schematic with estimated wire loads on the LO outputs. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Met |
 |---|---|---|---|---|---|---|---|
-| function_tt, frequency at default codes | 740 to 830 MHz | 755.1 | | | | | yes |
-| function, LO peak at default codes | at least 200 mV | 398.0 | 387.4 | 389.3 | 380.6 | 369.9 | yes |
-| band_low, VT = 0, higher mode | at most 740 MHz | 717.2 | 730.9 | 723.6 | 733.9 | 733.7 | yes |
-| band_high, VT = VDD, lower mode | at least 830 MHz | 837.8 | 839.1 | 837.6 | 858.8 | 854.0 | yes |
-| flatness, low mode | at most 1.0 dB | 1.16 | 0.83 | 0.93 | 0.91 | 0.93 | no |
-| output, least LO peak | at least 200 mV | 305.3 | 377.6 | 430.3 | 331.5 | 307.4 | yes |
-| no_collapse, worse mode | at most 3.0 dB | 0.17 | −0.26 | 0.23 | 0.45 | 0.32 | yes |
-| startup, five mismatch samples | at most 300 ns | | 176.3 to 180.5 | | | | yes |
-| supply_high | at most 10 mA | 6.70 | | | | | yes |
-| tail_ratio | at most 0.3333 | 0.3129 | 0.3139 | 0.3161 | 0.3142 | 0.3141 | yes |
-| stress_thin | at most 1.98 V | 1.8004 | 1.6206 | 1.6209 | 1.9803 | 1.6206 | no |
-| stress_thick | at most 5.5 V | 3.728 | 3.385 | 3.351 | 4.073 | 3.506 | yes |
-| first_pass, C-gm on | at most 1.0 dB | 4.86 | | | | | no |
-| pushing, a stretch row | at most 20 MHz/V | 24.4 | 9.5 | 110.1 | 63.0 | 154.9 | no |
+| function_tt, frequency at default codes | 740 to 830 MHz | 748.4 | | | | | yes |
+| function, LO peak at default codes | at least 200 mV | 479.6 | 464.6 | 469.8 | 446.0 | 437.6 | yes |
+| band_low, VT = 0, higher mode | at most 740 MHz | 721.0 | 736.8 | 729.9 | 721.9 | 721.7 | yes |
+| band_high, VT = VDD, lower mode | at least 830 MHz | 835.3 | 839.5 | 838.3 | 839.3 | 834.8 | yes |
+| flatness, low mode | at most 1.0 dB | 0.10 | 0.52 | 0.80 | 0.69 | 0.90 | yes |
+| output, least LO peak | at least 200 mV | 376.1 | 442.2 | 502.2 | 317.5 | 287.3 | yes |
+| no_collapse, worse mode | at most 3.0 dB | 0.10 | −0.48 | 0.62 | 0.66 | 0.87 | yes |
+| startup, five mismatch samples | at most 300 ns | | 151.6 to 180.0 | | | | yes |
+| supply_high | at most 10 mA | 6.82 | | | | | yes |
+| tail_ratio | at most 0.3333 | 0.3124 | 0.3135 | 0.3159 | 0.3127 | 0.3131 | yes |
+| stress_thin | at most 1.98 V | 1.80 | 1.62 | 1.62 | 1.98 | 1.62 | yes |
+| stress_thick | at most 5.5 V | 3.539 | 3.291 | 3.231 | 3.794 | 3.340 | yes |
+| first_pass, C-gm on | at most 1.0 dB | 0.099 | | | | | yes |
+| pushing, a stretch row | at most 20 MHz/V | 38.4 | 13.0 | 90.9 | 68.9 | 132.3 | no |
 | band_points, the project's own | 6 | 6 | 6 | 6 | 6 | 6 | yes |
-| tuning_slope, the project's own | at least 1 MHz/V | 11.1 | 8.6 | 17.4 | 8.2 | 14.6 | yes |
+| tuning_slope, the project's own | at least 1 MHz/V | 12.5 | 12.4 | 19.2 | 11.5 | 15.4 | yes |
 | band_mismatch, the project's own, three samples | 1 | 1, 1, 1 | | | | | yes |
-| varactor_swing, the project's own | at least 1.1 pF | 1.105 | | | | | yes |
-| tap_ratio, the project's own | 1.9 to 2.1 | 2.001 | | | | | yes |
+| varactor_swing, the project's own | at least 1.1 pF | 1.078 | | | | | no |
+| tap_ratio, the project's own | 1.9 to 2.1 | 1.989 | | | | | yes |
 
-The trim picked band code 3 at tt, ff_hot and ff_hot_1p62 and 1 at both slow corners, and slope code 3 at tt, 4 at ss_cold, ff_hot and ff_hot_1p62 and 5 at ss_hot. The mismatch samples at tt took code 3 as well. The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. Every row that is not met stands in signoff/pending with its reason. That run ended with SIGNOFF FAIL, because flatness and first_pass were not yet in the pending list. They are now, so each configuration ends with SIGNOFF OPEN or PASS. signoff/vco_tail.toml passes on the extracted tail (below), and signoff/vco_core.toml on the extracted core (below). The whole of `.ci/run` took 36 minutes (2133 s, with the models configuration's specification group at 1787 s) on this machine's 8 cores, and 31 minutes (1879 s, specification group 1432 s) in the second run, where the trim bench had replaced three full tune runs. Both are above the 20 minutes that the plan allows. The anti-series core's 56 varactors slow every whole-circuit run, and the 1 µs ramp of sweep finishes last.
+The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. stress_thin reads the supply itself at every corner, across an output device of the reference with EN low. The supply current with EN low is 0.27 mA at tt and 0.41 mA at ff_hot, most of it in the gate-bias string (design notes). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. varactor_swing misses on the extracted core and stands in signoff/pending with what was tried, and every other row that is not built stands there with its reason, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 15.4 minutes (921 s, with the models configuration's specification group at 649 s) on this machine's 8 cores, in a run whose one planted fault could not apply and failed, which is why the fault now sits in the core's own configuration. The plan allows 20 minutes.
 
 ![First pass at tt](doc/first_pass.png)
 
-The first pass at typical ramps VT slowly from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4. On the single-varactor core of the plot the amplitude fell at the low end of the band with C-gm off, where the varactors add loss in accumulation, and the C-gm removed that collapse. In the CI run above the spread across the band was 0.23 dB with C-gm off and 4.86 dB with S = 4, so on the anti-series core the C-gm over-compensates during the ramp (pending list). The plot has not been redrawn for the anti-series core.
+The first pass at typical ramps VT over 1 µs from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4, on the extracted core and tail (sweep at tt, `make plots` on the commit above). With C-gm off the amplitude rises by 3.06 dB across the band, as the varactors' loss falls when they leave accumulation, and with S = 4 the spread is 0.10 dB.
 
 ![Core C-V and C-gm transfer](doc/cv_cgm.png)
 
-The core's large-signal capacitance and the C-gm's output current share the VT axis. The plot was drawn from the single-varactor core and has not been redrawn. On the anti-series core the cv bench reads a swing of 1.146 pF at 0.3 V a side and 1.105 pF at 1.0 V a side at tt (cv at tt).
+The core's large-signal capacitance and the C-gm's output current share the VT axis (cv and cgm_dc at tt, `make plots` on the commit above, extracted core). The C-gm's current falls between about 0.7 and 1.5 V of VT, where the varactors tune. The swing is 1.118 pF at 0.3 V a side and 1.078 pF at 1.0 V a side, below the project's 1.1 pF row.
 
 ## Crossings
 
-The commands of `make crossings`, tune and then startup at each of the four crossings of crossings/crossings.toml, ran on 2026-12-25 outside CI on schematic transistors, one crossing per checkout side by side. A band code covers the band at every crossing, and the tuning curve rises everywhere. Flatness misses at all four, by 0.08 to 0.58 dB, and start-up is met at every crossing.
+The commands of `make crossings`, tune and then startup at each of the four crossings of crossings/crossings.toml, ran on 2026-12-25 outside CI on the extracted core and tail (the design of the commit above), one crossing per checkout side by side. A band code covers the band at every crossing, the tuning curve rises everywhere and start-up is met. Flatness is met at three crossings and misses at ff_hot_1p62_high_rc by 0.18 dB, where the trim takes band code 0 and the band lies between VT = 0.24 and 1.12 V, below most of the C-gm's fall.
 
 | Crossing | Process, supply, temperature, passives | Codes B, S | band_low (MHz) | band_high (MHz) | flatness (dB) | output (mV) | band_points | tuning_slope (MHz/V) | startup (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_low_rc | ss, 1.62 V, −20 °C, low | 3, 3 | 735.5 | 850.2 | 1.08 | 289.9 | 6 | 8.5 | 173.2 to 178.5 |
-| ss_cold_1p98 | ss, 1.98 V, −20 °C, high | 2, 3 | 716.4 | 833.2 | 1.58 | 335.3 | 6 | 5.7 | 169.0 to 175.5 |
-| ff_hot_high_rc | ff, 1.98 V, 85 °C, high | 2, 4 | 714.8 | 834.3 | 1.49 | 360.5 | 6 | 9.4 | 167.1 to 171.8 |
-| ff_hot_1p62_high_rc | ff, 1.62 V, 85 °C, high | 1, 5 | 729.6 | 841.3 | 1.17 | 416.6 | 6 | 11.1 | 167.9 to 175.1 |
+| ss_cold_low_rc | ss, 1.62 V, −20 °C, low | 3, 2 | 723.9 | 832.3 | 0.36 | 300.0 | 6 | 12.5 | 169.6 to 178.4 |
+| ss_cold_1p98 | ss, 1.98 V, −20 °C, high | 1, 3 | 724.5 | 835.6 | 0.41 | 440.9 | 6 | 9.9 | 168.2 to 174.8 |
+| ff_hot_high_rc | ff, 1.98 V, 85 °C, high | 1, 4 | 723.0 | 835.2 | 0.92 | 463.4 | 6 | 11.9 | 158.3 to 166.7 |
+| ff_hot_1p62_high_rc | ff, 1.62 V, 85 °C, high | 0, 4 | 735.9 | 840.6 | 1.18 | 497.6 | 6 | 21.2 | 160.4 to 174.7 |
 
 ## Core layout
 
-layout/vco_core.tcl draws vco_core with the kit's generators and wires it directly. The pair is two rows of ABBA over BAAB with a dummy finger at each end, in an isolated p-well over deep n-well whose tap ring is the tail net, inside a deep n-well ring on vdd. Each side's 28 varactors stand in four rows of seven in that side's own n-well on wp or wn. A small pattern table orders every row so that the near and far gates of groups a and b each sit once at a row's centre and in mirrored pairs elsewhere, which gives the two groups of a side one centroid, and the n side repeats the p side's rows. Near gates strap up to the buses above a row and far gates down to those below, and each side carries five trunks, for the well, vma, vmb and the near gates of each group. The coupling capacitors are two arrays of four units a side, group a above group b, since the kit's MiM generator joins an array's bottom plates on metal 4 and one array can't serve two nets. CA, CB, the centring capacitor and the bank are mirrored beside the pair, and the seven bias resistors of a side stand at its edge. Every port is labelled in the top cell.
+layout/vco_core.tcl draws vco_core with the kit's generators and wires it directly. The pair is two rows of ABBA over BAAB with a dummy finger at each end, in an isolated p-well over deep n-well whose tap ring is the tail net, inside a deep n-well ring on vdd. Each side's 28 varactors stand in four rows of seven in that side's own n-well on wp or wn. A small pattern table orders every row so that the near and far gates of groups a and b each sit once at a row's centre and in mirrored pairs elsewhere, which gives the two groups of a side one centroid, and the n side repeats the p side's rows. Near gates strap up to the buses above a row and far gates down to those below, and each side carries five trunks, for the well, vma, vmb and the near gates of each group. The coupling capacitors are two arrays of four units a side, group a above group b, since the kit's MiM generator joins an array's bottom plates on metal 4 and one array can't serve two nets. CA, CB and the bank are mirrored beside the pair, and the seven bias resistors of a side stand at its edge. Every port is labelled in the top cell.
 
 | Check, `signoff run signoff/vco_core.toml` in the CI run above | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 103 devices and 15 ports match |
-| extraction, capacitance only | 5,186 fF of wiring, 868 fF of it on each tank node |
+| LVS | 102 devices and 15 ports match |
+| extraction, capacitance only | 5,142 fF of wiring |
 | area | 73,692 µm² |
 | fault, one near varactor of group a strapped to group b's bus | caught by LVS |
+| fault, the tp side's tap capacitor routed to its own gate | added after that run, caught by the row function in a run of the faults alone |
 
 | lo_core around the core (schematic with `signoff sim --schematic`, extracted in the CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| schematic, MHz and mV | 755.2, 398.0 | 739.6, 389.2 | 774.9, 380.0 |
-| extracted, MHz and mV | 701.9, 393.6 | 688.5, 385.7 | 716.0, 369.7 |
+| schematic, MHz and mV | 800.6, 486.3 | 787.1, 472.2 | 817.7, 454.3 |
+| extracted, MHz and mV | 738.6, 492.0 | 726.5, 476.6 | 753.4, 461.9 |
 
-The locked row function is met on the extracted core at all three corners. The frequency falls by 6.9 to 7.6%, mostly through the wiring of the tank nodes and the varactor gates (design notes). That would put function_tt and band_high out of reach, so the whole-circuit configuration still simulates the core's schematic until the band plan sets the shift aside.
+The locked row function is met on the extracted core at all three corners. The frequency falls by 7.7 to 7.9%, mostly through the wiring of the tank nodes and the varactor gates (design notes). The centring capacitor is gone from the core, and the whole circuit now runs on the extracted netlist that `make layout` builds, where lo reads 748.4 MHz at tt. That netlist drops Magic's linear well-to-substrate capacitance, since vco_analog carries the well junction as the kit's diode, while this configuration's own extraction keeps it and counts the junction twice, about 10 MHz at tt.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
 ## Tail layout
 
-layout/vco_tail.tcl draws vco_tail with the kit's transistor and MiM generators and wires it directly on metal 1 to 4. The bottom devices are 5 µm fingers at l = 0.5 µm in three rows, and the cascodes are pairs of 5 µm fingers at l = 0.25 µm in two rows. Each bottom row holds the base and mode fingers in one pattern followed by its mirror image, so the two legs share a centroid in every row, and the three input fingers sit at the middle of the middle row. The two cascode rows hold one pattern and its reverse, which puts the base and mode cascodes on one centroid as well. Every diffusion ends in a dummy finger whose gate is tied to its source. A substrate ring with five rungs holds VSS around and through the array, the tail MiM fills the left side as four 22.5 µm squares, and the bias, switch and inverter devices stand in one row under the array.
+layout/vco_tail.tcl draws vco_tail with the kit's transistor and MiM generators and wires it directly on metal 1 to 4. The bottom devices are 5 µm fingers at l = 0.5 µm in three rows, and the cascodes are pairs of 5 µm fingers at l = 0.25 µm in two rows. Each bottom row holds the base and mode fingers in one pattern followed by its mirror image, so the two legs share a centroid in every row, and the three input fingers sit at the middle of the middle row. The two cascode rows hold one pattern and its reverse, which puts the base and mode cascodes on one centroid as well. Every diffusion ends in a dummy finger whose gate is tied to its source. A substrate ring with five rungs holds VSS around and through the array, the tail MiM fills the left side as four 22.5 µm squares, and the bias, switch and inverter devices stand in one row under the array. The inverters, the enable pulldowns and the low-mode gate switch are thick-oxide devices, and the high-mode gate switch, which must pass isum near 0.8 V, stays thin in an isolated p-well over deep n-well with its body on gm.
 
 | Pin | Metal |
 |---|---|
@@ -115,7 +116,7 @@ layout/vco_tail.tcl draws vco_tail with the kit's transistor and MiM generators 
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 22 devices and 7 ports match |
-| extraction, capacitance only | 1017 fF of wiring |
+| extraction, capacitance only | 1030 fF of wiring |
 | area | 7166 µm² |
 
 The tail bench (benches/tail.sp) drives 65 µA into isum and 10 µA into itail and holds the tail node at 0.35 V in both modes, near the lowest tail voltage of the oscillating circuit (0.37 V at ss_cold in high mode, supply bench). With both outputs at one voltage the ratio is the finger count, 20 over 64, on the schematic and on the extracted netlist alike.
@@ -152,7 +153,7 @@ Every transient other than start-up begins from a 2 mV differential kick through
 | cv | plain deck, core driven at 0.3 V and 1.0 V a side over nine VT points, at tt | varactor_swing | 54 k |
 | core_ac | plain deck, small-signal gains of the tap, at tt | tap_ratio | AC only |
 
-The decks cgm_dc, ref_dc, ref_en, tail_dc and buf_ac print block figures for design work under `signoff sim`, and no row uses them.
+The decks cgm_dc, ref_dc, ref_en, tail_dc and buf_ac print block figures for design work under `signoff sim`, and no row uses them. The sweep bench is listed first in signoff/wescgm.toml, since its two 1 µs runs in one deck are the longest single job.
 
 ## Documents
 
