@@ -163,3 +163,7 @@ The cv bench read 1.002 pF of large-signal swing at tt on the extracted core, ag
 ## Stiffer gate-bias string costs standby current
 
 The gate-bias string that holds VB and VBH against the varactor gates runs at about 8 times its former current, so the supply current with EN low rose to 272 µA at tt (supply). An EN-gated copy of the string beside the former one was tried, with switches at its top, its bottom and under its diode, but with EN low its middle resistors still sit in parallel with the former string between the taps and moved VB from 1.41 to 1.62 V (operating point at tt). Gating it properly needs a switch at each tap, and a thick-oxide pfet there barely conducts at VB = 1.22 V at ss_cold. The string stays on, and the EN-low current is printed by the supply bench.
+
+## Planted tap fault no longer reached the simulated core
+
+The fault that puts a tap capacitor on the wrong gate was a patch to the core's schematic, caught by function_tt. Once the whole circuit simulated the extracted core, the patched schematic was no longer simulated, and in the CI run the patch did not even apply after the tap capacitor was widened. Written as a slip in the layout script, the tp side's tap capacitor routed to its own gate, the whole-circuit configuration refuses the extracted netlist as no extraction of the schematic, which signoff reports as an error rather than a row gone from pass to fail. The fault now sits in signoff/vco_core.toml, whose lo bench runs on the drawn core, and it is caught there by the row function (a run of that configuration's faults).
