@@ -182,12 +182,12 @@ fix is not yet in the circuit says so.
        20 kΩ and VB behind 5.3 kΩ, in place of 100 kΩ and 43 kΩ. The
        settling switch of R24 was tried three ways and did not help (design
        notes).
-     - Long runs of 1 µs at tt on the extracted core. At VT = 0.9 V the
-       150 ns reading is 0.08% above the 1 µs one in low mode and 0.14% in
-       high mode. At VT = 1.3 V in low mode (core's schematic, 3 µs) the
-       frequency dips 1.1% near 500 ns and comes back to within 0.16% of the
-       150 ns reading. The row is not built, and R15 stays in the pending
-       list.
+     - Row settle at tt and ss_cold, the 150 ns reading against the last
+       40 ns of a 1.5 µs run at the default codes in each mode. It reads
+       0.075% and 0.015% in low mode but 0.209% and 0.161% in high mode,
+       misses, and stands in the pending list. At VT = 1.3 V in low mode
+       (core's schematic, 3 µs) the frequency dips 1.1% near 500 ns and comes
+       back to within 0.16% of the 150 ns reading.
    * - R16
      - major
      - startup at ss_cold reads 312.9 to 323.6 ns because the reference's gate

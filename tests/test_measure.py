@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from wescgm.measure import (
-    MeasureError, NoOscillation, amplitude, band_spread_db, crossings, drop_db, envelope,
-    frequency, least_slope, read_wrdata, settle_time, spread_db, worst)
+    MeasureError, NoOscillation, amplitude, band_spread_db, crossings, drift_pct, drop_db,
+    envelope, frequency, least_slope, read_wrdata, settle_time, spread_db, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 STEP = 5e-12
@@ -219,3 +219,19 @@ def test_band_spread_fails_outside_band_or_flat():
         band_spread_db(t, v, 740e6, 830e6)
     with pytest.raises(NoOscillation):
         band_spread_db(t, 0 * v, 740e6, 830e6)
+
+
+def test_drift_known_answer():
+    assert drift_pct(801.0, 800.0) == pytest.approx(0.125)
+    assert drift_pct(799.0, 800.0) == pytest.approx(0.125)
+    assert drift_pct(800.0, 400.0) == pytest.approx(100.0)
+
+
+def test_drift_is_relative_to_the_settled_value():
+    assert drift_pct(400.0, 800.0) == pytest.approx(50.0)
+
+
+def test_drift_rejects_garbled_input():
+    for bad in ((None, 800.0), ("x", 800.0), (800.0, 0.0), (-1.0, 800.0), (float("nan"), 800.0)):
+        with pytest.raises(MeasureError):
+            drift_pct(*bad)

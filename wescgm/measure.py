@@ -208,6 +208,17 @@ def least_slope(points):
     return min((b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(pts, pts[1:]))
 
 
+def drift_pct(reading, settled):
+    """How far a reading lies from the settled value, in percent of the settled value."""
+    try:
+        a, b = float(reading), float(settled)
+    except (TypeError, ValueError):
+        raise MeasureError(f"readings {reading!r} and {settled!r} are not numbers") from None
+    if not (math.isfinite(a) and math.isfinite(b)) or a <= 0 or b <= 0:
+        raise MeasureError(f"readings {a} and {b} must be positive and finite")
+    return 100.0 * abs(a - b) / b
+
+
 def worst(values, key="max"):
     vals = [float(x) for x in values]
     if not vals:

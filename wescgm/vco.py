@@ -129,7 +129,7 @@ def read(p, folder, keep=False):
     return r
 
 
-def run(points, tag, keep=False):
+def run(points, tag, keep=False, workers=None):
     base = spice.workdir()
     jobs, folders = [], []
     for i, p in enumerate(points):
@@ -137,7 +137,7 @@ def run(points, tag, keep=False):
         os.makedirs(folder, exist_ok=True)
         jobs.append((deck(p), "run", folder))
         folders.append(folder)
-    spice.run_many(jobs)
+    spice.run_many(jobs, workers)
     return [read(p, f, keep) for p, f in zip(points, folders)]
 
 

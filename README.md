@@ -54,10 +54,11 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 | band_points, the project's own | 6 | 6 | 6 | 6 | 6 | 6 | yes |
 | tuning_slope, the project's own | at least 1 MHz/V | 12.5 | 12.4 | 19.2 | 11.5 | 15.4 | yes |
 | band_mismatch, the project's own, three samples | 1 | 1, 1, 1 | | | | | yes |
+| settle, the project's own, worse mode | at most 0.1% | 0.209 | 0.161 | | | | no |
 | varactor_swing, the project's own | at least 1.1 pF | 1.078 | | | | | no |
 | tap_ratio, the project's own | 1.9 to 2.1 | 1.989 | | | | | yes |
 
-The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. stress_thin reads the supply itself at every corner, across an output device of the reference with EN low. The supply current with EN low is 0.27 mA at tt and 0.41 mA at ff_hot, most of it in the gate-bias string (design notes). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. varactor_swing misses on the extracted core and stands in signoff/pending with what was tried, and every other row that is not built stands there with its reason, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 15.4 minutes (921 s, with the models configuration's specification group at 649 s) on this machine's 8 cores, in a run whose one planted fault could not apply and failed, which is why the fault now sits in the core's own configuration. The plan allows 20 minutes.
+The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. stress_thin reads the supply itself at every corner, across an output device of the reference with EN low. The supply current with EN low is 0.27 mA at tt and 0.41 mA at ff_hot, most of it in the gate-bias string (design notes). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. varactor_swing misses on the extracted core and stands in signoff/pending with what was tried, settle misses in high mode and stands there too, and every row that is not built stands there with its reason, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 15.4 minutes (921 s, with the models configuration's specification group at 649 s) on this machine's 8 cores, in a run whose one planted fault could not apply and failed, which is why the fault now sits in the core's own configuration. A second clean-clone run with the fault there gave the same figures in every row and took 19.1 minutes (1145 s), 234 s of it for the fault through the row function, which is now aimed at LVS. The plan allows 20 minutes. The row settle was added after these runs, and its figures come from settle at tt and ss_cold run by hand.
 
 ![First pass at tt](doc/first_pass.png)
 
@@ -89,7 +90,7 @@ layout/vco_core.tcl draws vco_core with the kit's generators and wires it direct
 | extraction, capacitance only | 5,142 fF of wiring |
 | area | 73,692 µm² |
 | fault, one near varactor of group a strapped to group b's bus | caught by LVS |
-| fault, the tp side's tap capacitor routed to its own gate | added after that run, caught by the row function in a run of the faults alone |
+| fault, the tp side's tap capacitor routed to its own gate | added after that run, caught by LVS |
 
 | lo_core around the core (schematic with `signoff sim --schematic`, extracted in the CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -146,6 +147,7 @@ Every transient other than start-up begins from a 2 mV differential kick through
 | tune | command, trim, then both VT ends in each mode and the VT of 740, 785 and 830 MHz in each mode | band_low, band_high, flatness, output, no_collapse, band_points, tuning_slope | 27 to 38 runs, 0.8 to 1.1 M |
 | trim | command, the band trim alone, three mismatch samples at tt | band_mismatch | about 6 runs a sample, 0.2 M |
 | sweep | plain deck, 1 µs VT ramp with C-gm off and then on, at tt | first_pass | 420 k |
+| settle | command, default codes at VT = VDD/2, one 1.5 µs run in each mode side by side, the 110 to 150 ns reading against the last 40 ns, at tt and ss_cold | settle | 2 × 300 k |
 | startup | command, trim, then EN rising at VT = 0 in low mode, 400 ns, five samples at ss_cold | startup | about 620 k a sample |
 | supply | command, trim, then three VT points in each mode and one run with EN low, whose supply current it prints | supply_high, tail_ratio | 14 to 18 runs, 0.4 to 0.6 M |
 | stress | command, B = 0 and S = 7 for the widest swing, both VT ends in each mode and one run with EN low at VT = 0, every terminal pair | stress_thin, stress_thick | 124 k |

@@ -166,4 +166,8 @@ The gate-bias string that holds VB and VBH against the varactor gates runs at ab
 
 ## Planted tap fault no longer reached the simulated core
 
-The fault that puts a tap capacitor on the wrong gate was a patch to the core's schematic, caught by function_tt. Once the whole circuit simulated the extracted core, the patched schematic was no longer simulated, and in the CI run the patch did not even apply after the tap capacitor was widened. Written as a slip in the layout script, the tp side's tap capacitor routed to its own gate, the whole-circuit configuration refuses the extracted netlist as no extraction of the schematic, which signoff reports as an error rather than a row gone from pass to fail. The fault now sits in signoff/vco_core.toml, whose lo bench runs on the drawn core, and it is caught there by the row function (a run of that configuration's faults).
+The fault that puts a tap capacitor on the wrong gate was a patch to the core's schematic, caught by function_tt. Once the whole circuit simulated the extracted core, the patched schematic was no longer simulated, and in the CI run the patch did not even apply after the tap capacitor was widened. Written as a slip in the layout script, the tp side's tap capacitor routed to its own gate, the whole-circuit configuration refuses the extracted netlist as no extraction of the schematic, which signoff reports as an error rather than a row gone from pass to fail. The fault now sits in signoff/vco_core.toml. There the row function caught it too (a run of that configuration's faults), but rerunning lo at three corners on the per-finger extraction took 234 s of the CI run, against 5 s for LVS, which catches it as well, so the fault is aimed at LVS.
+
+## High mode still drifts after the bench reads it
+
+The project's row for R15 reads the frequency at 110 to 150 ns, as every bench does, against the last 40 ns of a 1.5 µs run at the default codes with VT at half the supply (settle). Low mode is within the row, 0.075% at tt and 0.015% at ss_cold, but high mode reads 0.209% and 0.161% high, since its larger swing shifts the near gates further and they relax through 20 kΩ against about 10 pF. Not fixed. A smaller near-gate resistor would cost tank loss, which 20 kΩ already holds near a tenth, and the row stands in the pending list.
