@@ -58,7 +58,7 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 | varactor_swing, the project's own | at least 1.1 pF | 1.078 | | | | | no |
 | tap_ratio, the project's own | 1.9 to 2.1 | 1.989 | | | | | yes |
 
-The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. stress_thin reads the supply itself at every corner, across an output device of the reference with EN low. The supply current with EN low is 0.27 mA at tt and 0.41 mA at ff_hot, most of it in the gate-bias string (design notes). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. varactor_swing misses on the extracted core and stands in signoff/pending with what was tried, settle misses in high mode and stands there too, and every row that is not built stands there with its reason, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 15.4 minutes (921 s, with the models configuration's specification group at 649 s) on this machine's 8 cores, in a run whose one planted fault could not apply and failed, which is why the fault now sits in the core's own configuration. A second clean-clone run with the fault there gave the same figures in every row and took 19.1 minutes (1145 s), 234 s of it for the fault through the row function, which is now aimed at LVS. The plan allows 20 minutes. The row settle was added after these runs, and its figures come from settle at tt and ss_cold run by hand.
+The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. stress_thin reads the supply itself at every corner, across an output device of the reference with EN low. The supply current with EN low is 0.27 mA at tt and 0.41 mA at ff_hot, most of it in the gate-bias string (design notes). The rows pn_high, pn_low, pn_delta and model wait for the Verilog-A model, and the ctrl rows for vco_ctrl. varactor_swing misses on the extracted core and stands in signoff/pending with what was tried, settle misses in high mode and stands there too, and every row that is not built stands there with its reason, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 15.4 minutes (921 s, with the models configuration's specification group at 649 s) on this machine's 8 cores, in a run whose one planted fault could not apply and failed, which is why the fault now sits in the core's own configuration. A second clean-clone run with the fault there gave the same figures in every row and took 19.1 minutes (1145 s), 234 s of it for the fault through the row function, which is now aimed at LVS. A third, on commit "Settle row against a 1.5 us run in each mode, tap fault aimed at LVS, README from the second CI run", added the row settle, gave the same figures in every other row and took 18.6 minutes (1116 s, specification group 854 s), against the 20 minutes that the plan allows. The settle figures in the table come from that run.
 
 ![First pass at tt](doc/first_pass.png)
 

@@ -170,4 +170,4 @@ The fault that puts a tap capacitor on the wrong gate was a patch to the core's 
 
 ## High mode still drifts after the bench reads it
 
-The project's row for R15 reads the frequency at 110 to 150 ns, as every bench does, against the last 40 ns of a 1.5 µs run at the default codes with VT at half the supply (settle). Low mode is within the row, 0.075% at tt and 0.015% at ss_cold, but high mode reads 0.209% and 0.161% high, since its larger swing shifts the near gates further and they relax through 20 kΩ against about 10 pF. Not fixed. A smaller near-gate resistor would cost tank loss, which 20 kΩ already holds near a tenth, and the row stands in the pending list.
+The project's row for R15 reads the frequency at 110 to 150 ns, as every bench does, against the last 40 ns of a 1.5 µs run at the default codes with VT at half the supply (settle). Low mode is within the row, 0.075% at tt and 0.015% at ss_cold, but high mode reads 0.209% and 0.161% high. Near-gate resistors of 7 kΩ in place of 20 kΩ only brought tt to 0.183% (settle at tt). A 1.5 µs run in high mode at tt (B = 1, S = 4, VT = 0.9 V) showed the cause. The charge that the varactor gates shed as the oscillation builds pulls VB down by 14 mV and VBH by 7 mV at 150 ns, and they recover with a time constant near 300 ns through the string, while the frequency falls from 740.12 to 738.64 MHz. About 84 pF of thin-oxide MOS capacitance on each of VB and VBH, as a test, only brought tt to 0.164%, so the string's recovery is part of the drift and not all of it. Not fixed, and the row stands in the pending list.
