@@ -25,7 +25,8 @@ def main():
         early = t <= TSTOP
         try:
             f_bench = measure.frequency(t[early], tank[early], TSTOP - WINDOW)
-            f_long = measure.frequency(t, tank, LONG - WINDOW)
+            # the run's own reading covers its last window
+            f_long = r.f_hz if r.oscillates else 0.0
             drift = measure.drift_pct(f_bench, f_long)
         except measure.MeasureError as e:
             report.fail(FAILED, f"{r.point.mode} mode: {e}")

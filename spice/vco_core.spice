@@ -35,7 +35,7 @@ xccnb2 tn vnb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccnb3 tn vnb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * varactor bias, group a at vb, group b at vbh, so the two knees of the c-v fall at different vt
-* the near gates swing with the tank, 20 kohm keeps their loss near a tenth of the tank's
+* the near gates swing with the tank, 20 kohm keeps their loss small against the tank's
 xrbpa vb vpa vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrbna vb vna vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrbpb vbh vpb vss sky130_fd_pr__res_high_po w=0.35 l=20

@@ -7,7 +7,7 @@ xrep vg vg vs_rep vs_rep sky130_fd_pr__nfet_g5v0d10v5 w=8 nf=1 l=0.5 ad=2.4 as=2
 * sets the tail headroom, 0.35 V at typical
 xrh vs_rep vss vss sky130_fd_pr__res_high_po w=2 l=34
 
-* varactor diode replica, eight fingers of the varactor device
+* varactor diode replica, eight fingers of 10.2 um, 8.14 times the former 10 um finger as the 2.85 um string is to 0.35 um
 * vb = vdd - 0.31 vd keeps the top of vt short of inversion at every corner
 * vbh = vdd - 0.09 vd puts the second varactor group's knee about 0.25 v higher
 * vref = vdd - 0.20 vd puts the c-gm's fall over the steep part of the c-v

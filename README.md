@@ -97,7 +97,7 @@ layout/vco_core.tcl draws vco_core with the kit's generators and wires it direct
 | schematic, MHz and mV | 800.6, 486.3 | 787.1, 472.2 | 817.7, 454.3 |
 | extracted, MHz and mV | 738.6, 492.0 | 726.5, 476.6 | 753.4, 461.9 |
 
-The locked row function is met on the extracted core at all three corners. The frequency falls by 7.7 to 7.9%, mostly through the wiring of the tank nodes and the varactor gates (design notes). The centring capacitor is gone from the core, and the whole circuit now runs on the extracted netlist that `make layout` builds, where lo reads 748.4 MHz at tt. That netlist drops Magic's linear well-to-substrate capacitance, since vco_analog carries the well junction as the kit's diode, while this configuration's own extraction keeps it and counts the junction twice, about 10 MHz at tt.
+The locked row function is met on the extracted core at all three corners. The frequency falls by 7.7 to 7.9%, mostly through the wiring of the tank nodes and the varactor gates (design notes). The centring capacitor is gone from the core, and the whole circuit now runs on the extracted netlist that `make layout` builds, where lo reads 748.4 MHz at tt. That netlist drops Magic's linear well-to-substrate capacitance, since vco_analog carries the well junction as the kit's diode, while this configuration's own extraction keeps it and counts the junction twice. That accounts for most of the 9.8 MHz between lo_core here (738.6 MHz at tt) and lo in the whole circuit (748.4 MHz), which also differ in the tail, its schematic here and its extracted netlist there.
 
 ![vco_core layout](doc/vco_core_layout.png)
 

@@ -122,7 +122,7 @@ The plan's trim takes the slope code from two low-mode amplitudes inside the tun
 
 The two-group anti-series core is drawn (73,692 µm², 5,186 fF of extracted wiring) and passes its own configuration. Around the extracted core lo_core reads 701.9 MHz against 755.2 MHz on the schematic at tt, 688.5 against 739.6 at ss_cold and 716.0 against 774.9 at ff_hot (CI run), with the LO 1 to 3% lower. On a first extraction that read 698.9 MHz at tt, removing one class of extracted capacitance at a time gave 760.9 MHz with no wiring at all. The tank's wiring to VSS, the tail and the gates costs 18.6 MHz, the varactor gates to VSS 13.1 MHz, the gates to the wells 9.8 MHz, the wells to VSS 5.8 MHz and the tank to its own coupling nodes 1.8 MHz. Each tank node carries 868 fF of wiring, 660 fF of it to its own coupling nodes in parallel with the coupling capacitors. The whole circuit still simulates the core's schematic, since this shift would put function_tt and band_high out of reach. Before the extracted core goes in, the centring capacitance and the band plan must set aside about 55 MHz, and the wells must lose either Magic's area capacitance (670 fF a well) or the diode instance, which would otherwise count the junction twice.
 
-The centring capacitor (9 µm MiM across the tank) was then taken out of the schematic and the drawing, the estimated wire loads of tp, tn, gp and gn were dropped, and the junction is counted once. Cutting the diode instance to the 4800 µm² that Magic's linear 0.67 pF a well leaves over at 0.5 V reverse was tried first, but it took the varactor swing from 1.104 to 1.045 pF (cv at tt), since the junction's own capacitance falls as VT rises and adds to the tuning. The extraction step now drops Magic's linear well capacitance instead, and the diode instance keeps the whole junction with its voltage dependence and forward current. Every whole-circuit row now runs on the extracted core and tail. lo at tt reads 748.7 MHz on the extracted core, and tune covers the band at all five corners with codes 1 to 3 (runs at each corner).
+The centring capacitor (9 µm MiM across the tank) was then taken out of the schematic and the drawing, the estimated wire loads of tp, tn, gp and gn were dropped, and the junction is counted once. Cutting the diode instance to the 4800 µm² that Magic's linear 0.67 pF a well leaves over at 0.5 V reverse was tried first, but it took the varactor swing from 1.104 to 1.045 pF (cv at tt on the core's schematic), since the junction's own capacitance falls as VT rises and adds to the tuning. The extraction step now drops Magic's linear well capacitance instead, and the diode instance keeps the whole junction with its voltage dependence and forward current. Every whole-circuit row now runs on the extracted core and tail. lo at tt reads 748.4 MHz on the extracted core, and tune covers the band at all five corners with band codes 0 to 3 (CI run).
 
 ## MiM arrays joined the two groups' coupling plates
 
@@ -134,15 +134,15 @@ Contacting the varactor strips over the middle fifth only, as in the single-vara
 
 ## Balanced margins put the tt band past the C-gm's centre
 
-With the bank steps measured at 0.121 pF a side (core_ac at each code, tt) the trim's prediction picks the code with the most margin at both band edges, which at tt is code 3 (717.2 and 852.8 MHz at the VT ends, tune in the CI run) where the earlier, larger steps had led it to code 2 (730.9 and 850.2 MHz). At code 3 the band lies between VT = 1.09 and 1.62 V, above the C-gm's centre, and flatness reads 1.156 dB against 0.96 dB at code 2. The C-gm's centre was later moved up to the varactors' knees (entry "C-gm fell before the varactors tuned"), after which flatness read 0.11 to 0.86 dB over the five corners on the extracted core.
+With the bank steps measured at 0.121 pF a side (core_ac at each code, tt) the trim's prediction picks the code with the most margin at both band edges, which at tt is code 3 (717.2 and 852.8 MHz at the VT ends, tune in the CI run) where the earlier, larger steps had led it to code 2 (730.9 and 850.2 MHz). At code 3 the band lies between VT = 1.09 and 1.62 V, above the C-gm's centre, and flatness reads 1.156 dB against 0.96 dB at code 2. The C-gm's centre was later moved up to the varactors' knees (entry "C-gm fell before the varactors tuned"), after which flatness read 0.10 to 0.90 dB over the five corners on the extracted core (CI run).
 
 ## VT ramp outran the varactor bias
 
-The sweep bench ramps VT over 1 µs at B = 1 and S = 4. On the anti-series core its spread across the band read 0.231 dB with C-gm off and 4.861 dB with C-gm on (CI run). It was first put down to the C-gm over-compensating, and a 10 kΩ well bias, which gave 3.925 dB, seemed to rule out the lag, but the waveform showed the cause. During the ramp the frequency moved only from 737 to 745 MHz, where runs at fixed VT give 737 to 894 MHz at the same codes (tt, 150 ns each), so the band was never crossed and the C-gm's fall had nothing to compensate. The wells follow VT through 100 kΩ against about 12 pF, and the gate nodes of a group hold about 26 pF behind a VB that comes from a 43 kΩ divider, so as VT moved the wells the gates followed them through the varactors. With 10 kΩ on the wells, 20 kΩ on the near gates and 5 kΩ on the midpoints the spread was 3.744 dB, and with an ideal buffer on VB and VBH (a test only) the well still lagged VT by 0.21 V. The wells are the tuning port and now take 2 kΩ, the midpoints, which carry no differential swing, 5 kΩ, and the near gates 20 kΩ, which keeps their loss near a tenth of the tank's. The gbias string runs at 8 times its former current through w = 2.85 µm resistors and an eight-finger replica, which puts VB behind 5.3 kΩ and, with the former taps, held VB, VBH and VREF within 1 mV of the former string at tt, ss_cold and ff_hot (operating point of the old and new string side by side). The spread was then 1.537 dB. What lag is left, about 0.15 V of VT, is matched by a 90 ns filter of 50 kΩ and 1.8 pF at the C-gm's VT input, so that during a move the tail current follows the frequency rather than VT, and the spread became 0.572 dB on the schematic with the C-gm move of the next entry (sweep at tt). The filter also keeps the 2 f0 ripple on VT off the C-gm's gate. At VT = 0 with C-gm off the faster bias costs about 8% of the low-mode amplitude (438 mV against 475 mV, tt, B = 1).
+The sweep bench ramps VT over 1 µs at B = 1 and S = 4. On the anti-series core its spread across the band read 0.231 dB with C-gm off and 4.861 dB with C-gm on (CI run). It was first put down to the C-gm over-compensating, and a 10 kΩ well bias, which gave 3.925 dB, seemed to rule out the lag, but the waveform showed the cause. During the ramp the frequency moved only from 737 to 745 MHz, where runs at fixed VT give 737 to 894 MHz at the same codes (tt, 150 ns each), so the band was never crossed and the C-gm's fall had nothing to compensate. The wells follow VT through 100 kΩ against about 12 pF, and the gate nodes of a group hold about 26 pF behind a VB that comes from a 43 kΩ divider, so as VT moved the wells the gates followed them through the varactors. With 10 kΩ on the wells, 20 kΩ on the near gates and 5 kΩ on the midpoints the spread was 3.744 dB, and with an ideal buffer on VB and VBH (a test only) the well still lagged VT by 0.21 V. The wells are the tuning port and now take 2 kΩ, the midpoints, which carry no differential swing, 5 kΩ, and the near gates 20 kΩ, which keeps their loss near a tenth of the tank's. With 2 kΩ wells and a first stiffer string, the former one at ten times its current through resistors a tenth as long, the spread was 1.537 dB, though the short resistors' end effects also moved VB down by 30 mV. The string kept now runs at 8 times its former current through w = 2.85 µm resistors of the former lengths and an eight-finger replica, which puts VB behind 5.3 kΩ and, with the former taps, held VB, VBH and VREF within 1 mV of the former string at tt, ss_cold and ff_hot (operating point of the old and new string side by side). What lag is left, about 0.15 V of VT, is matched by a 90 ns filter of 50 kΩ and 1.8 pF at the C-gm's VT input, so that during a move the tail current follows the frequency rather than VT, and the spread became 0.572 dB on the schematic with the C-gm move of the next entry (sweep at tt). The filter also keeps the 2 f0 ripple on VT off the C-gm's gate. At VT = 0 with C-gm off the faster bias cost about 8% of the low-mode amplitude in the first cut (438 mV against 475 mV, tt, B = 1, runs at fixed VT).
 
 ## C-gm fell before the varactors tuned
 
-With the bias fixed, the amplitude at B = 1 and S = 4 (tt, fixed VT) fell from 898 mV at VT = 0 to 802 mV near 774 MHz and rose to 868 mV at 837 MHz. The C-gm's current started to fall at VT = 0.6 V, while the frequency only starts to move near 0.9 V, and its fall was spread over 1 V of VT. VREF moved from VDD − 0.37 V_D to VDD − 0.20 V_D, between VBH and VB on the same string, and the degeneration went from 84 to 60 µm (about 28 kΩ), so that the current falls over about 0.7 V of VT where the varactors tune. The spread inside the band at S = 4 then came to 0.40 dB at B = 1 and 0.24 dB at B = 3, against 0.79 dB before (runs at fixed VT, tt). VREF at 0.25 V_D with the old degeneration gave 0.71 dB at B = 1. Tune at tt read 0.46 dB at code 3 and S = 3 on the schematic, against 1.156 dB in the CI run.
+With the bias fixed, the amplitude at B = 1 and S = 4 (tt, fixed VT) fell from 898 mV at VT = 0 to 802 mV near 774 MHz and rose to 868 mV at 837 MHz. The C-gm's current started to fall at VT = 0.6 V, while the frequency only starts to move near 0.9 V, and its fall was spread over 1 V of VT. VREF moved from VDD − 0.37 V_D to VDD − 0.20 V_D, between VBH and VB on the same string, and the degeneration went from 84 to 60 µm (about 28 kΩ), so that the current falls over about 0.7 V of VT where the varactors tune. The spread inside the band at S = 4 then came to 0.40 dB at B = 1 and 0.24 dB at B = 3, against 0.79 dB before (runs at fixed VT, tt). VREF at 0.25 V_D with the old degeneration gave about 0.7 dB at B = 1. Tune at tt read 0.46 dB at code 3 and S = 3 on the schematic, against 1.156 dB in the CI run.
 
 ## Tail logic held the full supply on thin oxide
 
@@ -158,7 +158,7 @@ On the extracted core the tap ratio read 2.118 against the row's 1.9 to 2.1 (cor
 
 ## Varactor swing on the extracted core
 
-The cv bench read 1.002 pF of large-signal swing at tt on the extracted core, against 1.105 pF on the schematic before the bias changes and the project's row of 1.1 pF. Four things were tried (cv at tt). With the well junction counted once, through the full diode instance and without Magic's linear copy, it read 1.078 pF, and that is how the core stands. VBH at VDD − 0.13 V_D gave 1.092 pF. VBH at VDD − 0.17 V_D gave 1.103 pF and widened the band at every corner tried (tune at tt, ss_cold and ff_hot_1p62), but the two groups' knees then lie only 0.17 V apart and flatness at ff_hot_1p62 read 1.109 dB, so VBH stayed at 0.09 V_D. The band rows, which the swing row budgets for, are met at all five corners on the extracted core. The row stays in the pending list with 1.078 pF. More coupling capacitance, six MiM squares a group in place of four, would raise the swing by about a tenth but lower the band by 2 to 3%, and would need the band plan set again.
+The cv bench read 1.002 pF of large-signal swing at tt on the extracted core, against 1.105 pF on the schematic before the bias changes and the project's row of 1.1 pF. Four things were tried (cv at tt). With the well junction counted once, through the full diode instance and without Magic's linear copy, it read 1.078 pF, and that is how the core stands. VBH at VDD − 0.13 V_D gave 1.092 pF. VBH at VDD − 0.17 V_D gave 1.103 pF and widened the band at every corner tried (tune at tt, ss_cold and ff_hot_1p62), but the two groups' knees then lie only 0.17 V apart and flatness at ff_hot_1p62 read 1.109 dB, so VBH stayed at 0.09 V_D. The band rows, which the swing row budgets for, are met at all five corners on the extracted core. The row stays in the pending list with 1.078 pF. More coupling capacitance, six MiM squares a group in place of four, would by estimate raise the swing by about a tenth but lower the band by 2 to 3%, and would need the band plan set again. It was not run.
 
 ## Stiffer gate-bias string costs standby current
 
