@@ -17,8 +17,10 @@ TAIL_STEP = 0.05
 BIAS_STEP_A = 4e-6
 VT_STEP = 0.02
 MOVES = ("tail", "vb", "vbh", "vg", "vt")
-BLOCKS = {"xcoil": None, "xbuf": "buffer", "xtail": "tail", "xref": "tail", "xcgm": "cgm",
+BLOCKS = {"xcoil": None, "xbuf": "buffer", "xref": "ref", "xcgm": "cgm",
           "xdwp": "varbias", "xdwn": "varbias"}
+# the tail current's own parts, whose sum is the part tail_dc
+TAIL = ("leg_base", "leg_mode", "tail_in", "ref")
 PARTS = ("coil", "loss", "pair", "buffer", "tail_2f0", "tail_dc", "cgm", "varbias", "gatebias",
          "other")
 # printed when no estimate can be made, each on the failing side of its row
@@ -40,7 +42,7 @@ def netlist_map():
     texts = [open(spice.netlist()).read()]
     texts += [open(os.path.join(ROOT, level)).read() for level in LEVELS]
     subckts, _ = stress.parse("\n".join(texts))
-    for name in ("vco_core", "vco_gbias"):
+    for name in ("vco_core", "vco_gbias", "vco_tail"):
         if name not in subckts:
             raise pnoise.NoiseError(f"the netlist has no {name}")
     core = list(_instances(subckts["vco_core"]))
@@ -89,6 +91,7 @@ def netlist_map():
             groups[name] = "other"
     bias = {name: "gatebias" if {"vg", "vs_rep"} & set(nodes) else "varbias"
             for name, nodes, _ in _instances(subckts["vco_gbias"])}
+    tail = pnoise.tail_groups(list(_instances(subckts["vco_tail"])))
 
     def group_of(path):
         parts = path.split(".")
@@ -98,6 +101,8 @@ def netlist_map():
             return groups.get(parts[2], "other")
         if parts[1] == "xgbias":
             return bias.get(parts[2], "varbias")
+        if parts[1] == "xtail":
+            return tail.get(parts[2], "tail_in")
         return BLOCKS.get(parts[1], "other")
 
     return pair, gates, resistors, group_of
@@ -251,8 +256,8 @@ def estimate(mode, c, f0, folder, group_of, pair, resistors, temp_k):
         "loss": tank(pnoise.thermal(g_tank - g_coil, temp_k)),
         "pair": tank(pnoise.pair_density(s0.get("pair", 0.0), gm_op, c["tap"], g_tank)),
         "buffer": tank(s0.get("buffer", 0.0)),
-        "tail_2f0": tank(s2.get("tail", 0.0), c["c2"]),
-        "tail_dc": pnoise.from_tuning(sf.get("tail", 0.0), F_OFF),
+        "tail_2f0": tank(sum(s2.get(g, 0.0) for g in TAIL), c["c2"]),
+        "tail_dc": pnoise.from_tuning(sum(sf.get(g, 0.0) for g in TAIL), F_OFF),
         "cgm": tank(s2.get("cgm", 0.0), c["c2"]) + pnoise.from_tuning(sf.get("cgm", 0.0), F_OFF),
         "varbias": pnoise.from_tuning(sf["varbias"], F_OFF),
         "gatebias": pnoise.from_tuning(sf["gatebias"], F_OFF),
@@ -266,7 +271,8 @@ def estimate(mode, c, f0, folder, group_of, pair, resistors, temp_k):
          f"at 4kT G, which the estimate uses")
     total = sum(parts.values())
     factor = pnoise.noise_factor(total, F_OFF, f0, L_TANK, amp, g_tank, temp_k)
-    return parts, total, factor, gm_op
+    tail = {g: sf.get(g, 0.0) for g in TAIL}
+    return parts, total, factor, gm_op, tail
 
 
 def main():
@@ -345,7 +351,7 @@ def main():
     report.figure("band_code", band)
     report.figure("slope_code", slope)
     for m in MODES:
-        parts, total, factor, gm_op = results[m]
+        parts, total, factor, gm_op, tail = results[m]
         c = carriers[m]
         k_i, k_b, k_bh, k_g, k_w = slopes_[m]
         f0 = ops[(m, "base")]["f"]
@@ -362,6 +368,13 @@ def main():
         report.figure(f"c2_{m}", c["c2"])
         report.figure(f"nf_{m}_db", 10 * np.log10(factor))
         report.figure(f"ki_{m}_mhz_per_ma", k_i / 1e9)
+        # the tail's parts at the offset, each leg also as a current density through K_I
+        for g in TAIL:
+            report.figure(f"pn_{m}_{g}_dbc", pnoise.dbc(pnoise.from_tuning(tail[g], F_OFF)))
+        for g in ("leg_base", "leg_mode"):
+            report.figure(f"in_{m}_{g}_pa", pnoise.leg_density(tail[g], k_i) * 1e12)
+        report.figure(f"kin_legs_{m}_hz", (tail["leg_base"] + tail["leg_mode"]) ** 0.5)
+        report.figure(f"kvt_{m}_mhz_per_v", (ops[(m, "vt")]["f"] - f0) / VT_STEP / 1e6)
         report.figure(f"kb_{m}_mhz_per_v", k_b / 1e6)
         report.figure(f"kbh_{m}_mhz_per_v", k_bh / 1e6)
         report.figure(f"kg_{m}_mhz_per_v", k_g / 1e6)

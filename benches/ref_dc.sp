@@ -5,7 +5,7 @@ vdr vdd vdd_r 0
 * the reference is drawn through the meter, so idd counts the block's whole bias
 iref vdd_r iref 20u
 ven en 0 {vdd}
-xref vdd_r 0 iref en isum icgm ibuf itail vco_ref
+xref vdd_r 0 iref en isum icgm ibuf itail ihold vco_ref
 * diode loads near 0.7 v
 vms isum ls 0
 vmc icgm lc 0
@@ -14,15 +14,17 @@ vmt itail lt 0
 xls ls ls 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 xlc lc lc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xlb lb lb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlh ihold ihold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt lt lt 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * compliance copy, every output forced by one source
-xref2 vdd 0 iref2 en isum2 icgm2 ibuf2 itail2 vco_ref
+xref2 vdd 0 iref2 en isum2 icgm2 ibuf2 itail2 ihold2 vco_ref
 iref2 vdd iref2 20u
 vx ox 0 0.7
 vms2 isum2 ox 0
 vmc2 icgm2 ox 0
 vmb2 ibuf2 ox 0
 vmt2 itail2 ox 0
+vmh2 ihold2 ox 0
 .control
 set num_threads=1
 op

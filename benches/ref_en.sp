@@ -5,7 +5,7 @@ iref vdd iref 20u
 * en rises at 20 ns through a gate-like source resistance
 ven en_src 0 pwl(0 0 20n 0 20.2n {vdd})
 ren en_src en 1k
-xref vdd 0 iref en isum icgm ibuf itail vco_ref
+xref vdd 0 iref en isum icgm ibuf itail ihold vco_ref
 * diode loads near 0.7 v
 vms isum ls 0
 vmc icgm lc 0
@@ -14,6 +14,7 @@ vmt itail lt 0
 xls ls ls 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 xlc lc lc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xlb lb lb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xlh ihold ihold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt lt lt 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 .save v(en) i(vms) i(vmc) i(vmb) i(vmt) v(vdd) v(iref) v(isum) v(icgm) v(ibuf) v(itail)
 .save v(xref.pg) v(xref.enb) v(xref.ra) v(xref.rb) v(xref.dio_t) v(xref.dio_b)

@@ -4,28 +4,31 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * low mode
-isl 0 isum_l 90u
+isl 0 isum_l 265u
 itl 0 itail_l 10u
+ihl 0 ihold_l 5u
 vtl tail_l 0 0.5
 rml lo mode_l 1k
 rel hi en_l 1k
-xl vdd 0 isum_l itail_l tail_l mode_l en_l vco_tail
+xl vdd 0 isum_l itail_l ihold_l tail_l mode_l en_l vco_tail
 
 * high mode
-ish 0 isum_h 90u
+ish 0 isum_h 265u
 ith 0 itail_h 10u
+ihh 0 ihold_h 5u
 vth tail_h 0 0.5
 rmh hi mode_h 1k
 reh hi en_h 1k
-xh vdd 0 isum_h itail_h tail_h mode_h en_h vco_tail
+xh vdd 0 isum_h itail_h ihold_h tail_h mode_h en_h vco_tail
 
 * off, high mode
-iso 0 isum_o 90u
+iso 0 isum_o 265u
 ito 0 itail_o 10u
+iho 0 ihold_o 5u
 vto tail_o 0 0.5
 rmo hi mode_o 1k
 reo lo en_o 1k
-xo vdd 0 isum_o itail_o tail_o mode_o en_o vco_tail
+xo vdd 0 isum_o itail_o ihold_o tail_o mode_o en_o vco_tail
 
 .control
 set num_threads=1
@@ -46,9 +49,9 @@ dc vth 0.3 0.6 0.3
 let ih = -i(vth)
 let tail_drop_pct = 100*(ih[1]-ih[0])/ih[1]
 echo "tail_drop_pct = $&tail_drop_pct"
-alter ish dc = 110u
+alter ish dc = 334u
 op
-let isum_110_v = v(isum_h)
-echo "isum_110_v = $&isum_110_v"
+let isum_334_v = v(isum_h)
+echo "isum_334_v = $&isum_334_v"
 .endc
 .end

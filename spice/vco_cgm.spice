@@ -1,7 +1,7 @@
 .subckt vco_cgm vdd vss vt vref ibias en s0 s1 s2 isum
 * output leg unit against the fixed 120 um diode, 8.4 ua at full scale for wu=50
 * scales the whole c-gm in steps of 10 um, up to wu=250 where the 4-unit leg meets the 1000 um model bin
-.param wu=50
+.param wu=100
 * control inverters
 * thick oxide, since each output rests on one rail with the full supply across the off device
 * wide nfets hold enb and the code outputs against the ripple that the switches couple back
@@ -16,29 +16,29 @@ xi2_p s2b s2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58
 * tail sinks, 10 ua each from the 20 ua diode
 * wide for a low vdsat
 * at ss_cold the vt-side sink still falls into triode at low vt, which sets the full scale
-xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=8 ad=46.4 as=46.4 pd=325 ps=325
-xmt1 sa ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3
-xmt2 sb ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3
+xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=640 l=2 nf=32 ad=185.6 as=185.6 pd=1300 ps=1300
+xmt1 sa ibias vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=16 ad=92.8 as=92.8 pd=650 ps=650
+xmt2 sb ibias vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=16 ad=92.8 as=92.8 pd=650 ps=650
 * off pulldown, thick oxide since enb sits at vdd while off
 xmboff ibias enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pair in isolated p-wells, bodies at sources
 * vt rides above vdd by the 2 f0 ripple, too much for a gate over a body at vss
-xma ca vtf sa sa sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xmr pg vref sb sb sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+xma ca vtf sa sa sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329 ps=329
+xmr pg vref sb sb sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329 ps=329
 * vt-side cascode, off the output path, so it adds no noise
 * gate at vdd, since at vref it clamps sa below the top of the vt span and i_cgm stops falling
 * thin pair, since a thick one leaves the tail sinks no headroom at ss_cold
-xmc vdd vdd ca ca sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+xmc vdd vdd ca ca sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329 ps=329
 * 1 ua bleed, holds the cascode on while the vt side is off
-xmt3 ca ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmt3 ca ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=66.4 ps=66.4
 * degeneration, about 28 kohm, sets 20 ua over 0.7 v of vt, the span where the varactors tune
-xr1 sa rm vss sky130_fd_pr__res_high_po w=1.41 l=60
-xr2 rm sb vss sky130_fd_pr__res_high_po w=1.41 l=60
+xr1 sa rm vss sky130_fd_pr__res_high_po w=1.41 l=15
+xr2 rm sb vss sky130_fd_pr__res_high_po w=1.41 l=15
 * pmos diode, 3 units of 40 um, with an always-on copy of the leg switch
-xmd pg pg pd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=264 ps=264
+xmd pg pg pd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=528 ps=528
 * switches are thick oxide, since an on switch holds the full supply from gate to source
 * twice the thin width, about 5 mv of drop at ss_cold
-xsd pd vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.6 ps=123.6
+xsd pd vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=247.2 ps=247.2
 * off pull-up, thick oxide since its gate is the en pin
 xpu pg en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output legs of 1, 2 and 4 units, switched at the source
@@ -51,6 +51,6 @@ xm2 isum pg p2 vdd sky130_fd_pr__pfet_01v8 w={4*wu} l=1 nf={0.4*wu} ad={1.16*wu}
 xs2 p2 s2b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*wu} l=0.5 nf={ceil(wu/5)} ad={0.58*wu} as={0.58*wu} pd={4.12*wu} ps={4.12*wu}
 * vt filter, 90 ns, the lag of the varactor bias behind vt
 * so that during a vt move the tail current follows the frequency, not vt
-xrf vt vtf vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf vt vtf vss sky130_fd_pr__res_high_po w=0.35 l=5
 xcf vtf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

@@ -1,7 +1,7 @@
-.subckt vco_ref vdd vss iref en isum icgm ibuf itail
+.subckt vco_ref vdd vss iref en isum icgm ibuf itail ihold
 * output sizes in 5 ua units of the pmos mirror
-.param n_sum=10
-.param n_cgm=4
+.param n_sum=40
+.param n_cgm=16
 .param n_buf=4
 .param n_tail=2
 .param wu=20
@@ -31,19 +31,24 @@ xip enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.1
 xin enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * outputs
+* gate line filter
+xrpg pg pgf vss sky130_fd_pr__res_high_po w=0.35 l=54
 * with en low the upper device of each stack sits in triode with no current and the lower one is off.
 * at turn-on the charge that the upper channel gives up fills the lower one through the switch, so pg holds still.
 * switches are thick oxide, since an on switch holds the full supply from its gate to its well.
-xmst sum_t pg vdd vdd sky130_fd_pr__pfet_01v8 w={n_sum*wu} l={lt} nf={2*n_sum} ad={0.29*n_sum*wu} as={0.29*n_sum*wu} pd={2.2*n_sum*wu} ps={2.2*n_sum*wu}
+xmst sum_t pgf vdd vdd sky130_fd_pr__pfet_01v8 w={n_sum*wu} l={lt} nf={2*n_sum} ad={0.29*n_sum*wu} as={0.29*n_sum*wu} pd={2.2*n_sum*wu} ps={2.2*n_sum*wu}
 xmsw sum_b enb sum_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={n_sum*wsw} l=0.5 nf=1 ad={0.29*n_sum*wsw} as={0.29*n_sum*wsw} pd={2*n_sum*wsw+0.58} ps={2*n_sum*wsw+0.58}
-xmsb isum pg sum_b vdd sky130_fd_pr__pfet_01v8 w={n_sum*wu} l={lb} nf={2*n_sum} ad={0.29*n_sum*wu} as={0.29*n_sum*wu} pd={2.2*n_sum*wu} ps={2.2*n_sum*wu}
-xmct cgm_t pg vdd vdd sky130_fd_pr__pfet_01v8 w={n_cgm*wu} l={lt} nf={2*n_cgm} ad={0.29*n_cgm*wu} as={0.29*n_cgm*wu} pd={2.2*n_cgm*wu} ps={2.2*n_cgm*wu}
+xmsb isum pgf sum_b vdd sky130_fd_pr__pfet_01v8 w={n_sum*wu} l={lb} nf={2*n_sum} ad={0.29*n_sum*wu} as={0.29*n_sum*wu} pd={2.2*n_sum*wu} ps={2.2*n_sum*wu}
+xmct cgm_t pgf vdd vdd sky130_fd_pr__pfet_01v8 w={n_cgm*wu} l={lt} nf={2*n_cgm} ad={0.29*n_cgm*wu} as={0.29*n_cgm*wu} pd={2.2*n_cgm*wu} ps={2.2*n_cgm*wu}
 xmcw cgm_b enb cgm_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={n_cgm*wsw} l=0.5 nf=1 ad={0.29*n_cgm*wsw} as={0.29*n_cgm*wsw} pd={2*n_cgm*wsw+0.58} ps={2*n_cgm*wsw+0.58}
-xmcb icgm pg cgm_b vdd sky130_fd_pr__pfet_01v8 w={n_cgm*wu} l={lb} nf={2*n_cgm} ad={0.29*n_cgm*wu} as={0.29*n_cgm*wu} pd={2.2*n_cgm*wu} ps={2.2*n_cgm*wu}
-xmbt buf_t pg vdd vdd sky130_fd_pr__pfet_01v8 w={n_buf*wu} l={lt} nf={2*n_buf} ad={0.29*n_buf*wu} as={0.29*n_buf*wu} pd={2.2*n_buf*wu} ps={2.2*n_buf*wu}
+xmcb icgm pgf cgm_b vdd sky130_fd_pr__pfet_01v8 w={n_cgm*wu} l={lb} nf={2*n_cgm} ad={0.29*n_cgm*wu} as={0.29*n_cgm*wu} pd={2.2*n_cgm*wu} ps={2.2*n_cgm*wu}
+xmbt buf_t pgf vdd vdd sky130_fd_pr__pfet_01v8 w={n_buf*wu} l={lt} nf={2*n_buf} ad={0.29*n_buf*wu} as={0.29*n_buf*wu} pd={2.2*n_buf*wu} ps={2.2*n_buf*wu}
 xmbw buf_b enb buf_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={n_buf*wsw} l=0.5 nf=1 ad={0.29*n_buf*wsw} as={0.29*n_buf*wsw} pd={2*n_buf*wsw+0.58} ps={2*n_buf*wsw+0.58}
-xmbb ibuf pg buf_b vdd sky130_fd_pr__pfet_01v8 w={n_buf*wu} l={lb} nf={2*n_buf} ad={0.29*n_buf*wu} as={0.29*n_buf*wu} pd={2.2*n_buf*wu} ps={2.2*n_buf*wu}
-xmtt tail_t pg vdd vdd sky130_fd_pr__pfet_01v8 w={n_tail*wu} l={lt} nf={2*n_tail} ad={0.29*n_tail*wu} as={0.29*n_tail*wu} pd={2.2*n_tail*wu} ps={2.2*n_tail*wu}
-xmtw tail_b enb tail_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={n_tail*wsw} l=0.5 nf=1 ad={0.29*n_tail*wsw} as={0.29*n_tail*wsw} pd={2*n_tail*wsw+0.58} ps={2*n_tail*wsw+0.58}
-xmtb itail pg tail_b vdd sky130_fd_pr__pfet_01v8 w={n_tail*wu} l={lb} nf={2*n_tail} ad={0.29*n_tail*wu} as={0.29*n_tail*wu} pd={2.2*n_tail*wu} ps={2.2*n_tail*wu}
+xmbb ibuf pgf buf_b vdd sky130_fd_pr__pfet_01v8 w={n_buf*wu} l={lb} nf={2*n_buf} ad={0.29*n_buf*wu} as={0.29*n_buf*wu} pd={2.2*n_buf*wu} ps={2.2*n_buf*wu}
+xmtt tail_t pgf vdd vdd sky130_fd_pr__pfet_01v8 w={n_tail*wu} l={lt} nf={2*n_tail} ad={0.29*n_tail*wu} as={0.29*n_tail*wu} pd={2.2*n_tail*wu} ps={2.2*n_tail*wu}
+xmtw tail_b vss tail_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={n_tail*wsw} l=0.5 nf=1 ad={0.29*n_tail*wsw} as={0.29*n_tail*wsw} pd={2*n_tail*wsw+0.58} ps={2*n_tail*wsw+0.58}
+xmtb itail pgf tail_b vdd sky130_fd_pr__pfet_01v8 w={n_tail*wu} l={lb} nf={2*n_tail} ad={0.29*n_tail*wu} as={0.29*n_tail*wu} pd={2.2*n_tail*wu} ps={2.2*n_tail*wu}
+xmht hold_t pgf vdd vdd sky130_fd_pr__pfet_01v8 w={wu} l={lt} nf=2 ad={0.29*wu} as={0.29*wu} pd={2.2*wu} ps={2.2*wu}
+xmhw hold_b vss hold_t vdd sky130_fd_pr__pfet_g5v0d10v5 w={wsw} l=0.5 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+xmhb ihold pgf hold_b vdd sky130_fd_pr__pfet_01v8 w={wu} l={lb} nf=2 ad={0.29*wu} as={0.29*wu} pd={2.2*wu} ps={2.2*wu}
 .ends

@@ -1,49 +1,66 @@
-.subckt vco_tail vdd vss isum itail tail mode en
-* cascodes are short, their noise is degenerated and the bias line runs on 10 uA
+.subckt vco_tail vdd vss isum itail ihold tail mode en
+.param wb=100
+.param wc=60
+.param ru_l=6.6
+.param rf_l=18
+.param ncap=40
 
 * enable and mode inverters
-* thick oxide, since each output rests on one rail with the full supply across the off device
-* wide nfets hold enb and modeb against the ripple that the switches couple back
 xien enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinen enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xipm modeb mode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinm modeb mode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* cascode bias from itail, vc is the itail pin
-* replica cascode at unit density
-xcr itail itail xr vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.25 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-* triode leg, sets the bottom vds near 0.18 V, 40 mV above vdsat
-xbr xr itail vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* cascode bias, always on
+xcr itail itail xr vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrr xr vss vss sky130_fd_pr__res_high_po w=0.35 l=26
+xcv itail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* cascode gates, off while en is low, mode leg off in low mode
+xsc vcg enb itail itail sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
+xpc vcg enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsm vcm modeb vcg itail sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
+xpm vcm modeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input, one unit, gate line on the cascode drain
-xci isum itail xi vss sky130_fd_pr__nfet_01v8 w=15 l=0.25 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xbi xi isum vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* gate line replica, always on, holds isum while en is low
+xbh ihold ihold sh vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 nf=1 ad=0.49 as=0.49 pd=3.98 ps=3.98
+xrh sh vss vss sky130_fd_pr__res_high_po w=0.35 l=45
+xsh isum enb ihold ihold sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* base leg, 20 units
-xcb tail itail xb vss sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
-xbb xb isum vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
+* input unit
+xci isum vcg xi vss sky130_fd_pr__nfet_01v8 w={wc} l=0.25 nf={wc/5} ad={0.145*wc} as={0.145*wc} pd={1.058*wc} ps={1.058*wc}
+xbi xi isum si vss sky130_fd_pr__nfet_01v8 w={wb} l=0.5 nf={wb/5} ad={0.145*wb} as={0.145*wb} pd={1.058*wb} ps={1.058*wb}
+xri si vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
 
-* mode leg, 44 units in two halves (the models are binned to 1000 um)
-* its cascodes stay on the bias line, so a mode change moves only the bottom gates
-xcm1 tail itail xm vss sky130_fd_pr__nfet_01v8 w=330 l=0.25 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
-xcm2 tail itail xm vss sky130_fd_pr__nfet_01v8 w=330 l=0.25 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
-xbm1 xm gm vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
-xbm2 xm gm vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
+* gate line filter
+xrf isum gl vss sky130_fd_pr__res_high_po w=2.85 l={rf_l}
+xcf vss gl vss vss sky130_fd_pr__nfet_01v8 w={ncap*10} l=10 nf={ncap} ad={0.29*ncap*10} as={0.29*ncap*10} pd={2.2*ncap*10} ps={2.2*ncap*10}
 
-* mode leg gate switches
-* isolated p-well on gm, since its gate holds vdd in high mode and a thick device can't pass isum at ss_cold
-xsgn isum mode gm gm sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* off state parks the gates at xr, about 0.18 v, so that ripple coupled onto gm never takes it below vss
-* thick oxide, its gate sits at vdd over the substrate in low mode
-xsgo gm modeb xr vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* base leg, 5 units
+xcb tail vcg xb vss sky130_fd_pr__nfet_01v8 w={5*wc} l=0.25 nf={wc} ad={0.725*wc} as={0.725*wc} pd={5.29*wc} ps={5.29*wc}
+xbb xb gl sb vss sky130_fd_pr__nfet_01v8 w={5*wb} l=0.5 nf={wb} ad={0.725*wb} as={0.725*wb} pd={5.29*wb} ps={5.29*wb}
+xrb1 sb vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrb2 sb vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrb3 sb vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrb4 sb vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrb5 sb vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
 
-* enable pulldowns, thick oxide since enb sits at vdd while off
-* sized to hold 110 uA of isum under 0.15 V at ss_cold
-xeg isum enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xec itail enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mode leg, 11 units
+xcm tail vcm xm vss sky130_fd_pr__nfet_01v8 w={11*wc} l=0.25 nf={2.2*wc} ad={1.595*wc} as={1.595*wc} pd={11.64*wc} ps={11.64*wc}
+xbm1 xm gl sm vss sky130_fd_pr__nfet_01v8 w={5.5*wb} l=0.5 nf={1.1*wb} ad={0.7975*wb} as={0.7975*wb} pd={5.82*wb} ps={5.82*wb}
+xbm2 xm gl sm vss sky130_fd_pr__nfet_01v8 w={5.5*wb} l=0.5 nf={1.1*wb} ad={0.7975*wb} as={0.7975*wb} pd={5.82*wb} ps={5.82*wb}
+xrm1 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm2 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm3 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm4 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm5 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm6 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm7 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm8 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm9 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm10 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
+xrm11 sm vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
 
-* tail shunt near 2 f0, tuned against squegging
-* four 22.5 um squares, as a MiM stops at 30 um a side
+* tail shunt near 2 f0
 xct1 tail vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 xct2 tail vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 xct3 tail vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5

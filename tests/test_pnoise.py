@@ -199,3 +199,59 @@ def test_dbc_refuses_nothing():
         pnoise.dbc(0.0)
     with pytest.raises(NoiseError):
         pnoise.dbc(float("nan"))
+
+
+def tail_instances(name):
+    from wescgm import stress
+    subckts, _ = stress.parse((CASES / name).read_text())
+    out = []
+    for tok in subckts["vco_tail"].body:
+        plain = [t for t in tok if "=" not in t]
+        if tok[0].startswith("x"):
+            out.append((plain[0], plain[1:-1], plain[-1]))
+    return out
+
+
+def test_tail_legs_of_the_degenerated_mirror():
+    groups = pnoise.tail_groups(tail_instances("tail_legs_degenerated.spice"))
+    assert {n for n, g in groups.items() if g == "leg_base"} == {"xcb", "xbb", "xrb1", "xrb2"}
+    assert {n for n, g in groups.items() if g == "leg_mode"} == {"xcm", "xbm1", "xbm2", "xrm1", "xrm2"}
+    assert groups["xbi"] == groups["xri"] == groups["xsgn"] == groups["xcr"] == "tail_in"
+
+
+def test_tail_legs_of_an_extraction_with_swapped_terminals():
+    # x3 carries the tail on its source, as an extraction may write it
+    groups = pnoise.tail_groups(tail_instances("tail_legs_extracted.spice"))
+    assert {n for n, g in groups.items() if g == "leg_mode"} == {"x0", "x2"}
+    assert {n for n, g in groups.items() if g == "leg_base"} == {"x3", "x4"}
+    assert groups["x6"] == groups["x13"] == groups["x1"] == groups["x5"] == "tail_in"
+
+
+def test_tail_legs_in_either_order():
+    forward = pnoise.tail_groups(tail_instances("tail_legs_degenerated.spice"))
+    backward = pnoise.tail_groups(list(reversed(tail_instances("tail_legs_degenerated.spice"))))
+    assert forward == backward
+
+
+def test_tail_legs_refuse_what_they_cannot_tell():
+    inst = tail_instances("tail_legs_degenerated.spice")
+    # the mode leg's gate on the base leg's line: no leg has a line of its own
+    same = [(n, [("isum" if x == "gm" else x) for x in nodes], m) for n, nodes, m in inst]
+    with pytest.raises(NoiseError, match="mode leg"):
+        pnoise.tail_groups(same)
+    # one leg only
+    with pytest.raises(NoiseError, match="1 output legs"):
+        pnoise.tail_groups([i for i in inst if not i[0].startswith(("xcm", "xbm", "xrm"))])
+    # a cascode with nothing under it
+    with pytest.raises(NoiseError, match="nothing|no device"):
+        pnoise.tail_groups([i for i in inst if not i[0].startswith("xbb")])
+
+
+def test_leg_density():
+    # 10 MHz/mA and 50 pA/rtHz give 0.5 Hz/rtHz, a frequency noise of 0.25 Hz^2/Hz
+    assert pnoise.leg_density(0.25, 10e9) == pytest.approx(50e-12)
+    assert pnoise.leg_density(0.25, -10e9) == pytest.approx(50e-12)
+    assert pnoise.leg_density(1.0, 10e9) == pytest.approx(2 * pnoise.leg_density(0.25, 10e9))
+    for bad in ((0.25, 0.0), (-1.0, 10e9), (float("nan"), 10e9)):
+        with pytest.raises(NoiseError):
+            pnoise.leg_density(*bad)

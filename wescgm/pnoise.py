@@ -62,6 +62,15 @@ def from_tuning(s_f, f_off):
     return s_f / (2 * f_off ** 2)
 
 
+def leg_density(s_f, k_i):
+    # a tail current noise density from its frequency noise, through the tail sensitivity
+    if not (math.isfinite(k_i) and k_i != 0):
+        raise NoiseError(f"tail sensitivity {k_i} is zero or not finite")
+    if not (math.isfinite(s_f) and s_f >= 0):
+        raise NoiseError(f"frequency noise {s_f} is negative or not finite")
+    return math.sqrt(s_f) / abs(k_i)
+
+
 def pair_density(s_op, gm_op, tap, g_tank):
     # the pair holds the amplitude with G_m = 2 n G_T, not its small-signal gm
     return s_op * 2 * tap * g_tank / gm_op
@@ -226,3 +235,57 @@ def silent(values, instances):
         if not (mine and sum(mine) > 0):
             out.append(inst)
     return out
+
+
+def _is_res(model):
+    return model.startswith("sky130_fd_pr__res_")
+
+
+def _other(nodes, node):
+    # a MOS's drain and source are one another's mirror in an extracted netlist
+    d, _, s = nodes[:3]
+    return s if d == node else d if s == node else None
+
+
+def tail_groups(instances, vss="vss", out="tail", into="isum"):
+    # each output leg is a cascode on the tail node over its mirror devices and their source
+    # resistors; the leg that owns a gate line no other chain shares is the one the mode switches
+    mos = [(n, nodes, m) for n, nodes, m in instances if "fet" in m and len(nodes) >= 4]
+    chains = {out: [], into: []}
+    for top in (out, into):
+        for name, nodes, _ in mos:
+            inner = _other(nodes, top)
+            if inner is None or inner == top or inner == vss:
+                continue
+            chains[top].append({"top": name, "inner": inner, "gates": {nodes[1]}, "top_gate": nodes[1]})
+    for chain in chains[out] + chains[into]:
+        below = [(n, _other(nodes, chain["inner"]), nodes[1]) for n, nodes, _ in mos
+                 if n != chain["top"] and _other(nodes, chain["inner"]) not in (None, chain["inner"])]
+        if not below and chain in chains[out]:
+            raise NoiseError(f"the cascode {chain['top']} of the tail has no device under it")
+        sources = {src for _, src, _ in below}
+        chain["members"] = [chain["top"]] + [n for n, _, _ in below]
+        chain["gates"] |= {g for _, _, g in below}
+        chain["members"] += [n for n, nodes, m in instances if _is_res(m)
+                             and set(nodes[:2]) & sources and set(nodes[:2]) - sources <= {vss}]
+    legs = {}
+    for chain in chains[out]:
+        leg = legs.setdefault(chain["inner"], {"members": [], "gates": set()})
+        leg["members"] += chain["members"]
+        leg["gates"] |= chain["gates"]
+    legs = list(legs.values())
+    if len(legs) != 2:
+        raise NoiseError(f"the tail has {len(legs)} output legs on its {out} node, not 2")
+    # the input unit is a diode, the device under its cascode has its gate on the input node
+    inputs = set().union(*(c["gates"] for c in chains[into] if into in c["gates"] - {c["top_gate"]}))
+    own = [i for i, leg in enumerate(legs) if leg["gates"] - legs[1 - i]["gates"] - inputs]
+    if len(own) != 1:
+        raise NoiseError("no single output leg of the tail has a gate line of its own, "
+                         "so the mode leg can't be told from the base leg")
+    groups = {}
+    for i, leg in enumerate(legs):
+        for n in leg["members"]:
+            groups[n] = "leg_mode" if i == own[0] else "leg_base"
+    for name, _, _ in instances:
+        groups.setdefault(name, "tail_in")
+    return groups
