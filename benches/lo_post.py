@@ -25,9 +25,10 @@ def main():
     # the registers' output stages, from the load to the end, enable and start included
     volts, net, side, when = stress.output_stage(t, {node: w[node] for node in CODES.values()},
                                                  vdd, LOADED)
-    print(f"largest code stress: {volts:.6f} V on {net}, {side}, at {when * 1e9:.2f} ns",
+    print(f"largest code stress: {volts:.7f} V on {net}, {side}, at {when * 1e9:.3f} ns",
           file=sys.stderr)
-    report.figure("code_stress_v", volts, 6)
+    # seven digits, so that 1 uV shows at the 1.98 V rating
+    report.figure("code_stress_v", volts, 7)
 
     # the registers must hold the default codes that the deck loads
     held = {pin: ctrl.level(w[node][last], vdd) for pin, node in CODES.items()}
