@@ -201,3 +201,9 @@ The first run of the pnoise bench estimated pn_high at −124.6 dBc/Hz at ss_hot
 ## Tail gate-line filter
 
 As a first attempt on the phase noise, each output leg's gate line of the tail was put behind an RC of about 1.5 µs (300 kΩ and 3.6 pF of MiM for the base leg, 111 kΩ and 10.8 pF for the mode leg, with the high-mode gate switch ahead of the mode leg's resistor so that its channel noise was filtered too), in a new undrawn block between the mirror's input and two new ports of the drawn tail. Low-threshold shunts across both resistors, closed by a one-shot on EN for 0.6 to 1.1 µs, kept start-up at 164.8 to 174.6 ns (startup at ss_cold, five samples), since a 200 ns pulse froze the gate lines before the cascode bias had settled and left the tail 21% high. pn_low then read −146.3 dBc/Hz at ss_hot and −145.4 at ss_cold, and pn_high −142.5 and −141.4, where the output legs' own drain noise (−147.4 and −150.8 at ss_hot) and the cascode bias path (−150 to −153) set a floor that a gate filter can't reach. A further RC on the cascode gates reached about −144.1 and bottom devices twice as long and wide gave nothing (.noise at ss_hot). The tail then followed the C-gm about 1.5 µs late, and first_pass read 2.228 dB against 1.0 dB at tt, where it had been met. C-gm-on copies of the sweep deck read 1.75 dB with a 4 µs ramp, 1.11 dB with 10 µs and 0.83 dB with 15 µs, so the first pass would need a ramp of about 12 µs, some twelve times its present CPU. MODE took 7 to 9 µs to reach its tail current. The change was not kept, and pn_high and pn_low stay in the pending list with these figures. A shorter filter, near 300 ns, that the C-gm's own 90 ns filter is retuned against, would keep most of the gain in low mode and was not tried.
+
+## Register outputs rode 5 µV above the supply through the code lines
+
+code_stress read 1.9800048 V at ff_hot (lo at ff_hot), on b0_r above VSS at 169.233 ns, and 1.8000056 V at tt (lo at tt), on b0_r at 169.983 ns. The row printed six digits, so the ff_hot figure showed as 1.98 and met the 1.98 V rating. The measurement was checked first. lo feeds VDD from an ideal source at the corner's supply, VSS is node 0 in the registers' cells, the reading takes ngspice's own time points with no interpolation, and each output's figure is its excursion toward the far rail, so none of these adds the 5 µV. A 200 ns rerun of the lo deck at ff_hot with the nodes of the band line saved showed a real coupling. During start-up the bank switch gate b0_d carried ±65 mV of 2 f0 ripple, and each thick-oxide inverter passed a seventh to a thirteenth of the ripple on its output back to its input, about ±10 mV at the third stage's output, ±0.7 mV at the second's, −48 to +71 µV at the first's and ±4.8 µV on b0_r. The same rerun with reltol at 1e-5, vntol at 1 nV and abstol at 1 fA gave 4.75 µV, so the figure is not the simulator's tolerance. Once the oscillation settled, b0_r still carried ±1.2 µV. The other outputs went past their rails by less, b1_r by 2.0 µV and mode_r by 1.8 µV below VSS at the EN edge, s2_r by 1.0 µV above VDD at the EN edge, and s1_r and s0_r by 0.55 and 0.40 µV at the start pulse, the slope codes through the C-gm's leg switches and its one control inverter.
+
+The band and mode lines now have six inverters each, and each slope code goes through two least-width thick inverters ahead of the C-gm's own. code_stress now reads 1.9800000 V at ff_hot (lo at ff_hot), on b0_r at 168.787 ns, 1 nV above the supply, and 1.8000001 V at tt (lo at tt), on b0_r at 171.502 ns. It reads 1.6200001 V at ss_cold and ss_hot and 1.6200000 V at ff_hot_1p62 (lo at each), every corner on b0_r and within 0.2 µV of the rail. The row prints seven digits, so 1 µV above the rating now shows. A deck of the line driver alone at ss_cold, with a 100 ps input edge and the switch gates as capacitors, gives 1.7, 2.0 and 1.7 ns from input to output for b0, b1 and mode, against 1.2, 1.5 and 1.2 ns for the four-stage lines in the same deck, and 0.5 ns for a slope line into the C-gm's inverter. No bench switches the codes at transistor level, so only that delay changed. lo_mv read as in the last CI run at all five corners and f_mhz as before at tt and ff_hot (lo at each), and stress_thin and stress_thick read 1.98 and 3.794 V at ff_hot as before (stress at ff_hot).
