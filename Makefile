@@ -106,7 +106,7 @@ plots: layout
 	-$(SIGNOFF) sim $(CONFIG) sweep --corner tt
 	-$(SIGNOFF) sim plots/plots.toml curves --corner tt
 	-$(SIGNOFF) sim $(CONFIG) startup --corner ss_cold --samples 2
-	-$(SIGNOFF) sim $(CONFIG) pnoise --corner ss_hot
+	-$(SIGNOFF) sim $(CONFIG) pnoise --corner ss_cold,ss_hot
 	$(PYTHON) scripts/plots.py build/signoff doc
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vco_tail.gds doc/vco_tail_layout.png
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vco_core.gds doc/vco_core_layout.png

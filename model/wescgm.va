@@ -58,8 +58,8 @@ parameter real V_GH = 1.748;
 parameter real W_GL = 0.05709 from (0:inf);
 parameter real W_GH = 0.05876 from (0:inf);
 parameter real K_H = 3.2 from (0:inf);
-// the c-gm's vt filter, 50 kohm and 1.8 pf
-parameter real TAU_F = 90e-9 from [0:inf);
+// the tail's lag behind vt, the c-gm's 11 ns filter and the tail's gate-line filter
+parameter real TAU_F = 120e-9 from [0:inf);
 
 // tank amplitude against tail current, each mode
 parameter real F_R = 785e6 from (0:inf);

@@ -9,7 +9,7 @@ from wescgm.vco import MODES, Point, run  # noqa: E402
 
 # every band code in each mode at the reference slope code, as the datasheet plots them
 SLOPE = 4
-STEPS = 9
+STEPS = 19
 
 
 def main():

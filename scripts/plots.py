@@ -130,34 +130,69 @@ def startup(build, out):
     fig.savefig(os.path.join(out, "startup.png"))
 
 
-PN_PARTS = ("coil", "loss", "pair", "buffer", "tail_2f0", "tail_dc", "cgm", "varbias", "gatebias", "other")
+PN_PARTS = ("coil", "loss", "pair", "buffer", "tail_2f0", "leg_base", "leg_mode", "tail_in", "ref",
+            "cgm", "varbias", "gatebias", "other")
 
 
-def pn_parts(build, out, corner="ss_hot"):
+def pn_figures(build, corner):
     path = os.path.join(run_folder(build, "pnoise", corner=corner), "command.log")
     figures = {}
     with open(path) as f:
         for line in f:
             parts = line.split()
-            if len(parts) == 3 and parts[1] == "=" and parts[0].startswith("pn_"):
+            if len(parts) == 3 and parts[1] == "=" and parts[0].startswith(("pn_", "ki_")):
                 figures[parts[0]] = float(parts[2])
-    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    return figures
+
+
+def pn_parts(build, out, corners=("ss_cold", "ss_hot")):
+    fig, axes = plt.subplots(1, len(corners), figsize=(8.4, 3.6), dpi=100, sharey=True)
     x = np.arange(len(PN_PARTS))
-    for k, mode in enumerate(("low", "high")):
-        names = [f"pn_{mode}_{part}_dbc" for part in PN_PARTS]
-        missing = [n for n in names + [f"pn_{mode}_dbc"] if n not in figures]
-        if missing:
-            sys.exit(f"the pnoise run at {corner} printed no {', '.join(missing)}")
-        ax.bar(x + (k - 0.5) * 0.4, [figures[n] + 200 for n in names], 0.4, bottom=-200,
-               label=f"{mode} mode, total {figures[f'pn_{mode}_dbc']:.1f}")
-    ax.set_xticks(x, [p.replace("_", " ") for p in PN_PARTS], rotation=30, fontsize=7)
-    ax.set_ylim(-185, -115)
-    ax.set_ylabel("dBc/Hz at 10 MHz")
-    ax.grid(alpha=0.3, axis="y")
-    ax.legend(fontsize=7)
-    ax.set_title(f"Phase-noise estimate by contributor at {corner} (run pnoise)", fontsize=9)
+    for ax, corner in zip(axes, corners):
+        figures = pn_figures(build, corner)
+        for k, mode in enumerate(("low", "high")):
+            names = [f"pn_{mode}_{part}_dbc" for part in PN_PARTS]
+            missing = [n for n in names + [f"pn_{mode}_dbc", f"ki_{mode}_mhz_per_ma"] if n not in figures]
+            if missing:
+                sys.exit(f"the pnoise run at {corner} printed no {', '.join(missing)}")
+            ax.bar(x + (k - 0.5) * 0.4, [figures[n] + 200 for n in names], 0.4, bottom=-200,
+                   label=f"{mode}, total {figures[f'pn_{mode}_dbc']:.1f}, "
+                         f"K_I {figures[f'ki_{mode}_mhz_per_ma']:.1f} MHz/mA")
+        ax.set_xticks(x, [p.replace("_", " ") for p in PN_PARTS], rotation=45, fontsize=7)
+        ax.set_ylim(-190, -135)
+        ax.grid(alpha=0.3, axis="y")
+        ax.legend(fontsize=6, loc="upper right")
+        ax.set_title(corner, fontsize=9)
+    axes[0].set_ylabel("dBc/Hz at 10 MHz")
+    fig.suptitle("Phase-noise estimate by contributor at the slow corners (run pnoise)", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "pn_parts.png"))
+
+
+def tuning_slope(build, out):
+    path = os.path.join(run_folder(build, "curves", "plots"), "curves.csv")
+    with open(path) as f:
+        rows = list(csv.DictReader(f))
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.4), dpi=100, sharey=True)
+    for ax, mode in zip(axes, ("low", "high")):
+        for band in range(4):
+            pts = sorted((float(r["vt"]), float(r["f_mhz"])) for r in rows
+                         if r["mode"] == mode and int(r["band"]) == band and r["f_mhz"])
+            if len(pts) < 2:
+                sys.exit(f"fewer than two points for {mode} mode, band code {band} in {path}")
+            vt = np.array([p[0] for p in pts])
+            f = np.array([p[1] for p in pts])
+            ax.plot(0.5 * (f[1:] + f[:-1]), np.diff(f) / np.diff(vt), "o-", ms=3, label=f"B = {band}")
+        ax.axvspan(BAND[0] / 1e6, BAND[1] / 1e6, color="0.9")
+        ax.set_title(f"{mode} mode", fontsize=9)
+        ax.set_xlabel("frequency (MHz)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("tuning slope (MHz/V)")
+    axes[0].legend(fontsize=7)
+    fig.suptitle("Tuning slope against frequency at tt, S = 4, between adjacent VT points (run curves)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "slope.png"))
 
 
 def main():
@@ -167,6 +202,7 @@ def main():
     curves(build, out)
     startup(build, out)
     pn_parts(build, out)
+    tuning_slope(build, out)
 
 
 if __name__ == "__main__":

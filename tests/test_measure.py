@@ -25,6 +25,16 @@ def stepped(t_step=20e-9, stop=60e-9):
     return t, a * np.sin(phase)
 
 
+def swept(tones=((720e6, 0.2), (760e6, 0.2), (820e6, 0.4), (850e6, 0.4)), dwell=20e-9):
+    # phase-continuous steps through the tones, each held for the dwell time
+    t = np.arange(0.0, dwell * len(tones), STEP)
+    k = np.minimum((t // dwell).astype(int), len(tones) - 1)
+    f = np.array([x[0] for x in tones])[k]
+    a = np.array([x[1] for x in tones])[k]
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(f[:-1]) * STEP])
+    return t, a * np.sin(phase)
+
+
 def startup(t0=10e-9, tau=10e-9, stop=200e-9):
     t = np.arange(0.0, stop, STEP)
     grow = np.where(t > t0, 1 - np.exp(-(t - t0) / tau), 0.0)
@@ -205,12 +215,27 @@ def test_worst_both_orders():
 
 
 def test_band_spread_takes_only_cycles_in_band():
-    # 760 MHz at 0.2 V, then 820 MHz at 0.4 V: both in band gives 6.02 dB
-    t, v = stepped()
+    # 760 MHz at 0.2 V and 820 MHz at 0.4 V in band gives 6.02 dB, the tones outside are left out
+    t, v = swept()
     assert band_spread_db(t, v, 740e6, 830e6) == pytest.approx(6.0206, abs=0.05)
-    # a band that holds only the first tone sees no spread
-    assert band_spread_db(t, v, 740e6, 790e6) == pytest.approx(0.0, abs=0.01)
-    assert band_spread_db(t, v, 790e6, 830e6) == pytest.approx(0.0, abs=0.01)
+    # tones outside the band at four times the amplitude are left out, each behind a guard tone
+    # at its in-band neighbour's amplitude so that no cycle that straddles a step lands in band
+    t, v = swept(((720e6, 0.2), (760e6, 0.2), (820e6, 0.2), (845e6, 0.2), (900e6, 0.8)))
+    assert band_spread_db(t, v, 740e6, 830e6) == pytest.approx(0.0, abs=0.01)
+    t, v = swept(((650e6, 0.8), (725e6, 0.2), (760e6, 0.2), (820e6, 0.2), (845e6, 0.2)))
+    assert band_spread_db(t, v, 740e6, 830e6) == pytest.approx(0.0, abs=0.01)
+    # falling through the band reads the same
+    t, v = swept(((850e6, 0.4), (820e6, 0.4), (760e6, 0.2), (720e6, 0.2)))
+    assert band_spread_db(t, v, 740e6, 830e6) == pytest.approx(6.0206, abs=0.05)
+
+
+def test_band_spread_fails_when_the_sweep_stops_in_band():
+    t, v = swept(((720e6, 0.2), (760e6, 0.2), (820e6, 0.4)))
+    with pytest.raises(MeasureError, match="does not cross"):
+        band_spread_db(t, v, 740e6, 830e6)
+    t, v = swept(((760e6, 0.2), (820e6, 0.4), (850e6, 0.4)))
+    with pytest.raises(MeasureError, match="does not cross"):
+        band_spread_db(t, v, 740e6, 830e6)
 
 
 def test_band_spread_fails_outside_band_or_flat():

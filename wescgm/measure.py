@@ -233,13 +233,18 @@ def worst(values, key="max"):
 
 
 def band_spread_db(t, v, f_low, f_high, start=0.0):
-    """Spread of the per-cycle amplitude over the cycles whose frequency lies in the band."""
+    """Spread of the per-cycle amplitude over the cycles whose frequency lies in the band, which the
+    sweep must cross from below its lower edge to above its upper one."""
     t, v = _wave(t, v)
     edges = crossings(t, v, 0.0, "rise")
     edges = edges[edges >= start]
     if edges.size < 4:
         raise NoOscillation(f"{max(edges.size - 1, 0)} whole cycles after {start:g} s")
     freqs = 1.0 / np.diff(edges)
+    # a sweep that stops inside the band would leave out the cycles that it never reached
+    if not (freqs.min() < f_low and freqs.max() > f_high):
+        raise MeasureError(f"the frequency runs from {freqs.min():g} to {freqs.max():g} Hz "
+                           f"and does not cross {f_low:g} to {f_high:g} Hz")
     amps = []
     for a, b, f in zip(edges[:-1], edges[1:], freqs):
         if f_low <= f <= f_high:
