@@ -1,9 +1,52 @@
-proc um {value} {
-    return [format %.3fum $value]
+# sizes, as in spice/vco_tail.spice
+set finger_w 5
+set bottom_l 0.5
+set bottom_nf 20
+set cascode_l 0.25
+set cascode_nf 12
+set ru_w 5.73
+set ru_l 6.6
+set rf_w 2.85
+set rf_l 18
+set cap_w 10
+set cap_l 10
+set cap_nf 40
+set rr_l 26
+set rh_l 45
+set tail_mim 22.5
+set bias_mim 30
+
+# unit order along the array, the input at the centre
+# the base units stand at -7, -4, 1, 3 and 7 from it, so both legs share its centroid
+set order {M B M M B M M M I B M B M M M B M}
+
+array set count {I 0 B 0 M 0}
+set moment 0
+foreach kind $order index [lsearch -all $order *] {
+    incr count($kind)
+    if {$kind eq "B"} {
+        incr moment [expr {$index - [llength $order] / 2}]
+    }
+}
+if {$count(I) != 1 || $count(B) != 5 || $count(M) != 11 || $moment != 0} {
+    error "the unit order must hold 1 input, 5 base and 11 mode units around one centroid"
+}
+if {$bottom_nf % 2 || $cap_nf % 4} {
+    error "bottom fingers must split into two halves, capacitor fingers into four rows"
+}
+
+# drawing units and vias
+proc g {v} {
+    return [expr {round($v * 200) / 200.0}]
+}
+
+proc um {v} {
+    return [format %.3fum [g $v]]
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
 }
 
@@ -13,217 +56,13 @@ proc via {kind x y width height} {
     sky130::${kind}_draw
 }
 
-# one kit device a cell, its gate centred on the origin
-# a thick pfet's cell also holds its own well, so the diffusion and poly set the placement
-proc device {cell type args} {
-    global finger diffusion poly_top
-    load $cell -silent
-    set parameters [sky130::${type}_defaults]
-    foreach {key value} $args {
-        dict set parameters $key $value
-    }
-    sky130::${type}_draw $parameters
-    set finger($cell) [dict get $parameters w]
-    select top cell
-    select area ndiff,pdiff,mvndiff,mvpdiff
-    set diffusion($cell) [lmap value [select bbox] {expr {$value * 0.005}}]
-    select top cell
-    select area poly
-    set poly_top($cell) [expr {[lindex [select bbox] 3] * 0.005}]
-    select clear
+# metal2 pad to metal3 over a metal1 contact
+proc up2 {x y width height} {
+    via via1 $x $y $width $height
+    via via2 $x $y [expr {max($width, 0.28)}] [expr {max($height, 0.28)}]
 }
 
-proc place {cell x y {orient 0}} {
-    getcell $cell $orient child 0 0 parent [um $x] [um $y]
-}
-
-# mirror devices
-set nfet sky130_fd_pr__nfet_01v8
-device tail_bottom $nfet w 5 l 0.5 nf 1 guard 0
-device tail_cascode $nfet w 5 l 0.25 nf 2 guard 0
-
-# bias and logic devices, gate contact on top only
-set single {guard 0 topc 1 botc 0 min_allc 0}
-device tail_ci $nfet w 5 l 0.25 nf 3 {*}$single
-device tail_cr $nfet w 1.7 l 0.25 nf 1 {*}$single
-device tail_br $nfet w 1.5 l 2 nf 1 {*}$single
-device tail_n2 $nfet w 2 l 0.15 nf 1 {*}$single
-
-# thick-oxide switches and inverters
-set nmv sky130_fd_pr__nfet_g5v0d10v5
-set pmv sky130_fd_pr__pfet_g5v0d10v5
-device tail_hn1 $nmv w 1 l 0.5 nf 1 {*}$single
-device tail_hn2 $nmv w 2 l 0.5 nf 1 {*}$single
-device tail_hn4 $nmv w 4 l 0.5 nf 1 {*}$single
-device tail_hp2 $pmv w 2 l 0.5 nf 1 {*}$single
-device tail_mim sky130_fd_pr__cap_mim_m3_1 w 22.5 l 22.5
-
-load vco_tail -silent
-
-# floorplan
-set bottom_pitch 0.79
-set cascode_pitch 1.08
-set cascode_x0 1.73
-set pad 2.775
-set ring_left -60.6
-set ring_right 67.0
-set ring_bottom -22.8
-set ring_top 31.5
-set rungs {-3.5 3.5 10.5 17.5 24.5}
-
-# spines on metal3, x and width
-array set spine {
-    xb {-1.75 1.5} xm {-4.05 1.5} xi {-6.35 1.5} tail {-8.9 2.0}
-    vss {58.13 1.5} isum {60.43 1.5} gm {62.73 1.5} itail {65.03 1.5}
-}
-
-proc spine_x {net} {
-    global spine
-    return [lindex $spine($net) 0]
-}
-
-proc to_spine {net y height} {
-    global spine
-    lassign $spine($net) x width
-    via via2 $x $y [expr {$width - 0.1}] [expr {max($height - 0.1, 0.28)}]
-    lappend ::spine_y($net) $y
-}
-
-# metal2 line from x to a spine, joined there
-proc line {net x y height} {
-    global spine
-    lassign $spine($net) sx width
-    if {$sx < $x} {
-        rect m2 [expr {$sx - $width / 2}] [expr {$y - $height / 2}] $x [expr {$y + $height / 2}]
-    } else {
-        rect m2 $x [expr {$y - $height / 2}] [expr {$sx + $width / 2}] [expr {$y + $height / 2}]
-    }
-    to_spine $net $y $height
-}
-
-# dummy gate tied to its outer strip, side -1 for the left
-proc tie_gate {x y strip side sign} {
-    set top [expr {$y + $sign * 2.89}]
-    set inner [expr {$y + $sign * 2.4}]
-    set edge [expr {$y + $sign * 2.66}]
-    rect m1 [expr {$strip - 0.115}] [expr {min($top, $inner)}] [expr {$strip + 0.115}] [expr {max($top, $inner)}]
-    if {$side < 0} {
-        rect m1 [expr {$strip - 0.115}] [expr {min($top, $edge)}] [expr {$x + 0.23}] [expr {max($top, $edge)}]
-    } else {
-        rect m1 [expr {$x - 0.23}] [expr {min($top, $edge)}] [expr {$strip + 0.115}] [expr {max($top, $edge)}]
-    }
-}
-
-# bottom row, one character a gate: B base, M mode, I input, D dummy, . none
-# sources stay on vss, each drain strip belongs to the leg of its two gates
-proc bottom_row {y first pattern} {
-    global bottom_pitch pad
-    array set track [list vss [expr {$y + 1.8}] xb [expr {$y + 0.6}] xm [expr {$y - 0.6}] xi [expr {$y - 1.8}]]
-    array set leg {B xb M xm I xi}
-    set left vss
-    set index $first
-    set gates {}
-    set previous .
-    set used {}
-    foreach kind [split $pattern ""] {
-        set x [expr {0.54 + $bottom_pitch * $index}]
-        incr index
-        if {$kind eq "."} {
-            set left vss
-            set previous .
-            continue
-        }
-        place tail_bottom $x $y
-        if {$kind eq "D" || $left ne "vss"} {
-            set right vss
-        } else {
-            set right $leg($kind)
-        }
-        foreach strip [list [expr {$x - 0.395}] [expr {$x + 0.395}]] net [list $left $right] {
-            via via1 $strip $track($net) 0.26 0.8
-            lappend used $net
-        }
-        switch $kind {
-            D {
-                if {$previous eq "."} {
-                    tie_gate $x $y [expr {$x - 0.395}] -1 1
-                } else {
-                    tie_gate $x $y [expr {$x + 0.395}] 1 1
-                }
-            }
-            M {
-                via via1 $x [expr {$y - $pad}] 0.26 0.26
-                lappend gates $x
-            }
-            default {
-                via via1 $x [expr {$y + $pad}] 0.26 0.26
-                lappend gates $x
-            }
-        }
-        set left $right
-        set previous $kind
-    }
-    set x0 [expr {[lindex [lsort -real $gates] 0] - 0.2}]
-    set start [expr {0.54 + $bottom_pitch * $first - 0.54}]
-    set end [expr {0.54 + $bottom_pitch * ($index - 1) + 0.54}]
-    line isum $x0 [expr {$y + $pad}] 0.36
-    line gm $x0 [expr {$y - $pad}] 0.36
-    line vss $start $track(vss) 0.9
-    foreach net {xb xm xi} {
-        if {$net in $used} {
-            line $net $end $track($net) 0.9
-        }
-    }
-}
-
-# cascode row, one character a pair: B base, M mode, D dummy
-# the outer strips are the tail, the middle strip is the leg
-proc cascode_row {y pattern} {
-    global cascode_pitch cascode_x0 pad
-    array set track [list tail [expr {$y + 1.6}] xb $y xm [expr {$y - 1.6}]]
-    array set leg {B xb M xm D tail}
-    set index 0
-    set pairs {}
-    foreach kind [split $pattern ""] {
-        set x [expr {$cascode_x0 + $cascode_pitch * $index}]
-        incr index
-        place tail_cascode $x $y
-        foreach strip [list [expr {$x - 0.54}] $x [expr {$x + 0.54}]] net [list tail $leg($kind) tail] {
-            via via1 $strip $track($net) 0.26 1.1
-        }
-        if {$kind eq "D"} {
-            rect m1 [expr {$x - 0.115}] [expr {$y + 2.4}] [expr {$x + 0.115}] [expr {$y + 2.89}]
-            rect m1 [expr {$x - 0.115}] [expr {$y + 2.66}] [expr {$x + 0.415}] [expr {$y + 2.89}]
-            rect m1 [expr {$x - 0.115}] [expr {$y - 2.89}] [expr {$x + 0.115}] [expr {$y - 2.4}]
-            rect m1 [expr {$x - 0.415}] [expr {$y - 2.89}] [expr {$x + 0.115}] [expr {$y - 2.66}]
-        } else {
-            via via1 [expr {$x - 0.27}] [expr {$y - $pad}] 0.26 0.26
-            via via1 [expr {$x + 0.27}] [expr {$y + $pad}] 0.26 0.26
-            lappend pairs $x
-        }
-    }
-    set x0 [expr {[lindex $pairs 0] - 0.5}]
-    set start [expr {$cascode_x0 - 0.6}]
-    set end [expr {$cascode_x0 + $cascode_pitch * ($index - 1) + 0.6}]
-    line itail $x0 [expr {$y + $pad}] 0.36
-    line itail $x0 [expr {$y - $pad}] 0.36
-    line tail $end $track(tail) 1.2
-    line xb $end $track(xb) 1.2
-    line xm $end $track(xm) 1.2
-}
-
-# interleaving, 30 base and 66 mode pairs, a dummy at every diffusion end
-# the three bottom rows share one centroid, the input sits at the middle
-set half MMBBMMMMBBMMMMBBMMMMBBMMMMBBMMMM
-set flip [string reverse $half]
-bottom_row 14 3 D${half}${flip}D
-bottom_row 7 0 D${half}III.D${flip}D
-bottom_row 0 3 D${half}${flip}D
-set pairs MBMMBMMMBMMBMMBMMBMMMBMMBMMBMMBMMMBMMBMMBMMBMMMB
-cascode_row 28 D${pairs}D
-cascode_row 21 D[string reverse $pairs]D
-
-# substrate ring and rungs, all on vss
+# substrate taps, all on vss
 proc tap_line {x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     sky130::subconn_draw
@@ -241,68 +80,372 @@ proc tap_column {x y0 y1} {
     rect m1 [expr {$x - 0.5}] [expr {$y0 - 0.5}] [expr {$x + 0.5}] [expr {$y1 + 0.5}]
 }
 
-tap_row $ring_left $ring_right $ring_bottom
-tap_row $ring_left $ring_right $ring_top
-tap_column $ring_left $ring_bottom $ring_top
-tap_column $ring_right $ring_bottom $ring_top
-foreach y [concat $rungs $ring_top] {
-    if {$y < $ring_top} {
-        tap_row $ring_left $ring_right $y
+# one kit device a cell, centred on the origin
+proc device {cell type args} {
+    global finger diffusion poly_top size
+    load $cell -silent
+    set parameters [sky130::${type}_defaults]
+    foreach {key value} $args {
+        dict set parameters $key $value
     }
-    set x [spine_x vss]
-    via via1 [expr {$x - 0.4}] $y 0.26 0.26
-    rect m2 [expr {$x - 0.6}] [expr {$y - 0.19}] [expr {$x + 0.6}] [expr {$y + 0.19}]
-    via via2 [expr {$x + 0.35}] $y 0.28 0.28
-    lappend spine_y(vss) $y
+    sky130::${type}_draw $parameters
+    set finger($cell) [dict get $parameters w]
+    select top cell
+    set size($cell) [lmap value [select bbox] {expr {$value * 0.005}}]
+    select area ndiff,pdiff,mvndiff,mvpdiff
+    set diffusion($cell) [lmap value [select bbox] {expr {$value * 0.005}}]
+    select top cell
+    select area poly
+    set poly_top($cell) [expr {[lindex [select bbox] 3] * 0.005}]
+    select clear
 }
 
-# tail capacitor, four squares, the bottom plate contacts outward
-set mim_x {-47.1 -23.1}
-set mim_y [expr {($ring_top + $ring_bottom) / 2}]
-foreach x $mim_x {
-    place tail_mim $x [expr {$mim_y + 13.48}] 270
-    place tail_mim $x [expr {$mim_y - 13.48}] 90
+proc place {cell x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
 }
-rect m3 [expr {$ring_left + 0.5}] [expr {$mim_y - 26.16}] [expr {[lindex $mim_x 1] + 11.95}] [expr {$mim_y + 26.16}]
-rect m4 [expr {[lindex $mim_x 0] - 11.055}] [expr {$mim_y - 1.8}] [expr {[lindex $mim_x 1] + 11.055}] [expr {$mim_y + 1.8}]
-rect m4 [expr {[lindex $mim_x 1] + 11.0}] [expr {$mim_y - 1.0}] [expr {[spine_x tail] + 1.0}] [expr {$mim_y + 1.0}]
-via via3 [spine_x tail] $mim_y 1.6 1.6
-lappend spine_y(tail) $mim_y
-via via1 $ring_left $mim_y 0.26 48
-rect m2 [expr {$ring_left - 0.3}] [expr {$mim_y - 24.1}] [expr {$ring_left + 1.3}] [expr {$mim_y + 24.1}]
-via via2 [expr {$ring_left + 1.0}] $mim_y 0.28 48
 
-# channel under the array, a metal2 track a net
-set channel {vss isum gm itail xi xr enb modeb mode vdd en}
+# a cell placed with its diffusion centred on y
+proc place_row {cell x y} {
+    global diffusion
+    place $cell $x [expr {$y - ([lindex $diffusion($cell) 1] + [lindex $diffusion($cell) 3]) / 2.0}]
+}
+
+# finger geometry of the kit's mos generator
+proc strip {x i nf l} {
+    return [expr {$x + ($i - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc finger {x j nf l} {
+    return [expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc pad_x {l} {
+    return [expr {max($l / 2.0 - 0.02, 0.145)}]
+}
+
+# dummy finger j tied to strip i, its gate pad at yp
+proc tie_dummy {x y j i nf l yp} {
+    set xs [strip $x $i $nf $l]
+    set xf [finger $x $j $nf $l]
+    rect m1 [expr {min($xs, $xf) - 0.115}] [expr {$yp - 0.115}] [expr {max($xs, $xf) + 0.115}] [expr {$yp + 0.115}]
+    rect m1 [expr {$xs - 0.115}] $y [expr {$xs + 0.115}] $yp
+}
+
+# mirror devices, a bottom half unit and a cascode unit, each between two dummies
+set nfet sky130_fd_pr__nfet_01v8
+set half_nf [expr {$bottom_nf / 2 + 2}]
+set unit_nf [expr {$cascode_nf + 2}]
+device tail_bottom_up $nfet w $finger_w l $bottom_l nf $half_nf guard 0 topc 1 botc 0
+device tail_bottom_dn $nfet w $finger_w l $bottom_l nf $half_nf guard 0 topc 0 botc 1
+device tail_cascode $nfet w $finger_w l $cascode_l nf $unit_nf guard 0 topc 1 botc 0 min_allc 0
+device tail_ru sky130_fd_pr__res_high_po_5p73 w $ru_w l $ru_l guard 0
+
+# gate line filter capacitor, two blocks of two rows
+device tail_cap $nfet w $cap_w l $cap_l nf [expr {$cap_nf / 4}] m 2 guard 0
+device tail_mim sky130_fd_pr__cap_mim_m3_1 w $tail_mim l $tail_mim
+device tail_mimv sky130_fd_pr__cap_mim_m3_1 w $bias_mim l $bias_mim
+
+# bias and logic devices, gate contact on top only
+set single {guard 0 topc 1 botc 0 min_allc 0}
+set nmv sky130_fd_pr__nfet_g5v0d10v5
+set pmv sky130_fd_pr__pfet_g5v0d10v5
+device tail_cr $nfet w 2 l 0.25 nf 1 {*}$single
+device tail_bh $nfet w 1.7 l 0.5 nf 1 {*}$single
+device tail_sh $nfet w 2 l 0.15 nf 1 {*}$single
+device tail_sw sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 2 guard 0
+device tail_hn2 $nmv w 2 l 0.5 nf 1 {*}$single
+device tail_hn4 $nmv w 4 l 0.5 nf 1 {*}$single
+device tail_hp2 $pmv w 2 l 0.5 nf 1 {*}$single
+device tail_rf sky130_fd_pr__res_high_po_2p85 w $rf_w l $rf_l guard 0
+device tail_rr sky130_fd_pr__res_high_po_0p35 w 0.35 l $rr_l guard 0
+device tail_rh sky130_fd_pr__res_high_po_0p35 w 0.35 l $rh_l guard 0
+
+load vco_tail -silent
+
+# floorplan
+# a column is one unit, cascode over two bottom halves over the resistor
+# the lower bottom row holds the units in mirrored order, so each unit's two halves share the centre
+set column [expr {13 * ($bottom_l + 0.29)}]
+set centre [expr {[llength $order] / 2}]
+set y_cascode 0
+set y_vcg 3.5
+set y_vcm 4.3
+set y_bus(xm) -3.2
+set y_bus(xb) -4.5
+set y_bus(xi) -5.8
+set y_upper -9.0
+set y_isum -12.4
+set y_gl -13.2
+set y_lower -16.6
+set y_bus(sm) -19.7
+set y_bus(sb) -21.0
+set y_bus(si) -22.3
+set y_res -28.2
+set ring_left -100.5
+set ring_right 99.5
+set ring_bottom -35.2
+set ring_top 56.5
+set rungs {-4.5 -21.0}
+set tap_low 5.5
+set tap_row_y 25.0
+set cap_x -45.5
+set cap_nfr [expr {$cap_nf / 4}]
+set comb_x [expr {[strip $cap_x 0 $cap_nfr $cap_l] - 0.65}]
+set gl_left $comb_x
+set array_edge [expr {($centre + 0.5) * $column - 1.0}]
+array set leg {I i B b M m}
+
+proc column_x {c} {
+    global column centre
+    return [expr {($c - $centre) * $column}]
+}
+
+# strap slots of a column, upper drain, lower drain, upper source, lower source
+proc slot {c k} {
+    return [expr {[column_x $c] + [lindex {-3.6 -1.8 1.8 3.6} $k]}]
+}
+
+# metal3 strap, a via2 at each stop
+proc strap {x y0 y1 stops} {
+    rect m3 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1
+    foreach y $stops {
+        via via2 $x $y 0.6 0.5
+    }
+}
+
+# source and drain bars of a row, drains above
+proc bars {x y half} {
+    rect m2 [expr {$x - $half}] [expr {$y + 0.35}] [expr {$x + $half}] [expr {$y + 2.25}]
+    rect m2 [expr {$x - $half}] [expr {$y - 2.25}] [expr {$x + $half}] [expr {$y - 0.35}]
+}
+
+# cascode unit, drains on the tail, the input's on isum
+proc cascode_unit {c kind} {
+    global y_cascode y_vcg y_vcm unit_nf cascode_l
+    set x [column_x $c]
+    set y $y_cascode
+    set nf $unit_nf
+    set l $cascode_l
+    place_row tail_cascode $x $y
+    for {set i 0} {$i <= $nf} {incr i} {
+        set side [expr {($i % 2 || $i == 0 || $i == $nf) ? 1 : -1}]
+        via via1 [strip $x $i $nf $l] [expr {$y + $side * 1.3}] 0.26 1.5
+    }
+    bars $x $y 4.2
+    set yp [expr {$y + 2.775}]
+    tie_dummy $x $y 0 0 $nf $l $yp
+    tie_dummy $x $y [expr {$nf - 1}] $nf $nf $l $yp
+    set px [pad_x $l]
+    rect m1 [expr {[finger $x 1 $nf $l] - $px}] [expr {$yp - 0.115}] [expr {[finger $x [expr {$nf - 2}] $nf $l] + $px}] [expr {$yp + 0.115}]
+    set lane [expr {$kind eq "M" ? $y_vcm : $y_vcg}]
+    foreach j {3 10} {
+        set xs [finger $x $j $nf $l]
+        rect m1 [expr {$xs - 0.13}] $yp [expr {$xs + 0.13}] $lane
+        via via1 $xs $lane 0.26 0.26
+    }
+    # the tail through a via stack to the metal4 plate
+    if {$kind ne "I"} {
+        via via2 [expr {$x + 0.3}] [expr {$y + 1.3}] 6.0 1.3
+        via via3 [expr {$x + 0.3}] [expr {$y + 1.3}] 6.0 1.3
+    }
+}
+
+# bottom half unit, sources and dummies on the leg's source node, drains above
+# side 1 has its gate pads on top, -1 below
+proc bottom_half {c y side kind} {
+    global half_nf bottom_l y_gl y_isum
+    set x [column_x $c]
+    set nf $half_nf
+    set l $bottom_l
+    place_row [expr {$side > 0 ? "tail_bottom_up" : "tail_bottom_dn"}] $x $y
+    for {set i 0} {$i <= $nf} {incr i} {
+        set drain [expr {$i % 2 == 0 && $i > 0 && $i < $nf}]
+        via via1 [strip $x $i $nf $l] [expr {$y + ($drain ? 1.3 : -1.3)}] 0.26 1.5
+    }
+    bars $x $y 4.9
+    set yp [expr {$y + $side * 2.775}]
+    tie_dummy $x $y 0 0 $nf $l $yp
+    tie_dummy $x $y [expr {$nf - 1}] $nf $nf $l $yp
+    set px [pad_x $l]
+    rect m1 [expr {[finger $x 1 $nf $l] - $px}] [expr {$yp - 0.115}] [expr {[finger $x [expr {$nf - 2}] $nf $l] + $px}] [expr {$yp + 0.115}]
+    # gate stubs to the line between the rows, the input's to isum
+    set lane [expr {$kind eq "I" ? $y_isum : $y_gl}]
+    foreach j {2 9} {
+        set xs [finger $x $j $nf $l]
+        rect m1 [expr {$xs - 0.13}] $yp [expr {$xs + 0.13}] $lane
+        if {$side < 0} {
+            via via1 $xs $lane 0.26 0.26
+        }
+    }
+}
+
+# mirror array
+set last [expr {[llength $order] - 1}]
+foreach kind $order c [lsearch -all $order *] {
+    set mirror [lindex $order [expr {$last - $c}]]
+    set upper $leg($kind)
+    set lower $leg($mirror)
+    cascode_unit $c $kind
+    bottom_half $c $y_upper -1 $kind
+    bottom_half $c $y_lower 1 $mirror
+    # drain straps, the upper half from its cascode, the lower half up to its bus
+    strap [slot $c 0] [expr {$y_cascode - 0.7}] [expr {$y_upper + 0.7}] \
+        [list [expr {$y_cascode - 1.3}] $y_bus(x$upper) [expr {$y_upper + 1.3}]]
+    strap [slot $c 1] [expr {$y_lower + 0.7}] [expr {$y_bus(x$lower) + 0.4}] \
+        [list [expr {$y_lower + 1.3}] $y_bus(x$lower)]
+    # source straps, the upper half down to its own resistor, the lower half to its bus
+    strap [slot $c 2] [expr {$y_upper - 0.7}] [expr {$y_res + 3.6}] \
+        [list [expr {$y_upper - 1.3}] $y_bus(s$upper)]
+    strap [slot $c 3] [expr {$y_lower - 0.7}] [expr {$y_bus(s$lower) - 0.4}] \
+        [list [expr {$y_lower - 1.3}] $y_bus(s$lower)]
+    lappend bus_x(x$upper) $c
+    lappend bus_x(x$lower) $c
+    lappend bus_x(s$upper) $c
+    lappend bus_x(s$lower) $c
+}
+
+# buses joining each leg's columns
+foreach net [array names bus_x] {
+    set cs [lsort -integer $bus_x($net)]
+    set x0 [expr {[column_x [lindex $cs 0]] - 4.2}]
+    set x1 [expr {[column_x [lindex $cs end]] + 4.2}]
+    rect m2 $x0 [expr {$y_bus($net) - 0.4}] $x1 [expr {$y_bus($net) + 0.4}]
+}
+
+# cascode gate lanes and the bottom gate line
+rect m2 -$array_edge [expr {$y_vcg - 0.25}] $array_edge [expr {$y_vcg + 0.25}]
+rect m2 -$array_edge [expr {$y_vcm - 0.25}] $array_edge [expr {$y_vcm + 0.25}]
+set gl_right 88.5
+rect m2 [expr {$gl_left - 0.5}] [expr {$y_gl - 0.25}] [expr {$gl_right + 0.5}] [expr {$y_gl + 0.25}]
+rect m2 -3.2 [expr {$y_isum - 0.25}] 3.2 [expr {$y_isum + 0.25}]
+
+# source resistors in the unit order, a dummy at each end on vss
+for {set c -1} {$c <= [llength $order]} {incr c} {
+    set x [column_x $c]
+    place tail_ru $x $y_res
+    via via1 $x [expr {$y_res - 4.3}] 4.8 1.4
+    rect m1 [expr {$x - 2.5}] $ring_bottom [expr {$x + 2.5}] [expr {$y_res - 4.3}]
+    if {$c < 0 || $c > $last} {
+        via via1 $x [expr {$y_res + 4.3}] 4.8 1.4
+        rect m2 [expr {$x - 2.4}] [expr {$y_res - 4.3}] [expr {$x + 2.4}] [expr {$y_res + 4.3}]
+    } else {
+        up2 [slot $c 2] [expr {$y_res + 4.3}] 0.6 1.4
+    }
+}
+rect m2 [expr {$ring_left - 0.5}] [expr {$y_res - 5.2}] [expr {$ring_right + 0.5}] [expr {$y_res - 3.4}]
+
+# tail plate over the cascodes on metal4
+set plate_left -97.0
+rect m4 $plate_left [expr {$y_cascode - 2.5}] [expr {$array_edge - 0.5}] [expr {$y_cascode + 2.6}]
+
+# isum strap up the centre column, the input's gates, cascode drains and the channel
+set isum_x [column_x $centre]
+set isum_top 12.9
+strap $isum_x $y_isum $isum_top [list $y_isum [expr {$y_cascode + 1.3}]]
+
+# gate line capacitor under the MiMs, two blocks of two rows with substrate taps below and between
+# gates combed on metal1 from the left, sources and drains on metal2 columns up to the ring
+lassign $size(tail_cap) cx0 cy0 cx1 cy1
+set cap_dy [expr {$cap_w + 1.09}]
+set cap_y0 [expr {$tap_low + 0.8 - $cy0}]
+set cap_y1 [expr {$cap_y0 + 2 * $cap_dy + 1.0}]
+set tap_cap [expr {($cap_y0 + $cap_y1) / 2}]
+set cap_rows {}
+set gate_lines {}
+foreach y [list $cap_y0 $cap_y1] {
+    place tail_cap $cap_x $y
+    lappend cap_rows [expr {$y - $cap_dy / 2}] [expr {$y + $cap_dy / 2}]
+    lappend gate_lines [list [expr {$y - $cap_dy / 2 - $cap_w / 2 - 0.275}] 0.115] [list $y 0.385] \
+        [list [expr {$y + $cap_dy / 2 + $cap_w / 2 + 0.275}] 0.115]
+}
+set cap_right [expr {[strip $cap_x $cap_nfr $cap_nfr $cap_l] + 0.3}]
+foreach line $gate_lines {
+    lassign $line yl h
+    rect m1 [expr {$comb_x - 0.25}] [expr {$yl - $h}] [expr {[finger $cap_x [expr {$cap_nfr - 1}] $cap_nfr $cap_l] + 4.9}] [expr {$yl + $h}]
+}
+set gl_top 5.9
+rect m1 [expr {$comb_x - 0.25}] [expr {$gl_top - 0.3}] [expr {$comb_x + 0.25}] [lindex $gate_lines end 0]
+tap_row [expr {$comb_x + 1.1}] [expr {$cap_right + 1.0}] $tap_cap
+for {set i 0} {$i <= $cap_nfr} {incr i} {
+    set xs [strip $cap_x $i $cap_nfr $cap_l]
+    foreach yr $cap_rows {
+        via via1 $xs $yr 0.26 [expr {$cap_w - 1.0}]
+    }
+    via via1 $xs $tap_cap 0.26 0.26
+    rect m2 [expr {$xs - 0.3}] [expr {[lindex $cap_rows 0] - $cap_w / 2}] [expr {$xs + 0.3}] $ring_top
+}
+up2 $comb_x $gl_top 0.26 0.4
+strap $gl_left $y_gl $gl_top [list $y_gl]
+
+# tail MiM, four squares with their bottom contacts outward, and the itail MiM beside it
+lassign $size(tail_mim) mx0 my0 mx1 my1
+set mim_h [expr {$my1 - $my0}]
+set mim_xl -85.0
+set mim_xr -59.6
+set mim_y0 [expr {7.3 - $my0}]
+set mim_y1 [expr {$mim_y0 + $mim_h + 1.4}]
+foreach y [list $mim_y0 $mim_y1] {
+    place tail_mim $mim_xl $y 180
+    place tail_mim $mim_xr $y
+}
+foreach x0 [list [expr {$mim_xl - 9.5}] [expr {$mim_xr - 11.0}]] {
+    set x1 [expr {$x0 + 20.0}]
+    rect m4 $x0 [expr {$y_cascode + 2.0}] $x1 [expr {$mim_y0 - 10.0}]
+    rect m4 $x0 [expr {$mim_y0 + 10.0}] $x1 [expr {$mim_y1 - 10.0}]
+}
+lassign $size(tail_mimv) vx0 vy0 vx1 vy1
+set mimv_x -31.0
+set mimv_y [expr {7.3 - $vy0}]
+place tail_mimv $mimv_x $mimv_y 180
+set mim_right [expr {$mimv_x - $vx0}]
+rect m3 [expr {$mim_xl + $mx0}] 7.3 $mim_right $ring_top
+
+# channel above the cascodes, a metal2 track a net
+set channel {gl isum xr sh vss vcg vcm itail enb modeb ihold en mode vdd}
 set index 0
 foreach net $channel {
-    set track($net) [expr {-4.6 - 0.9 * $index}]
+    set track($net) [expr {12.0 + 0.9 * $index}]
     incr index
 }
 
-# logic row, every pin a metal3 column up to its track
-set row_y -18.5
 proc pin_column {net x y} {
-    global track column
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$track($net) + 0.2}]
+    global track pins
+    rect m3 [expr {$x - 0.2}] [expr {min($y, $track($net)) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $track($net)) + 0.2}]
     via via2 $x $track($net) 0.28 0.28
-    lappend column($net) $x
+    lappend pins($net) $x
 }
 
-# every diffusion centred on the row, the gate contact is 0.33 high
-proc centre {cell} {
+# long resistors along the channel, pins up to their tracks
+proc long_res {cell x y nets} {
+    global size
+    place $cell $x $y 90
+    set reach [expr {[lindex $size($cell) 3] - 1.0825}]
+    foreach side {-1 1} net $nets {
+        set xp [expr {$x + $side * $reach}]
+        up2 $xp $y 0.26 0.26
+        pin_column $net $xp $y
+    }
+}
+
+long_res tail_rh 35.6 7.0 {sh vss}
+long_res tail_rr 30.1 9.5 {xr vss}
+long_res tail_rf 73.6 8.25 {isum gl}
+
+# bias and logic row, every pin a metal3 column down to its track
+set row_y 29.5
+proc row_centre {cell} {
     global diffusion finger row_y
     return [expr {$row_y - $finger($cell) / 2.0 - [lindex $diffusion($cell) 1]}]
 }
 
 proc gate_y {cell} {
     global poly_top
-    return [expr {[centre $cell] + $poly_top($cell) - 0.165}]
+    return [expr {[row_centre $cell] + $poly_top($cell) - 0.165}]
 }
 
 proc small {cell x nets {reach 1.0}} {
     global diffusion row_y
-    place $cell $x [centre $cell]
+    place $cell $x [row_centre $cell]
     set gate [gate_y $cell]
     set strip [expr {[lindex $diffusion($cell) 2] - 0.145}]
     lassign $nets left gate_net right
@@ -322,60 +465,75 @@ proc small {cell x nets {reach 1.0}} {
     pin_column $gate_net $x [expr {$gate + 0.5}]
 }
 
-# input cascode, three fingers with drains on isum and sources on xi
-set x 3.0
-place tail_ci $x [centre tail_ci]
-set gate [gate_y tail_ci]
-rect m1 [expr {$x - 0.69}] [expr {$gate - 0.115}] [expr {$x + 0.69}] [expr {$gate + 0.115}]
-via via1 $x $gate 0.26 0.26
-rect m2 [expr {$x - 0.14}] [expr {$gate - 0.18}] [expr {$x + 0.14}] [expr {$gate + 0.7}]
-via via2 $x [expr {$gate + 0.5}] 0.28 0.28
-pin_column itail $x [expr {$gate + 0.5}]
-foreach offset {-0.81 0.27} {
-    via via1 [expr {$x + $offset}] [expr {$row_y + 1.2}] 0.26 0.8
+# thin two-finger switch, outer strips on one net and the middle strip on the other
+# the fingers' gate pads alternate top and bottom and meet on metal3
+proc pass_pair {x nets} {
+    global row_y
+    lassign $nets outer gate_net middle
+    place_row tail_sw $x $row_y
+    set top [expr {$row_y + 2.82}]
+    set bottom [expr {$row_y - 2.82}]
+    via via1 [expr {$x - 0.44}] [expr {$row_y + 1.0}] 0.26 0.26
+    via via1 [expr {$x + 0.44}] [expr {$row_y + 1.0}] 0.26 0.26
+    rect m2 [expr {$x - 1.5}] [expr {$row_y + 0.82}] [expr {$x + 0.57}] [expr {$row_y + 1.18}]
+    via via2 [expr {$x - 1.3}] [expr {$row_y + 1.0}] 0.28 0.28
+    pin_column $outer [expr {$x - 1.3}] [expr {$row_y + 1.0}]
+    via via1 $x [expr {$row_y - 1.0}] 0.26 0.26
+    rect m2 [expr {$x - 0.13}] [expr {$row_y - 1.18}] [expr {$x + 1.5}] [expr {$row_y - 0.82}]
+    via via2 [expr {$x + 1.3}] [expr {$row_y - 1.0}] 0.28 0.28
+    pin_column $middle [expr {$x + 1.3}] [expr {$row_y - 1.0}]
+    up2 [expr {$x + 0.22}] $top 0.26 0.26
+    up2 [expr {$x - 0.22}] $bottom 0.26 0.26
+    rect m3 [expr {$x - 0.42}] [expr {$bottom - 0.2}] [expr {$x + 0.42}] [expr {$bottom + 0.2}]
+    rect m3 [expr {$x + 0.02}] $bottom [expr {$x + 0.42}] [expr {$top + 0.2}]
+    pin_column $gate_net [expr {$x + 0.22}] $bottom
 }
-foreach offset {-0.27 0.81} {
-    via via1 [expr {$x + $offset}] [expr {$row_y - 1.2}] 0.26 0.8
-}
-rect m2 [expr {$x - 1.8}] [expr {$row_y + 0.75}] [expr {$x + 0.45}] [expr {$row_y + 1.65}]
-rect m2 [expr {$x - 0.45}] [expr {$row_y - 1.65}] [expr {$x + 1.8}] [expr {$row_y - 0.75}]
-via via2 [expr {$x - 1.6}] [expr {$row_y + 1.2}] 0.28 0.28
-via via2 [expr {$x + 1.6}] [expr {$row_y - 1.2}] 0.28 0.28
-pin_column isum [expr {$x - 1.6}] [expr {$row_y + 1.2}]
-pin_column xi [expr {$x + 1.6}] [expr {$row_y - 1.2}]
 
-# replica, switches and inverters, left strip, gate, right strip
-small tail_cr 6.6 {itail itail xr}
-small tail_br 10.5 {xr itail vss} 1.9
-small tail_hn2 14.4 {itail enb vss}
-small tail_hn4 17.4 {isum enb vss}
-small tail_hn1 20.4 {gm modeb xr}
-small tail_hn4 23.4 {modeb mode vss}
-small tail_hn4 26.4 {enb en vss}
-small tail_hp2 36.9 {modeb mode vdd}
-small tail_hp2 39.9 {enb en vdd}
+small tail_cr 20.0 {xr itail itail}
+small tail_bh 23.5 {sh ihold ihold}
+
+# cascode gate switches in one n-well on itail
+pass_pair 29.5 {itail enb vcg}
+pass_pair 34.0 {vcg modeb vcm}
+box values [um 27.0] [um [expr {$row_y - 3.5}]] [um 36.8] [um [expr {$row_y + 3.7}]]
+sky130::nwell_draw
+set y [expr {$row_y - 1.5}]
+via mcon 36.8 $y 0.17 0.6
+via via1 36.8 $y 0.26 0.6
+rect m2 36.67 [expr {$y - 0.3}] 37.8 [expr {$y + 0.3}]
+via via2 37.6 $y 0.28 0.28
+pin_column itail 37.6 $y
+
+# pulldowns and inverters, thick oxide
+small tail_hn2 40.5 {vss enb vcg}
+small tail_hn2 43.5 {vss modeb vcm}
+small tail_hn4 46.5 {vss en enb}
+small tail_hn4 55.0 {vss mode modeb}
+small tail_hp2 62.0 {vdd en enb}
+small tail_hp2 65.0 {vdd mode modeb}
 
 # n-well of the two pfets, tapped to vdd
 # the tap diffusion is widened so that its thick-oxide marker is wide enough
-rect nwell 32.4 -21.2 43.2 -16.6
-rect mvnsd 32.9 -20.85 42.7 -20.15
-box values [um 33.0] [um -20.585] [um 42.6] [um -20.415]
+set y [expr {$row_y - 2.0}]
+rect nwell 57.5 [expr {$row_y - 2.7}] 68.3 [expr {$row_y + 1.9}]
+rect mvnsd 58.0 [expr {$y - 0.35}] 67.8 [expr {$y + 0.35}]
+box values [um 58.1] [um [expr {$y - 0.085}]] [um 67.7] [um [expr {$y + 0.085}]]
 paint mvnsc
 box grow e 0.08um
 box grow w 0.08um
 paint li
-box values [um 33.0] [um -20.585] [um 42.6] [um -20.415]
+box values [um 58.1] [um [expr {$y - 0.085}]] [um 67.7] [um [expr {$y + 0.085}]]
 sky130::mcon_draw
-via via1 41.6 -20.5 0.26 0.26
-rect m2 41.4 -20.69 42.6 -20.31
-via via2 42.4 -20.5 0.28 0.28
-pin_column vdd 42.4 -20.5
+via via1 66.7 $y 0.26 0.26
+rect m2 66.5 [expr {$y - 0.19}] 67.7 [expr {$y + 0.19}]
+via via2 67.5 $y 0.28 0.28
+pin_column vdd 67.5 $y
 
-# high-mode gate switch in an isolated p-well tied to gm
-# on the substrate its gate would hold vdd over vss, and a thick device can't pass isum at ss_cold
-set x 51.5
+# gate line hold switch in an isolated p-well tied to ihold
+# on the substrate its source would sit below its body, and a thick device can't pass isum at ss_cold
+set x 79.0
 set well_y [expr {$row_y + 0.25}]
-small tail_n2 $x {isum mode gm}
+small tail_sh $x {isum enb ihold}
 box values [um [expr {$x - 1.6}]] [um [expr {$well_y - 1.95}]] [um [expr {$x + 1.6}]] [um [expr {$well_y + 1.95}]]
 sky130::subconn_guard_draw
 rect li [expr {$x + 0.135}] [expr {$row_y - 0.9}] [expr {$x + 1.6}] [expr {$row_y - 0.73}]
@@ -387,29 +545,59 @@ via via1 [expr {$x + 1.6}] $y 0.6 0.26
 rect m2 [expr {$x + 1.2}] [expr {$y - 0.18}] [expr {$x + 2.6}] [expr {$y + 0.18}]
 via via2 [expr {$x + 2.4}] $y 0.28 0.28
 pin_column vdd [expr {$x + 2.4}] $y
-tap_row $ring_left 31.8 -14.6
 
-# tracks, joined to the spines where the array uses them
+# connections out of the channel
+# cascode gates down to their lanes
+foreach net {vcm vcg} x {50.5 52.5} {
+    set yl [set y_$net]
+    rect m3 [expr {$x - 0.3}] $yl [expr {$x + 0.3}] $track($net)
+    via via2 $x $yl 0.4 0.3
+    via via2 $x $track($net) 0.4 0.3
+    lappend pins($net) $x
+}
+# isum from the centre strap
+set x 9.8
+rect m3 [expr {$isum_x - 0.5}] [expr {$isum_top - 0.5}] [expr {$x + 0.4}] [expr {$isum_top + 0.5}]
+via via2 $x $track(isum) 0.4 0.3
+lappend pins(isum) $x
+# gate line from the right end of the bottom rows
+strap $gl_right $y_gl $track(gl) [list $y_gl $track(gl)]
+lappend pins(gl) $gl_right
+# itail on metal4 to its MiM
+set x 10.6
+via via2 $x $track(itail) 0.4 0.3
+via via3 $x $track(itail) 0.5 0.5
+rect m4 [expr {$mimv_x + $vx1 - 4.0}] [expr {$track(itail) - 0.5}] [expr {$x + 0.4}] [expr {$track(itail) + 0.5}]
+lappend pins(itail) $x
+# ports and vss at the right edge
+foreach net {itail ihold en mode vdd} {
+    lappend pins($net) 98.2
+}
+lappend pins(vss) $ring_right
+via via1 $ring_right $track(vss) 0.26 0.26
+
 foreach net $channel {
-    set xs $column($net)
-    if {[info exists spine($net)]} {
-        lappend xs [spine_x $net]
-        to_spine $net $track($net) 0.5
-    }
-    set xs [lsort -real $xs]
-    set x1 [lindex $xs end]
-    if {$net in {vdd en mode}} {
-        set x1 [expr {$ring_right + 0.5}]
-    }
-    rect m2 [expr {[lindex $xs 0] - 0.75}] [expr {$track($net) - 0.25}] [expr {$x1 + 0.75}] [expr {$track($net) + 0.25}]
+    set xs [lsort -real $pins($net)]
+    rect m2 [expr {[lindex $xs 0] - 0.4}] [expr {$track($net) - 0.25}] [expr {[lindex $xs end] + 0.4}] [expr {$track($net) + 0.25}]
 }
 
-# spines
-foreach net [array names spine] {
-    lassign $spine($net) x width
-    set ys [lsort -real $spine_y($net)]
-    rect m3 [expr {$x - $width / 2}] [expr {[lindex $ys 0] - 0.6}] [expr {$x + $width / 2}] [expr {[lindex $ys end] + 0.6}]
+# substrate ring and rungs, all on vss
+tap_row $ring_left $ring_right $ring_bottom
+tap_row $ring_left $ring_right $ring_top
+tap_column $ring_left $ring_bottom $ring_top
+tap_column $ring_right $ring_bottom $ring_top
+foreach y $rungs {
+    tap_row $ring_left $ring_right $y
 }
+tap_row [expr {$comb_x + 1.1}] $ring_right $tap_low
+tap_row 8.5 $ring_right $tap_row_y
+foreach x [list $ring_left $ring_right] {
+    via via1 $x [expr {$y_res - 4.3}] 0.26 1.4
+}
+# capacitor columns and MiM plates join the top of the ring
+rect m2 [expr {$ring_left - 0.5}] [expr {$ring_top - 0.25}] $cap_right [expr {$ring_top + 0.25}]
+via via1 [expr {($ring_left + [strip $cap_x $cap_nfr $cap_nfr $cap_l]) / 2}] $ring_top 20.0 0.26
+via via2 [expr {($mim_xl + $mx0 + $mim_right) / 2}] $ring_top 20.0 0.28
 
 # ports
 proc port_label {name layer x y} {
@@ -417,13 +605,14 @@ proc port_label {name layer x y} {
     label $name c $layer
     port make
 }
-foreach net {tail isum itail} {
-    port_label $net m3 [spine_x $net] [lindex [lsort -real $spine_y($net)] end]
-}
-port_label vss m1 0.0 $ring_bottom
-port_label vdd m2 $ring_right $track(vdd)
-port_label en m2 $ring_right $track(en)
-port_label mode m2 $ring_right $track(mode)
+port_label vdd m2 98.0 $track(vdd)
+port_label vss m2 0.0 [expr {$y_res - 4.3}]
+port_label isum m3 $isum_x 8.0
+port_label itail m2 98.0 $track(itail)
+port_label ihold m2 98.0 $track(ihold)
+port_label tail m4 0.0 $y_cascode
+port_label mode m2 98.0 $track(mode)
+port_label en m2 98.0 $track(en)
 
 select top cell
 file mkdir build/layout
