@@ -332,7 +332,10 @@ for {set c -1} {$c <= [llength $order]} {incr c} {
         up2 [slot $c 2] [expr {$y_res + 4.3}] 0.6 1.4
     }
 }
+# vss bus under the resistors, metal3 over metal2 for the whole tail current
 rect m2 [expr {$ring_left - 0.5}] [expr {$y_res - 5.2}] [expr {$ring_right + 0.5}] [expr {$y_res - 3.4}]
+rect m3 [expr {$ring_left - 0.5}] [expr {$ring_bottom - 0.25}] [expr {$ring_right + 0.5}] [expr {$y_res - 3.3}]
+via via2 [expr {($ring_left + $ring_right) / 2}] [expr {$y_res - 4.3}] [expr {$ring_right - $ring_left}] 1.2
 
 # tail plate over the cascodes on metal4
 set plate_left -97.0
@@ -606,7 +609,7 @@ proc port_label {name layer x y} {
     port make
 }
 port_label vdd m2 98.0 $track(vdd)
-port_label vss m2 0.0 [expr {$y_res - 4.3}]
+port_label vss m3 0.0 [expr {$y_res - 4.3}]
 port_label isum m3 $isum_x 8.0
 port_label itail m2 98.0 $track(itail)
 port_label ihold m2 98.0 $track(ihold)
