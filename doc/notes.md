@@ -207,3 +207,7 @@ As a first attempt on the phase noise, each output leg's gate line of the tail w
 code_stress read 1.9800048 V at ff_hot (lo at ff_hot), on b0_r above VSS at 169.233 ns, and 1.8000056 V at tt (lo at tt), on b0_r at 169.983 ns. The row printed six digits, so the ff_hot figure showed as 1.98 and met the 1.98 V rating. The measurement was checked first. lo feeds VDD from an ideal source at the corner's supply, VSS is node 0 in the registers' cells, the reading takes ngspice's own time points with no interpolation, and each output's figure is its excursion toward the far rail, so none of these adds the 5 µV. A 200 ns rerun of the lo deck at ff_hot with the nodes of the band line saved showed a real coupling. During start-up the bank switch gate b0_d carried ±65 mV of 2 f0 ripple, and each thick-oxide inverter passed a seventh to a thirteenth of the ripple on its output back to its input, about ±10 mV at the third stage's output, ±0.7 mV at the second's, −48 to +71 µV at the first's and ±4.8 µV on b0_r. The same rerun with reltol at 1e-5, vntol at 1 nV and abstol at 1 fA gave 4.75 µV, so the figure is not the simulator's tolerance. Once the oscillation settled, b0_r still carried ±1.2 µV. The other outputs went past their rails by less. b1_r fell 2.0 µV below VSS during start-up through its own line, and mode_r 1.8 µV below VSS at the EN edge through the tail's. The slope codes reach the C-gm's leg switches through a single control inverter, and s2_r rose 1.0 µV above VDD at the EN edge while s1_r and s0_r fell 0.55 and 0.40 µV below VSS after the start pulse.
 
 The band and mode lines now have six inverters each, and each slope code goes through two least-width thick inverters ahead of the C-gm's own. code_stress now reads 1.9800000 V at ff_hot (lo at ff_hot), on b0_r at 168.787 ns, 1 nV above the supply, and 1.8000001 V at tt (lo at tt), on b0_r at 171.502 ns. It reads 1.6200001 V at ss_cold and ss_hot and 1.6200000 V at ff_hot_1p62 (lo at each), every corner on b0_r and within 0.2 µV of the rail. The row prints seven digits, so 1 µV above the rating now shows. A deck of the line driver alone at ss_cold, with a 100 ps input edge and the switch gates as capacitors, gives 1.7, 2.0 and 1.7 ns from input to output for b0, b1 and mode, against 1.2, 1.5 and 1.2 ns for the four-stage lines in the same deck, and 0.5 ns for a slope line into the C-gm's inverter. No bench switches the codes at transistor level, so only that delay changed. lo_mv read as in the CI run named in the README at all five corners, and f_mhz as before at tt and ff_hot (lo at each), and stress_thin and stress_thick read 1.98 and 3.794 V at ff_hot as before (stress at ff_hot).
+
+## Degenerated tail's filter capacitor stood too far from a substrate tap
+
+The first drawing of the degenerated tail failed Magic's full rules in `signoff run signoff/vco_tail.toml` with 48 marks of LU.2, n-diffusion more than 15 µm from a p-tap. The gate-line capacitor was one block of four 10 µm rows under the MiMs, so its middle rows lay 16 µm or more from the ring, and the bias and logic row sat 27 µm from the top of the ring, its nearest tap. The capacitor is now two blocks of two rows with a tap row below and between them, and a tap row runs under the logic row. The marks cleared and the area stayed at 18,633 µm², since the MiM stack above the capacitor sets the height of that band.
