@@ -532,8 +532,7 @@ rect m2 66.5 [expr {$y - 0.19}] 67.7 [expr {$y + 0.19}]
 via via2 67.5 $y 0.28 0.28
 pin_column vdd 67.5 $y
 
-# gate line hold switch in an isolated p-well tied to ihold
-# on the substrate its source would sit below its body, and a thick device can't pass isum at ss_cold
+# gate line hold switch, its body on ihold in an isolated p-well over deep n-well
 set x 79.0
 set well_y [expr {$row_y + 0.25}]
 small tail_sh $x {isum enb ihold}
