@@ -509,7 +509,7 @@ pin_column itail 37.6 $y
 
 # pulldowns and inverters, thick oxide
 small tail_hn2 40.5 {vss enb vcg}
-small tail_hn2 43.5 {vss modeb vcm}
+small tail_hn2 43.5 {sh modeb vcm}
 small tail_hn4 46.5 {vss en enb}
 small tail_hn4 55.0 {vss mode modeb}
 small tail_hp2 62.0 {vdd en enb}
