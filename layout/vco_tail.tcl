@@ -12,7 +12,7 @@ set cap_w 10
 set cap_l 10
 set cap_nf 40
 set rr_l 26
-set rh_l 45
+set rh_l 21
 set tail_mim 22.5
 set bias_mim 30
 

@@ -19,11 +19,12 @@ xcv itail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsc vcg enb itail itail sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
 xpc vcg enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsm vcm modeb vcg itail sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
+* parks at the replica's source, about 0.13 v, since at vss the off pfet above saw the whole supply
 xpm vcm modeb sh vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate line replica, always on, holds isum while en is low
 xbh ihold ihold sh vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 nf=1 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xrh sh vss vss sky130_fd_pr__res_high_po w=0.35 l=45
+xrh sh vss vss sky130_fd_pr__res_high_po w=0.35 l=21
 xsh isum enb ihold ihold sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input unit

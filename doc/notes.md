@@ -198,7 +198,7 @@ At ff_hot, VT = 1.0725 V, B = 3 and S = 3 the whole circuit read 741.8 MHz while
 
 The first run of the pnoise bench estimated pn_high at −124.6 dBc/Hz at ss_hot and −125.3 at ss_cold, and pn_low at −138.5 and −135.4 (pnoise at each corner in the CI run named in the README). Nearly all of it was the tail current's noise near 10 MHz, which moves the frequency through the amplitude and the varactors' large-signal capacitance by 7.5 to 15.7 MHz/mA, a slope confirmed by modulating the tail at 10 MHz at tt. In .noise the tail's noise is led by its mirror's input device and the reference mirror, both multiplied by the mirror ratio, with the C-gm next. High mode multiplies them by 3.2 times as much as low mode, so low mode came out 10 to 14 dB quieter, the other way from pn_delta. Without that path high mode would sit near −150.4 dBc/Hz, held by the varactor bias resistors, the pair, the buffer and the tail near 2 f0.
 
-## Tail gate-line filter
+## Tail gate-line filter, first attempt on the phase noise
 
 As a first attempt on the phase noise, each output leg's gate line of the tail was put behind an RC of about 1.5 µs (300 kΩ and 3.6 pF of MiM for the base leg, 111 kΩ and 10.8 pF for the mode leg, with the high-mode gate switch ahead of the mode leg's resistor so that its channel noise was filtered too), in a new undrawn block between the mirror's input and two new ports of the drawn tail. Low-threshold shunts across both resistors, closed by a one-shot on EN for 0.6 to 1.1 µs, kept start-up at 164.8 to 174.6 ns (startup at ss_cold, five samples), since a 200 ns pulse froze the gate lines before the cascode bias had settled and left the tail 21% high. pn_low then read −146.3 dBc/Hz at ss_hot and −145.4 at ss_cold, and pn_high −142.5 and −141.4, where the output legs' own drain noise (−147.4 and −150.8 at ss_hot) and the cascode bias path (−150 to −153) set a floor that a gate filter can't reach. A further RC on the cascode gates reached about −144.1 and bottom devices twice as long and wide gave nothing (.noise at ss_hot). The tail then followed the C-gm about 1.5 µs late, and first_pass read 2.228 dB against 1.0 dB at tt, where it had been met. C-gm-on copies of the sweep deck read 1.75 dB with a 4 µs ramp, 1.11 dB with 10 µs and 0.83 dB with 15 µs, so the first pass would need a ramp of about 12 µs, some twelve times its present CPU. MODE took 7 to 9 µs to reach its tail current. The change was not kept, and pn_high and pn_low stay in the pending list with these figures. A shorter filter, near 300 ns, that the C-gm's own 90 ns filter is retuned against, would keep most of the gain in low mode and was not tried.
 
@@ -211,3 +211,69 @@ The band and mode lines now have six inverters each, and each slope code goes th
 ## Degenerated tail's filter capacitor stood too far from a substrate tap
 
 The first drawing of the degenerated tail failed Magic's full rules in `signoff run signoff/vco_tail.toml` with 48 marks of LU.2, n-diffusion more than 15 µm from a p-tap. The gate-line capacitor was one block of four 10 µm rows under the MiMs, so its middle rows lay 16 µm or more from the ring, and the bias and logic row sat 27 µm from the top of the ring, its nearest tap. The capacitor is now two blocks of two rows with a tap row below and between them, and a tap row runs under the logic row. The marks cleared and the area stayed at 18,633 µm², since the MiM stack above the capacitor sets the height of that band.
+
+## Tail sensitivity split by element
+
+The tail sensitivity K_I was taken apart at the 800 MHz point after trim, in copies of the pnoise decks at ss_hot (band code 0, slope code 4, extracted core and tail of the design before the tail was degenerated). Each deck steps the tail current by 5% with a current drawn from the tail node. In each copy one element was held linear: a varactor group or a well junction became a linear capacitor equal to its large-signal capacitance at the fundamental, read from the element's own gate current in the same run, so that the frequency stayed within 3 MHz of 800 MHz. The pair kept its drain current through a charge-free copy of its model card (every bin with xpart = −1 and no overlap or junction capacitance) beside linear Cgs, Cgd and Cds from an 800 MHz AC reading at its operating point. The buffer's input became 156 fF a side. These copies are a study and were not kept.
+
+| Held linear, added one after another | K_I high (MHz/mA) | share | K_I low (MHz/mA) | share |
+|---|---|---|---|---|
+| nothing | −14.41 | | 8.40 | |
+| varactor group a | −12.16 | −2.25 | 10.16 | −1.76 |
+| varactor group b alone | −13.71 | −0.70 | 2.52 | +5.88 |
+| both groups | −11.35 | −3.06 | 5.12 | +3.28 |
+| and the well junctions and bank switches | −11.68 | +0.33 | 5.06 | +0.06 |
+| and the pair's capacitances | −11.75 | +0.07 | 3.82 | +1.24 |
+| and the buffer's input | −10.99 | −0.76 | 5.66 | −1.84 |
+
+In high mode (VT = 1.268 V, 2.79 V differential) three quarters of K_I is left when every capacitance in reach of the tank is linear, so it is the pair's conduction and not a capacitance. The pair spends part of each cycle in triode, where its drain current follows the drain voltage, and the drain carries a 2 f0 common mode and a 3 f0 component out of phase with the fundamental, since the tank is capacitive there. The pair's fundamental current then has a quadrature part, 20° at 874 MHz in the all-linear copy, that grows with the tail current (22.5° with the 5% step) and acts as about 0.12 pF a side. A reactive-power reading of the pair alone gives −10.4 MHz/mA, which agrees. Groszkowski's harmonic shift accounts for only 0.3 MHz of the 2.9 MHz step. In low mode (VT = 1.054 V, 1.16 V) the pair stays in saturation, group b sits on the accumulation side of its knee and gives most of the slope, group a works against it, and the pair's conduction adds +5.7 MHz/mA through the 2 f0 common mode on its gates.
+
+Other levers moved high-mode K_I by less than 0.5 MHz/mA: a tail capacitor of 0 or 40 pF in place of 4 pF, half the pair's width, VG 0.1 V lower, and CB of 10 µm in place of 7 µm. K_I follows VT (high mode −7.5, −9.9, −14.4 and −17.9 MHz/mA at VT = 0.9, 1.054, 1.268 and 1.45 V, low mode +12.0, +8.4, +0.8 and −0.1), and the 800 MHz point is set by the band code, so no bias of the varactor groups takes high mode below about −10 MHz/mA there. The lever therefore went to the tail's own noise and not to K_I.
+
+By hand, with K_I = 14.4 MHz/mA the legs' product K_I · i_n = 0.18 Hz/√Hz asks i_n ≤ 12.5 pA/√Hz. A degenerated leg gives about 4kT/R_s, which needs R_s ≥ 127 Ω and 0.53 V at 4.2 mA, against a tail node that dips to 0.29 V at ss_hot. About 0.16 V of degeneration fits, which gives near 20 pA/√Hz for both legs together and a product near 0.29 Hz/√Hz.
+
+## Phase noise, second attempt: degenerated legs and a lower mirror gain
+
+The tail's input side was multiplied by the mirror ratio, 20 in low mode and 64 in high mode, and its input device alone read −128.7 dBc/Hz at ss_hot in high mode. The mirror was rebuilt from 17 equal units, each a bottom device of 100/0.5 µm over a res_high_po of about 450 Ω, under a cascode of 60/0.25 µm, with one unit at the input, 5 in the base leg and 11 in the mode leg. The sum current went from about 70 to about 280 µA, so the ratio is 5 and 16, with the reference's summing output at 200 µA and the C-gm scaled four times in its core and twice in its output mirror. The reference's outputs now take their gates through 50 kΩ, which with their own gate capacitance filters the reference's input stage near 10 MHz. The high-mode gate switch grew from 2 to 80 µm, since its channel resistance sat in series with the mode leg's gate line.
+
+By hand a degenerated unit gives close to 4kT/R_u, and the input unit appears at the output N times as strongly as the legs. At ss_hot with 4.2 mA and 0.15 V of degeneration the legs come to about 21 pA/√Hz and the input unit to 82 pA/√Hz in high mode, or −150.5 and −138.5 dBc/Hz at K_I = 14.4 MHz/mA. A tail bench (the tail alone, ideal input current, tail node at 0.30 V) read 86 pA/√Hz in high mode and 29 pA/√Hz in low mode, against 420 and 138 for the tail before. The reference and the C-gm together read 12 pA/√Hz into the sum node at ss_hot, against 8.4 at a quarter of the current before.
+
+| Part (dBc/Hz), whole circuit, tail as schematic | ss_cold high | ss_hot high | ss_cold low | ss_hot low |
+|---|---|---|---|---|
+| total | −136.3 | −135.9 | −144.2 | −144.2 |
+| tail near DC, all | −138.3 | −138.5 | −149.4 | −153.2 |
+| legs, base and mode | | −157.4, −154.0 | | −162.9 |
+| tail input side and reference | | −141.1, −142.3 | | −156.2, −157.3 |
+| C-gm | −141.0 | −139.7 | −151.4 | −154.1 |
+| varactor bias | −156.7 | −155.6 | −153.0 | −151.5 |
+| pair | −159.0 | −157.1 | −151.3 | −149.1 |
+| K_I (MHz/mA) | −15.72 | −15.36 | 13.02 | 7.76 |
+
+These are pnoise runs with the tail's schematic around the extracted core (the tail's drawing had not followed yet); the legs were split out only in the ss_hot run. pn_low is met at both slow corners. pn_high gained 11 dB and stopped at −136 dBc/Hz, held by the input side and the C-gm, which no longer pass through a factor of 64 but still through 16.
+
+## Phase noise, third attempt: a gate-line filter held at a replica
+
+The legs' gates were moved behind a filter, about 2.2 kΩ of res_high_po from the input unit's gate to a line gl that carries a thin-oxide MOS capacitor of 400/10 µm (some 35 pF), so that the input unit, the reference and the C-gm reach the legs through a pole near 1.4 MHz (17 dB down at 10 MHz and 109 to 116 ns of lag at low frequency, a tail AC deck at ss_cold and ss_hot). The mode leg is now switched at its cascode gate and its mirror devices stay on gl, so the filtered line is never connected or disconnected and a mode change moves only the cascode gates. While EN is low the cascode gates are pulled to VSS, the cascode bias and a replica of one unit at 1/60 of its current stay on from two always-on outputs of the reference, and a switch holds the input node, and through the filter gl, at the replica's gate voltage. The C-gm's own VT filter went from 90 to 11 ns, so the tail's whole lag stays near the 90 ns of the varactors' wells. The cascode gate switches are thin pfets whose n-well sits on the always-on cascode bias, since an nfet passing that line had only 0.47 V of gate drive at ss_cold. The mode leg's cascode gates first parked at VSS, which put 1.987 V across the off pfet from drain to gate at ff_hot (stress at ff_hot), and they now park at the replica's source node, about 0.13 V, where the input unit's source sits too.
+
+By hand the filter's resistor puts 4kT/(ω²RC²) on gl, 1.2 nV/√Hz at 10 MHz for 2.2 kΩ and 40 pF, which the legs' 21.6 mS of degenerated transconductance turn into about 25 pA/√Hz in high mode, against 82 pA/√Hz of input unit before the filter and about 10 pA/√Hz after it. The tail bench read 28 to 30 pA/√Hz in high mode at ss_hot and ss_cold (tail alone, ideal input), the filter resistor 13 pA/√Hz of it and the legs most of the rest.
+
+| Part (dBc/Hz), whole circuit, tail as schematic | ss_cold high | ss_hot high | ss_cold low | ss_hot low |
+|---|---|---|---|---|
+| total | −147.3 | −147.2 | −146.7 | −146.6 |
+| base leg | −157.8 | −158.1 | −159.3 | −162.8 |
+| mode leg | −154.3 | −154.6 | off | off |
+| tail input side with the filter resistor | −153.7 | −154.7 | −165.7 | −168.7 |
+| reference | −158.7 | −159.0 | −171.0 | −171.3 |
+| C-gm | −157.3 | −155.2 | −166.4 | −165.5 |
+| varactor bias | −156.9 | −156.4 | −153.0 | −151.9 |
+| pair | −159.0 | −158.2 | −151.3 | −151.1 |
+| buffer | −160.0 | −159.6 | −157.1 | −156.8 |
+| coil | −162.4 | −161.8 | −153.8 | −154.1 |
+| K_I (MHz/mA) | −15.83 | −15.09 | 12.96 | 8.01 |
+| legs' K_I · i_n (Hz/√Hz) | 0.327 | 0.316 | 0.154 | 0.102 |
+
+Start-up at ss_cold read 62.1 and 71.9 ns over two samples, against 152 to 180 ns before, since the legs now start at their held gate voltage rather than from the cascode line's slow charge, and first_pass read 0.318 dB at tt with the 1 µs ramp (sweep). pn_low is met with more than 6 dB to spare. pn_high gained another 11 dB and stops 2.7 dB short. The legs' product is 0.32 Hz/√Hz against the budget's 0.18, since K_I is near 15 MHz/mA and the legs' degeneration is held to about 0.15 V by the tail node, and the parts outside the tail already sum to −151.1 dBc/Hz at ss_cold. A fourth step would need both the varactor bias at its budget and about 5 dB more from the tail, for example more headroom at the tail node for degeneration and a larger filter capacitor.
+
+A MODE step at ss_cold at the pnoise point (VT = 1.244 V, B = 0, S = 3, extracted core and tail, a copy of the pnoise deck with MODE stepped at 200 ns and run to 600 ns) brought the tank to within 10% of its new amplitude 50 ns after the step from low to high mode and 78 ns after the step back. The frequency came within 0.1% of its value at 600 ns after 257 and 223 ns, and the coil's mean current rose 5.7% past its final value about 150 ns after the step up before it settled, with the varactor bias still relaxing at 600 ns.
+
+Copies of the sweep deck at tt with C-gm on ramped VT from 0 to 1.8 V in 500, 300 and 200 ns and ran on for 300 ns after the ramp, so that the frequency crossed the whole band in each. The amplitude spread from 740 to 830 MHz read 0.61, 0.56 and 0.38 dB, against 0.318 dB with the 1 µs ramp of the first pass. At the fastest ramp most of the band is crossed after VT has stopped, as the wells and the tail both lag by about 100 ns, so the tail tracks VT within the flatness limit at every slew up to 9 V/µs that was run. A first copy stopped 20 ns after the ramp, the frequency had then crossed only 734 to 771 MHz at the fastest ramp, and its spread of 0.30 dB was taken over that part alone. The first pass's measurement now fails a sweep that does not cross the band.
