@@ -171,7 +171,7 @@ Every transient other than start-up begins from a 2 mV differential kick through
 | pushing | command, VDD ± 50 mV at VT = VDD/2 | pushing | 60 k |
 | cv | plain deck, core driven at 0.3 V and 1.0 V a side over nine VT points, at tt | varactor_swing | 54 k |
 | core_ac | plain deck, small-signal gains of the tap, at tt | tap_ratio | AC only |
-| pnoise | command, trim, the VT of 800 MHz in each mode, six transients a mode (the point and five bias moves for the tuning slopes) and .noise at the average bias | pn_high, pn_low, pn_delta | 27 to 32 transients, 4 to 5 minutes a corner with two at once |
+| pnoise | command, trim, the VT of 800 MHz in each mode, six transients a mode (the point and five bias moves for the tuning slopes) and .noise at the average bias, printing every contributor, the tail sensitivity K_I, each tail leg as a density and the tuning slope at the point | pn_high, pn_low, pn_delta | 27 to 32 transients, 4 to 5 minutes a corner with two at once |
 | model | command, C-gm DC sweep, 24 core transients on an ideal tail, four C-V curves, fit, trim, then five whole-circuit points against the model | model, model_spread | 3 to 4.3 minutes a corner with two runs at once |
 | ctrl_tb | command, Icarus reset test, then vco_ctrl in Icarus through d_cosim around the model, 12 loads | ctrl_bench, ctrl_reset | model only |
 | ctrl_flow | command, reads the reports of `make flow` | ctrl_setup, ctrl_hold, ctrl_derate, ctrl_route | none |

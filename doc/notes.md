@@ -277,3 +277,7 @@ Start-up at ss_cold read 62.1 and 71.9 ns over two samples, against 152 to 180 n
 A MODE step at ss_cold at the pnoise point (VT = 1.244 V, B = 0, S = 3, extracted core and tail, a copy of the pnoise deck with MODE stepped at 200 ns and run to 600 ns) brought the tank to within 10% of its new amplitude 50 ns after the step from low to high mode and 78 ns after the step back. The frequency came within 0.1% of its value at 600 ns after 257 and 223 ns, and the coil's mean current rose 5.7% past its final value about 150 ns after the step up before it settled, with the varactor bias still relaxing at 600 ns.
 
 Copies of the sweep deck at tt with C-gm on ramped VT from 0 to 1.8 V in 500, 300 and 200 ns and ran on for 300 ns after the ramp, so that the frequency crossed the whole band in each. The amplitude spread from 740 to 830 MHz read 0.61, 0.56 and 0.38 dB, against 0.318 dB with the 1 µs ramp of the first pass. At the fastest ramp most of the band is crossed after VT has stopped, as the wells and the tail both lag by about 100 ns, so the tail tracks VT within the flatness limit at every slew up to 9 V/µs that was run. A first copy stopped 20 ns after the ramp, the frequency had then crossed only 734 to 771 MHz at the fastest ramp, and its spread of 0.30 dB was taken over that part alone. The first pass's measurement now fails a sweep that does not cross the band.
+
+## Newton tolerance let the frequency drift
+
+With the degenerated tail the whole circuit read 0.97% against the model at tt and 1.087% at ff_hot_1p62 (model at each corner), where the earlier tail had read 0.25% and 0.53%. At the worst point (ff_hot_1p62, B = 3, S = 3, VT = 0.8775 V, low mode) the frequency fell steadily from 761.7 MHz at 20 ns to 754.4 MHz at 150 ns while VB rose 20 mV and VT sagged 10 mV through its 1 kΩ, and the same deck with an ideal current source in place of the tail stayed at 763.1 MHz, the model's own figure. The drift followed changes that should not have mattered, such as 1 pF on the tail's enable line, the mode leg's parking level or a 2.5 ps step in place of 5 ps, which marked it as a numerical effect. With the Newton tolerance reltol at 1e-4 in place of the default 1e-3 the drifting deck read 763.00 MHz, the schematic tail 763.12 MHz and the ideal tail 763.24 MHz, and at tt 786.17 MHz against 786.27 MHz for the ideal tail and 786.77 MHz for the earlier design, with no drift in any of them (copies of the model bench's decks, 150 ns). At reltol 1e-5 the tt deck read 786.64 MHz, and a deck at 5 ps took 32 s at either tolerance. Every configuration now sets reltol to 1e-4. The earlier note "EN drive impedance moves the frequency at ff_hot" and the drift that the settle row reads may share this cause, and they were not run again at the tighter tolerance.
