@@ -100,13 +100,14 @@ crossings:
 # plots for the documents, from runs at typical
 # plots/plots.toml sits outside signoff/, so CI does not run its curves
 # sim exits non-zero when a row misses, and the plot still wants that run
+# one command at a time, so each runs six simulations at once
 plots: layout
-	-$(SIGNOFF) sim $(CONFIG) cv --corner tt
-	-$(SIGNOFF) sim $(CONFIG) cgm_dc --corner tt
-	-$(SIGNOFF) sim $(CONFIG) sweep --corner tt
-	-$(SIGNOFF) sim plots/plots.toml curves --corner tt
-	-$(SIGNOFF) sim $(CONFIG) startup --corner ss_cold --samples 2
-	-$(SIGNOFF) sim $(CONFIG) pnoise --corner ss_cold,ss_hot
+	-WESCGM_JOBS=6 $(SIGNOFF) sim $(CONFIG) cv --corner tt
+	-WESCGM_JOBS=6 $(SIGNOFF) sim $(CONFIG) cgm_dc --corner tt
+	-WESCGM_JOBS=6 $(SIGNOFF) sim $(CONFIG) sweep --corner tt
+	-WESCGM_JOBS=6 $(SIGNOFF) sim plots/plots.toml curves --corner tt
+	-WESCGM_JOBS=6 $(SIGNOFF) sim $(CONFIG) startup --corner ss_cold --samples 2
+	-WESCGM_JOBS=3 $(SIGNOFF) sim $(CONFIG) pnoise --corner ss_cold,ss_hot
 	$(PYTHON) scripts/plots.py build/signoff doc
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vco_tail.gds doc/vco_tail_layout.png
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vco_core.gds doc/vco_core_layout.png

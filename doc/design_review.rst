@@ -5,8 +5,9 @@ The plan was reviewed before design by readers who had only the specification,
 the plan and the locked limits, and who worked concrete cases by hand from the
 kit's model cards. A second reading of the plan added R12. Every finding below
 was fixed in the plan, and the first cut of the circuit carries each fix. No
-limit was eased. The first cut reaches the swing that R2 budgets only at the
-low-mode amplitude, and that shortfall is open.
+limit was eased. The present design covers the band in both modes at all
+five corners (R1), and its varactor swing on the extracted core reads CI_VS
+against the 1.1 pF that R2 budgets, a shortfall that stays open.
 
 The last column names the bench or test that covers the finding. Figures are
 from the signoff run of the models configuration named in the README, on the
@@ -31,8 +32,7 @@ stands in the pending list of the signoff configuration, and this table says so.
        through res_high_po, and the wells stay at VT.
      - Bench cv (large-signal C-V against VT at typical, plotted with the C-gm
        transfer), and the rows band_low and band_high of bench tune at every
-       corner. band_high misses in high mode at tt, ss_cold and ss_hot and
-       stands in the pending list.
+       corner, met at all five on the extracted core and tail.
    * - R2
      - blocker
      - A varactor swing of 0.95 pF per side leaves about a third of placements
@@ -271,7 +271,116 @@ fix is not yet in the circuit says so.
      - major
      - A 250 ns bench still reads 0.18 to 0.26% high, and settling by bench time
        needs 450 to 800 ns.
-     - The shunting switch was tried and left out (R15). The bias network
-       was made faster instead (R15), the trim was made cheaper, and
-       transients still stop at 150 ns.
+     - The settling switch was not kept. It was tried three ways and did not
+       bring settle within its row (R15), so the bias network was made faster
+       instead, the trim was made cheaper, and transients still stop at
+       150 ns.
      - The R15 runs and the CI time in the README. Open.
+
+Review of the drawn design
+--------------------------
+
+The drawn design with its model, logic and first phase-noise estimate was
+read as netlists, notes and plots, and its CI was run on a clean clone. A
+second reader worked the phase-noise budget by hand and added R29 to R33.
+The figures in the last column come from the signoff run named in the README
+unless the row names a run of the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R25
+     - blocker
+     - pn_high read −124.6 dBc/Hz at ss_hot against −150 and pn_low −135.4
+       at ss_cold against −140, nearly all of it the tail's noise near 10 MHz
+       reaching the frequency through the amplitude, by a tail sensitivity
+       K_I of 7.5 to 15.7 MHz/mA.
+     - K_I was split by element at the 800 MHz point in each mode before a
+       lever was chosen (design notes, Tail sensitivity split by element).
+       Three quarters of the high-mode K_I is the pair's conduction in
+       triode, not a capacitance, so the lever went to the tail's noise. The
+       mirror now runs at a ratio of 5 and 16 from 17 degenerated units, and
+       the legs' gates sit behind a 1.4 MHz filter held at a replica.
+     - Bench pnoise at ss_cold and ss_hot prints every contributor, K_I in
+       each mode, each tail leg and the tuning slope at the point. pn_low
+       reads CI_PNL. pn_high reads CI_PNH, misses, and stands in the pending
+       list with three recorded attempts and its contributor table.
+   * - R26
+     - major
+     - The tuning curve is gathered above VT = 0.9 V, with a slope from about
+       18 to 180 MHz/V, because the two varactor groups' knees lie 0.25 V
+       apart, and the bias resistors' noise reaches the frequency through the
+       steep part.
+     - The groups stay where the fold box of R31 holds them. The slope is
+       printed in each mode and plotted against frequency for every band
+       code. The varactor bias resistors were not changed (R31).
+     - The datasheet's tuning-slope curve, figures kvt_high and kvt_low of
+       pnoise, the varactor bias contributor (CI_VBIAS), and the band and
+       flatness rows at five corners, met.
+   * - R27
+     - major
+     - A 1.5 µs RC on the tail's gate lines made the tail follow the C-gm
+       1.5 µs late, and first_pass read 2.228 dB against 1.0 dB.
+     - One pole near 1.4 MHz on the legs' shared gate line (about 110 ns of
+       lag), with the C-gm's VT filter shortened from 90 to 11 ns so that
+       the tail's whole lag stays near the wells' 90 ns. The datasheet states
+       the VT slew that the tail tracks.
+     - first_pass at tt with the 1 µs ramp reads CI_FP. Copies of the sweep
+       deck with 500, 300 and 200 ns ramps read 0.61, 0.56 and 0.38 dB
+       (design notes, third attempt).
+   * - R28
+     - minor
+     - CI took 40.4 to 47.0 minutes against the 30 minutes that the
+       specification aims at.
+     - Not taken in this design. It is the next piece of work, with the
+       crossings on the final design.
+     - CI time in the README, CI_TIME. Open.
+   * - R29
+     - blocker
+     - The legs' own drain noise, 53 pA/√Hz for both legs at ss_hot, gives
+       −145.8 dBc/Hz at today's K_I, so the K_I target of 5 MHz/mA left the
+       total near −149.6.
+     - Each unit carries about 0.15 V of source degeneration in res_high_po,
+       which is what the tail node leaves at ss_hot. K_I stayed near
+       15 MHz/mA, since the split found no element that moves it by more than
+       3 MHz/mA.
+     - pnoise prints each leg as a density and the legs' product K_I · i_n.
+       It reads CI_KIN Hz/√Hz in high mode against 0.18, the reason pn_high
+       stays open.
+   * - R30
+     - major
+     - A gate-line filter's resistor adds 4kT/(ω²τC) on the line, and a
+       line charged from the sum current takes 0.4 to 0.7 µs at start-up or
+       a mode change.
+     - 2.2 kΩ and about 35 pF of MOS capacitor on the legs' gate line, whose
+       resistor noise pnoise counts in the input side. The line is never
+       switched, the mode leg turns on at its cascode gates, and while EN is
+       low a switch holds the line at a replica unit's gate voltage.
+     - startup at ss_cold with five samples reads CI_SU. The input side with
+       the filter resistor reads CI_IN in high mode against −162, and the
+       MODE step settled within 0.1% in 257 ns (design notes, third attempt).
+   * - R31
+     - major
+     - A varactor group folds once (VDD − VB_g) plus the swing on one device
+       reaches |Vth| at ff_hot_1p62, so the knees can't be spread across VT.
+     - The groups and their bias stay as they were, inside the box.
+     - tuning_slope and the band rows at ff_hot_1p62, met.
+   * - R32
+     - minor
+     - High mode already runs at 2.32 V differential at ss_hot, and group a
+       folds at ff_hot_1p62 above about 2.29 V.
+     - Not used as a lever. The high-mode tank amplitude was not raised.
+     - tuning_slope at ff_hot_1p62 in high mode, CI_TS.
+   * - R33
+     - minor
+     - A 300 ns gate-line filter would make the tail trail the frequency by
+       210 to 300 ns, and the first pass would need a 1.6 to 2.3 µs ramp.
+     - The tail's lag is about 110 ns, so the first pass keeps its 1 µs
+       ramp and its time points.
+     - first_pass at tt and the sweep bench's time points in the README.

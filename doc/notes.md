@@ -281,3 +281,9 @@ Copies of the sweep deck at tt with C-gm on ramped VT from 0 to 1.8 V in 500, 30
 ## Newton tolerance let the frequency drift
 
 With the degenerated tail the whole circuit read 0.97% against the model at tt and 1.087% at ff_hot_1p62 (model at each corner), where the earlier tail had read 0.25% and 0.53%. At the worst point (ff_hot_1p62, B = 3, S = 3, VT = 0.8775 V, low mode) the frequency fell steadily from 761.7 MHz at 20 ns to 754.4 MHz at 150 ns while VB rose 20 mV and VT sagged 10 mV through its 1 kΩ, and the same deck with an ideal current source in place of the tail stayed at 763.1 MHz, the model's own figure. The drift followed changes that should not have mattered, such as 1 pF on the tail's enable line, the mode leg's parking level or a 2.5 ps step in place of 5 ps, which marked it as a numerical effect. With the Newton tolerance reltol at 1e-4 in place of the default 1e-3 the drifting deck read 763.00 MHz, the schematic tail 763.12 MHz and the ideal tail 763.24 MHz, and at tt 786.17 MHz against 786.27 MHz for the ideal tail and 786.77 MHz for the earlier design, with no drift in any of them (copies of the model bench's decks, 150 ns). At reltol 1e-5 the tt deck read 786.64 MHz, and a deck at 5 ps took 32 s at either tolerance. Every configuration now sets reltol to 1e-4. The earlier note "EN drive impedance moves the frequency at ff_hot" and the drift that the settle row reads may share this cause, and they were not run again at the tighter tolerance.
+
+## Varactor bias contributor split by resistor
+
+The varactor bias part of pn_high read −156.4 dBc/Hz at ss_hot against the −161 that the plan budgets (pnoise at ss_hot, tail and core extracted). Its elements in the same .noise run, each as its share of the part, are the two 2 kΩ well resistors from VT (77%), the midpoint resistors of group b and group a (10% and 5%), the gate-bias string's top resistor (3%) and the near-gate resistors (about 2% together). The near gates and VB and VBH, the lever that the plan names, therefore hold about a tenth of the part, and the 84 pF on VB and VBH that the settle row was once tried with would move the part by about 0.2 dB.
+
+By hand a well resistor R with the well's 12 pF leaves 4kT·R/(1 + (ωRC)²) on the well at 10 MHz, 4kT·611 Ω for 2 kΩ, where ωRC is 1.5. A lower R gains little until it is far below 2 kΩ (4kT·438 Ω at 500 Ω), and 200 Ω gives −159.6 dBc/Hz for the part, while 20 kΩ gives 4kT·88 Ω and −161.1 but makes the wells lag VT by about 220 ns more, against the 110 ns that the tail's filter was matched to and that first_pass's 1 µs ramp allows. Without the well resistors' noise the part would read −162.9. The change was not made. With the tail near DC at −150.2 dBc/Hz in the same run, pn_high can't reach −150 whatever the varactor bias does, and a 20 kΩ well resistor would trade the tracking that first_pass needs for 0.4 dB of total. The gate bias part reads −172.5, inside its −163 budget, so the gate-bias string was not decoupled further.
