@@ -165,6 +165,53 @@ Every figure comes from the CI run of 2026-12-25 on a clean clone (`signoff run 
 
 The phase noise misses in both modes. Nearly all of it is the tail current's noise near 10 MHz, which the mirror multiplies by its ratio and which moves the frequency by 7.5 to 15.7 MHz/mA through the amplitude and the varactors' large-signal capacitance. A filter of about 1.5 µs on the tail's gate lines reached −142.5 and −146.3 dBc/Hz at ss_hot in high and low mode, but the tail then lagged the first pass's VT ramp, and it was not kept (design notes). High mode is also no quieter than low mode, the other way from the stretch row. Supply pushing follows the varactor bias, which tracks VDD by design. The settled-frequency row misses at tt in high mode.
 
+## Phase noise
+
+The phase noise at 10 MHz is an estimate, since ngspice has no periodic noise analysis. The pnoise bench trims the part, finds the VT of 800 MHz in each mode, takes the tank amplitude and conductance from a transient there, and runs .noise at the average bias. Each device's noise reaches the frequency either through the tank, at the carrier or near 2 f0, or through a tuning input, near DC. The tuning inputs are VT, VB, VBH, VG and the tail current, and the bench measures each one's slope with a small step in its own transient. The tail's slope K_I = ∂f/∂I_tail acts through the amplitude, which moves the large-signal capacitance of the varactors and the pair, so the tail's noise near 10 MHz is the largest part in high mode.
+
+| Part (dBc/Hz at 10 MHz) | high, ss_cold | high, ss_hot | low, ss_cold | low, ss_hot |
+|---|---|---|---|---|
+| total | −147.2 | −147.2 | −146.7 | −146.6 |
+| coil loss | −162.4 | −161.8 | −153.8 | −154.1 |
+| tank's other loss | −176.5 | −177.1 | −168.3 | −171.0 |
+| pair | −159.0 | −158.2 | −151.3 | −151.2 |
+| buffer | −159.9 | −159.6 | −157.1 | −156.8 |
+| tail near 2 f0 | −162.0 | −163.7 | −161.8 | −162.8 |
+| tail near DC | −149.6 | −150.2 | −158.1 | −161.5 |
+| base leg | −157.7 | −158.0 | −159.2 | −162.8 |
+| mode leg, off in low mode | −154.3 | −154.6 | −185.9 | −189.6 |
+| mirror input side and filter resistor | −153.8 | −154.8 | −165.6 | −169.0 |
+| reference | −158.7 | −159.3 | −170.7 | −172.2 |
+| C-gm, near DC and 2 f0 | −157.4 | −155.2 | −166.4 | −165.6 |
+| varactor bias | −156.9 | −156.4 | −153.0 | −151.9 |
+| gate bias | −164.1 | −172.5 | −181.2 | −177.6 |
+| other | −166.9 | −166.4 | −180.7 | −178.9 |
+| K_I (MHz/mA) | −15.83 | −15.12 | 13.01 | 7.97 |
+| base and mode leg density (pA/√Hz) | 11.6, 17.2 | 11.8, 17.4 | 11.9, 0.6 | 12.8, 0.6 |
+| legs' K_I · i_n (Hz/√Hz) | 0.328 | 0.318 | 0.155 | 0.102 |
+| tuning slope at the point (MHz/V) | 147.2 | 128.0 | 204.7 | 196.4 |
+| VT of 800 MHz (V) | 1.341 | 1.259 | 1.243 | 1.055 |
+| tank amplitude, differential peak (V) | 2.466 | 2.744 | 0.910 | 1.118 |
+| band and slope code | 0, 3 | 0, 4 | 0, 3 | 0, 4 |
+
+The figures come from pnoise at ss_cold and ss_hot in the CI run named under Results, on the extracted core and tail. The tail near DC is the sum of its four parts below it, the base and mode legs with their own noise, the mirror's input side with the gate-line filter's resistor, and the reference. The legs' product K_I · i_n is the quantity that the plan holds to 0.18 Hz/√Hz. High mode misses its −150 dBc/Hz row by about 3 dB. Its output legs read near −153 dBc/Hz, since K_I stays near 15 MHz/mA and the tail node leaves room for only about 0.15 V of degeneration, and the input side and the C-gm together read near −151, against a plan that gives the legs −158 and the input side −162. Low mode meets its row with more than 6 dB to spare. High mode is therefore no quieter than low mode, the other way from the stretch row pn_delta.
+
+K_I was split by element at ss_hot in both modes on the design before the tail was degenerated, where it read −14.4 and 8.4 MHz/mA (design notes, "Tail sensitivity split by element"). Three quarters of the high-mode figure comes from the pair's conduction in triode, whose fundamental current gains a quadrature part as the tail current grows, and not from a capacitance. In low mode group b of the varactors gives most of it.
+
+![Phase-noise contributors](pn_parts.png)
+
+Phase-noise contributors in each mode at both slow corners (pnoise at ss_cold and ss_hot, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row", the same design and figures as the CI run).
+
+## Tuning slope
+
+![Tuning slope against frequency](slope.png)
+
+Tuning slope against frequency for every band code in each mode at tt with S = 4, between adjacent VT points of the frequency curves under Curves (curves of plots/plots.toml, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row"). The varactors' two knees lie about 0.25 V apart in VT, so the tuning gathers in the upper half of VT, and the slope runs from about 10 MHz/V at the foot of a curve to 200 MHz/V in low mode and 145 MHz/V in high mode. Inside 740 to 830 MHz it falls to about 10 MHz/V in low mode at band codes 0 and 1, at the foot of the curve, and to about 45 MHz/V in high mode. A PLL around the part sees a loop gain that varies that much across the band. The knees can't be spread further, since a group whose bias sits lower folds the curve at ff_hot_1p62.
+
+## Tracking
+
+The C-gm sets the tail current from VT through a filter of about 11 ns, and the tail's output legs follow through their gate-line filter with about 110 ns of lag, near the 90 ns by which the varactors' wells follow VT. During a VT ramp the amplitude therefore stays flat within the flatness row as long as VT moves no faster than the part tracks. Copies of the sweep deck at tt with C-gm on ramped VT from 0 to 1.8 V in 1 µs, 500 ns, 300 ns and 200 ns, and read 0.32, 0.61, 0.56 and 0.38 dB of amplitude spread from 740 to 830 MHz (design notes, "Phase noise, third attempt"). The tail tracks VT within the 1.0 dB flatness limit at slews up to 9 V/µs, and the first pass ramps at 1.8 V/µs.
+
 ## Curves
 
 ![Frequency against VT for every band code](curves.png)
@@ -178,10 +225,6 @@ Tank amplitude and frequency during a 1 µs VT ramp in low mode at B = 1, with C
 ![Start-up](startup.png)
 
 Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at ss_cold, `make plots`, run before the code-line drivers came in; the CI run above reads 152.1 to 180.1 ns over five samples). The tail current comes up over about 150 ns after EN, and the LO reaches 90% of its final amplitude 173.6 ns after EN against the 300 ns limit.
-
-![Phase-noise contributors](pn_parts.png)
-
-Phase-noise estimate by contributor at ss_hot after trim, at the VT of 800 MHz in each mode (pnoise at ss_hot in the CI run above). These figures are estimates from .noise densities at the average bias and the tank amplitude from a transient, since ngspice has no periodic noise analysis. The tail current's noise near 10 MHz, which reaches the frequency through the amplitude and the varactors' large-signal capacitance, sets both modes.
 
 ## Layout
 
