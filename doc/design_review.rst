@@ -6,7 +6,7 @@ the plan and the locked limits, and who worked concrete cases by hand from the
 kit's model cards. A second reading of the plan added R12. Every finding below
 was fixed in the plan, and the first cut of the circuit carries each fix. No
 limit was eased. The present design covers the band in both modes at all
-five corners (R1), and its varactor swing on the extracted core reads CI_VS
+five corners (R1), and its varactor swing on the extracted core reads 1.077 pF
 against the 1.1 pF that R2 budgets, a shortfall that stays open.
 
 The last column names the bench or test that covers the finding. Figures are
@@ -41,9 +41,9 @@ stands in the pending list of the signoff configuration, and this table says so.
        swing of 1.1 pF per side at typical.
      - Row varactor_swing of bench cv takes the worse of the swings at the
        low-mode and high-mode amplitudes. On the extracted core it reads
-       1.118 pF and 1.078 pF, misses, and stands in the pending list with
-       what was tried. band_low and band_high are met at five corners and at
-       the four crossings.
+       1.118 pF and 1.077 pF, misses, and stands in the pending list with
+       what was tried. band_low and band_high are met at five corners, and
+       at the four crossings in a run of an earlier design (README, Crossings).
    * - R3
      - blocker
      - A PMOS C-gm pair conducts only at low VT, where frequency is flat, so
@@ -59,8 +59,8 @@ stands in the pending list of the signoff configuration, and this table says so.
      - The pair sits in an isolated p-well with its body at the common source,
        VG comes from a divider whose lower leg is a replica of one pair device,
        and the tail is a wide-swing cascode mirror.
-     - Bench supply prints the tail node's minimum in high mode (0.502 V at
-       tt) and the row tail_ratio at every corner, met at each.
+     - Bench supply prints the tail node's minimum in high mode (0.507 V at
+       tt, 0.317 V at ss_hot) and the row tail_ratio at every corner, met at each.
    * - R5
      - major
      - With VG a fixed fraction of VDD, the swing limit falls at ss_hot and the
@@ -68,8 +68,8 @@ stands in the pending list of the signoff configuration, and this table says so.
      - VG tracks the pair, and a MiM at the tail node shunts noise near 2 f0.
      - Bench startup shows the amplitude settling. Bench pnoise estimates
        pn_high and pn_low at ss_cold and ss_hot, where the tail current's
-       noise near 10 MHz dominates, and both miss and stand in the pending
-       list with one attempt recorded.
+       noise near 10 MHz dominated. pn_low is now met and pn_high stands in
+       the pending list after three recorded attempts (R25).
    * - R6
      - major
      - Followers with their bodies on the substrate give a gain near 0.72, so
@@ -85,7 +85,7 @@ stands in the pending list of the signoff configuration, and this table says so.
      - The tap ratio is n = (CA + Cgs + Cgd)/(CA − Cgd) = 2, with 0.8 pF in
        the tank budget.
      - Row tap_ratio of bench core_ac holds n between 1.9 and 2.1 at tt
-       (2.00), and the bench prints the drain load per side.
+       (1.989), and the bench prints the drain load per side.
    * - R8
      - major
      - A trim with a fixed 3% band step predicts the wrong neighbour code and
@@ -109,11 +109,10 @@ stands in the pending list of the signoff configuration, and this table says so.
        settle, which takes 250 to 260 ns against 300 ns.
      - The gate-bias generator stays on while EN is low, so VG, VB and VREF are
        settled before EN rises.
-     - Bench startup at ss_cold with five mismatch samples. It reads 312.9 to
-       323.6 ns, misses, and stands in the pending list. The core current
-       arrives some 270 ns after EN, which points at the reference mirror
-       rather than the gate bias (Design notes, Start-up waits for the
-       reference mirror).
+     - Bench startup at ss_cold with five mismatch samples. It read 312.9 to
+       323.6 ns on the first cut, where the core current arrived some 270 ns
+       after EN through the reference mirror (design notes, Start-up waits
+       for the reference mirror), and reads 82.3 to 93.2 ns now (R16, R30).
    * - R11
      - major
      - At about 1 ms per time point the tune bench alone takes some 17 minutes
@@ -133,9 +132,8 @@ stands in the pending list of the signoff configuration, and this table says so.
        in-band low-mode points, and no_collapse compares 740 MHz with 785 MHz
        in each mode.
      - Bench tune, rows flatness and no_collapse at every corner, and the
-       project's row band_points, which needs all six points found. One band
-       edge is not reached at ss_cold, ss_hot and ff_hot, and band_points
-       stands in the pending list there.
+       project's row band_points, which needs all six points found, met at
+       all five corners.
 
 Review of the first cut
 -----------------------
@@ -186,7 +184,7 @@ fix is not yet in the circuit says so.
        notes).
      - Row settle at tt and ss_cold, the 150 ns reading against the last
        40 ns of a 1.5 µs run at the default codes in each mode. It reads
-       0.060% and 0.013% in low mode and 0.134% and 0.097% in high mode,
+       0.037% and 0.016% in low mode and 0.126% and 0.049% in high mode,
        misses at tt, and stands in the pending list. At VT = 1.3 V in low mode
        (core's schematic, 3 µs) the frequency dips 1.1% near 500 ns and comes
        back to within 0.16% of the 150 ns reading.
@@ -198,8 +196,9 @@ fix is not yet in the circuit says so.
        each output is a stack with its switch between two devices whose
        channel charges balance.
      - ref_en prints every output at 90% within 5.1 ns of EN at ss_cold and
-       the gate line's largest excursion. Row startup with five samples reads
-       152.1 to 180.1 ns at ss_cold, met, against a 150 ns aim.
+       the gate line's largest excursion. Row startup with five samples read
+       152.1 to 180.1 ns at ss_cold with that fix, and reads 82.3 to 93.2 ns
+       since the tail's legs start from a held gate line (R30).
    * - R17
      - major
      - stress_thin reads 2.057 V at ff_hot across drain and gate of the C-gm's
@@ -256,10 +255,10 @@ fix is not yet in the circuit says so.
        In high mode at ff_hot and VT = 0 the well goes 0.33 V forward at its
        lowest, with about 1 µA rectified and no change in supply current
        (design notes). The gate-side tap was not built.
-     - Row varactor_swing from cv at 1.0 V a side, 1.078 pF against 1.1 pF
+     - Row varactor_swing from cv at 1.0 V a side, 1.077 pF against 1.1 pF
        on the extracted core and in the pending list, and the band rows,
        met. pn_high misses in bench pnoise, set by the tail's noise rather
-       than by the swing.
+       than by the swing (R25).
    * - R23
      - major
      - A load on the C-gm's VT side leaves that device at VDD across gate and
@@ -309,7 +308,7 @@ unless the row names a run of the design notes.
        the legs' gates sit behind a 1.4 MHz filter held at a replica.
      - Bench pnoise at ss_cold and ss_hot prints every contributor, K_I in
        each mode, each tail leg and the tuning slope at the point. pn_low
-       reads CI_PNL. pn_high reads CI_PNH, misses, and stands in the pending
+       reads −146.7 dBc/Hz at ss_cold and −146.6 at ss_hot, met. pn_high reads −147.2 at both, misses, and stands in the pending
        list with three recorded attempts and its contributor table.
    * - R26
      - major
@@ -319,9 +318,11 @@ unless the row names a run of the design notes.
        steep part.
      - The groups stay where the fold box of R31 holds them. The slope is
        printed in each mode and plotted against frequency for every band
-       code. The varactor bias resistors were not changed (R31).
+       code. The varactor bias was split by resistor, and three quarters of
+       it is the wells' 2 kΩ resistors from VT, whose lever would cost the
+       tracking of R27 (design notes). The resistors were not changed.
      - The datasheet's tuning-slope curve, figures kvt_high and kvt_low of
-       pnoise, the varactor bias contributor (CI_VBIAS), and the band and
+       pnoise, the varactor bias contributor (−156.4 dBc/Hz at ss_hot in high mode against −161), and the band and
        flatness rows at five corners, met.
    * - R27
      - major
@@ -331,7 +332,7 @@ unless the row names a run of the design notes.
        lag), with the C-gm's VT filter shortened from 90 to 11 ns so that
        the tail's whole lag stays near the wells' 90 ns. The datasheet states
        the VT slew that the tail tracks.
-     - first_pass at tt with the 1 µs ramp reads CI_FP. Copies of the sweep
+     - first_pass at tt with the 1 µs ramp reads 0.320 dB. Copies of the sweep
        deck with 500, 300 and 200 ns ramps read 0.61, 0.56 and 0.38 dB
        (design notes, third attempt).
    * - R28
@@ -351,7 +352,7 @@ unless the row names a run of the design notes.
        15 MHz/mA, since the split found no element that moves it by more than
        3 MHz/mA.
      - pnoise prints each leg as a density and the legs' product K_I · i_n.
-       It reads CI_KIN Hz/√Hz in high mode against 0.18, the reason pn_high
+       It reads 0.328 at ss_cold and 0.318 at ss_hot Hz/√Hz in high mode against 0.18, the reason pn_high
        stays open.
    * - R30
      - major
@@ -362,9 +363,13 @@ unless the row names a run of the design notes.
        resistor noise pnoise counts in the input side. The line is never
        switched, the mode leg turns on at its cascode gates, and while EN is
        low a switch holds the line at a replica unit's gate voltage.
-     - startup at ss_cold with five samples reads CI_SU. The input side with
-       the filter resistor reads CI_IN in high mode against −162, and the
-       MODE step settled within 0.1% in 257 ns (design notes, third attempt).
+     - startup at ss_cold with five samples reads 82.3 to 93.2 ns. The input
+       side with the filter resistor, the reference and the C-gm reads
+       −151.3 dBc/Hz at ss_cold and −151.2 at ss_hot in high mode against
+       −162, a miss that pn_high's pending row carries. A MODE step at
+       ss_cold brought the tank within 10% of its new amplitude in 50 and
+       78 ns and the frequency within 0.1% in 257 and 223 ns (design notes,
+       third attempt).
    * - R31
      - major
      - A varactor group folds once (VDD − VB_g) plus the swing on one device
@@ -376,7 +381,7 @@ unless the row names a run of the design notes.
      - High mode already runs at 2.32 V differential at ss_hot, and group a
        folds at ff_hot_1p62 above about 2.29 V.
      - Not used as a lever. The high-mode tank amplitude was not raised.
-     - tuning_slope at ff_hot_1p62 in high mode, CI_TS.
+     - tuning_slope at ff_hot_1p62 in high mode, 15.7 MHz/V, met.
    * - R33
      - minor
      - A 300 ns gate-line filter would make the tail trail the frequency by

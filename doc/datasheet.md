@@ -137,33 +137,34 @@ Every figure comes from the CI run of 2026-12-25 on a clean clone (`signoff run 
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Source |
 |---|---|---|---|---|---|---|---|
-| frequency at reset codes, VT = VDD/2 (MHz) | 740 to 830 | 748.2 | | | | | extracted, with vco_ctrl in cells |
-| LO peak at reset codes (mV) | at least 200 | 480.1 | 464.9 | 470.6 | 445.5 | 438.1 | extracted, with vco_ctrl in cells |
+| frequency at reset codes, VT = VDD/2 (MHz) | 740 to 830 | 747.9 | | | | | extracted, with vco_ctrl in cells |
+| LO peak at reset codes (mV) | at least 200 | 457.8 | 426.6 | 443.8 | 462.0 | 436.1 | extracted, with vco_ctrl in cells |
 | band code, slope code | | 2, 3 | 0, 3 | 0, 4 | 3, 3 | 3, 3 | trim on extracted |
-| frequency at VT = 0, higher mode (MHz) | at most 740 | 721.1 | 736.8 | 730.0 | 721.9 | 721.8 | extracted |
-| frequency at VT = VDD, lower mode (MHz) | at least 830 | 835.3 | 839.5 | 838.4 | 839.3 | 834.9 | extracted |
-| amplitude flatness, low mode, C-gm on (dB) | at most 1.0 | 0.11 | 0.52 | 0.80 | 0.95 | 0.81 | extracted |
-| least LO peak over VT, both modes (mV) | at least 200 | 376.1 | 442.2 | 502.1 | 317.2 | 286.9 | extracted |
-| start-up, five mismatch samples (ns) | at most 300 | | 152.1 to 180.1 | | | | extracted |
-| supply current, high mode, worst VT (mA) | at most 10 | 6.82 | | | | | extracted |
-| supply current with EN low (µA) | | 271.8 | 167.4 | 191.4 | 410.4 | 293.2 | extracted |
-| low-mode over high-mode tail current | at most 0.3333 | 0.3123 | 0.3135 | 0.3159 | 0.3126 | 0.3130 | extracted |
-| phase noise at 10 MHz, high mode (dBc/Hz) | at most −150 | | −125.3 | −124.6 | | | estimate |
-| phase noise at 10 MHz, low mode (dBc/Hz) | at most −140 | | −135.4 | −138.5 | | | estimate |
-| low-mode less high-mode phase noise (dB), stretch | at least 8 | −12.3 | −10.0 | −13.9 | −14.4 | −13.4 | estimate |
-| model frequency error at five VT points (%) | at most 1 | 0.25 | 0.32 | 0.12 | 0.51 | 0.53 | model against extracted |
-| model amplitude spread, 740 to 830 MHz (dB) | at most 1.0 | 0.38 | 0.53 | 0.74 | 0.86 | 0.72 | model |
-| supply pushing (MHz/V), stretch | at most 20 | 38.5 | 13.0 | 91.2 | 71.6 | 130.5 | extracted |
+| frequency at VT = 0, higher mode (MHz) | at most 740 | 721.0 | 736.7 | 729.9 | 721.8 | 721.7 | extracted |
+| frequency at VT = VDD, lower mode (MHz) | at least 830 | 835.8 | 839.6 | 839.3 | 840.1 | 835.6 | extracted |
+| amplitude flatness, low mode, C-gm on (dB) | at most 1.0 | 0.10 | 0.67 | 0.61 | 0.72 | 0.62 | extracted |
+| least LO peak over VT, both modes (mV) | at least 200 | 371.9 | 433.3 | 492.9 | 310.4 | 280.6 | extracted |
+| start-up, five mismatch samples (ns) | at most 300 | | 82.3 to 93.2 | | | | extracted |
+| supply current, high mode, worst VT (mA) | at most 10 | 7.15 | 6.64 | 7.34 | 7.63 | 7.16 | extracted |
+| supply current with EN low (µA) | | 286.7 | 182.0 | 206.3 | 425.6 | 308.1 | extracted |
+| low-mode over high-mode tail current | at most 0.3333 | 0.3124 | 0.3117 | 0.3194 | 0.3128 | 0.3131 | extracted |
+| phase noise at 10 MHz, high mode (dBc/Hz) | at most −150 | | −147.2 | −147.2 | | | estimate |
+| phase noise at 10 MHz, low mode (dBc/Hz) | at most −140 | | −146.7 | −146.6 | | | estimate |
+| low-mode less high-mode phase noise (dB), stretch | at least 8 | 0.54 | 0.50 | 0.61 | 0.63 | 0.99 | estimate |
+| tail sensitivity K_I at 800 MHz, high and low mode (MHz/mA) | | | −15.83, 13.01 | −15.12, 7.97 | | | extracted |
+| model frequency error at five VT points (%) | at most 1 | 0.22 | 0.30 | 0.13 | 0.55 | 0.53 | model against extracted |
+| model amplitude spread, 740 to 830 MHz (dB) | at most 1.0 | 0.26 | 0.63 | 0.63 | 0.69 | 0.53 | model |
+| supply pushing (MHz/V), stretch | at most 20 | 36.2 | 11.6 | 88.5 | 68.7 | 128.2 | extracted |
 | largest thin-oxide voltage (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 | 1.62 | extracted |
-| largest voltage on vco_ctrl's output stages (V) | at most 1.98 | 1.80001 | 1.62001 | 1.62001 | 1.98 | 1.62001 | extracted, with vco_ctrl in cells |
-| largest thick-oxide voltage (V) | at most 5.5 | 3.539 | 3.290 | 3.231 | 3.794 | 3.340 | extracted |
-| first pass, C-gm on, 1 µs VT ramp (dB) | at most 1.0 | 0.086 | | | | | extracted |
-| settled frequency against a 1.5 µs run (%) | at most 0.1 | 0.134 | 0.097 | | | | extracted |
+| largest voltage on vco_ctrl's output stages (V) | at most 1.98 | 1.800000 | 1.620000 | 1.620000 | 1.980000 | 1.620000 | extracted, with vco_ctrl in cells |
+| largest thick-oxide voltage (V) | at most 5.5 | 3.477 | 3.151 | 3.073 | 3.736 | 3.180 | extracted |
+| first pass, C-gm on, 1 µs VT ramp (dB) | at most 1.0 | 0.320 | | | | | extracted |
+| settled frequency against a 1.5 µs run (%) | at most 0.1 | 0.126 | 0.049 | | | | extracted |
 | register bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | logic around the model |
 | setup and hold slack, worse of slow and fast (ns) | at least 0 | 10.42, 0.116 | | | | | logic, OpenROAD flow, 5% derate |
 | detailed router violations | 0 | 0 | | | | | logic, OpenROAD flow |
 
-The phase noise misses in both modes. Nearly all of it is the tail current's noise near 10 MHz, which the mirror multiplies by its ratio and which moves the frequency by 7.5 to 15.7 MHz/mA through the amplitude and the varactors' large-signal capacitance. A filter of about 1.5 µs on the tail's gate lines reached −142.5 and −146.3 dBc/Hz at ss_hot in high and low mode, but the tail then lagged the first pass's VT ramp, and it was not kept (design notes). High mode is also no quieter than low mode, the other way from the stretch row. Supply pushing follows the varactor bias, which tracks VDD by design. The settled-frequency row misses at tt in high mode.
+Low mode meets its phase-noise row at both slow corners, and high mode misses by 2.8 dB, set by the tail's output legs and its input side near 10 MHz, which reach the frequency through the amplitude (Phase noise, below). High mode is therefore no quieter than low mode, the other way from the stretch row. Supply pushing follows the varactor bias, which tracks VDD by design. The settled-frequency row misses at tt in high mode, and the varactor swing row of the plan (1.077 pF against 1.1 pF at tt) misses too, with the band still covered at every corner. The largest voltage on vco_ctrl's output stages is printed to 1 µV, the simulator's voltage resolution, and lies 0.2 to 0.4 µV past the rail at every corner.
 
 ## Phase noise
 
@@ -216,22 +217,22 @@ The C-gm sets the tail current from VT through a filter of about 11 ns, and the 
 
 ![Frequency against VT for every band code](curves.png)
 
-Frequency against VT for every band code in each mode at tt with S = 4, on the extracted core and tail (bench curves of plots/plots.toml, `make plots`, run before the code-line drivers came in, which moved lo at tt by 0.2 MHz). Each code step is about 12 MHz, and every code spans more than the 90 MHz band in both modes, so the trim picks the code that centres the band at the corner.
+Frequency against VT for every band code in each mode at tt with S = 4, on the extracted core and tail (bench curves of plots/plots.toml, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row", the design of the CI run). Each code step is about 12 MHz, and every code spans more than the 90 MHz band in both modes, so the trim picks the code that centres the band at the corner.
 
 ![Tank amplitude against VT with C-gm off and on](first_pass.png)
 
-Tank amplitude and frequency during a 1 µs VT ramp in low mode at B = 1, with C-gm off and on (sweep at tt, `make plots` on commit "Sweep listed first, plots redrawn on the extracted core, pending list, review table and notes for the bias, C-gm and extraction changes"). With C-gm off the amplitude rises by 3.06 dB across the band, and with S = 4 it varies by 0.10 dB there and by 0.086 dB in the CI run above.
+Tank amplitude and frequency during a 1 µs VT ramp in low mode at B = 1, with C-gm off and on (sweep at tt, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row"). With C-gm off the amplitude rises by 3.07 dB across the band, and with S = 4 it varies by 0.32 dB there, as in the CI run.
 
 ![Start-up](startup.png)
 
-Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at ss_cold, `make plots`, run before the code-line drivers came in; the CI run above reads 152.1 to 180.1 ns over five samples). The tail current comes up over about 150 ns after EN, and the LO reaches 90% of its final amplitude 173.6 ns after EN against the 300 ns limit.
+Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at ss_cold, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row"). The tail's legs start from their held gate line, so the supply current comes up within about 80 ns of EN, and the tank reaches 90% of its amplitude 86.7 ns after EN against the 300 ns limit (82.3 to 93.2 ns over five samples in the CI run). The amplitude creeps up by a further 3% between 400 ns and 1.6 µs, and sample 2 run to 1.6 µs puts its 90% point 3.4 ns later against that longer record (design notes, "Start-up read against a longer run").
 
 ## Layout
 
 | Block | Area | Extracted wiring |
 |---|---|---|
 | vco_core | 73,692 µm² | 5,142 fF |
-| vco_tail | 7,166 µm² | 1,030 fF |
+| vco_tail | 18,633 µm² | 1,899 fF |
 
 ![vco_core layout](vco_core_layout.png)
 

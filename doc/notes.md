@@ -272,7 +272,7 @@ By hand the filter's resistor puts 4kT/(ω²RC²) on gl, 1.2 nV/√Hz at 10 MHz 
 | K_I (MHz/mA) | −15.83 | −15.09 | 12.96 | 8.01 |
 | legs' K_I · i_n (Hz/√Hz) | 0.327 | 0.316 | 0.154 | 0.102 |
 
-Start-up at ss_cold read 62.1 and 71.9 ns over two samples, against 152 to 180 ns before, since the legs now start at their held gate voltage rather than from the cascode line's slow charge, and first_pass read 0.318 dB at tt with the 1 µs ramp (sweep). pn_low is met with more than 6 dB to spare. pn_high gained another 11 dB and stops 2.7 dB short. The legs' product is 0.32 Hz/√Hz against the budget's 0.18, since K_I is near 15 MHz/mA and the legs' degeneration is held to about 0.15 V by the tail node, and the parts outside the tail already sum to −151.1 dBc/Hz at ss_cold. A fourth step would need both the varactor bias at its budget and about 5 dB more from the tail, for example more headroom at the tail node for degeneration and a larger filter capacitor.
+Start-up at ss_cold read 62.1 and 71.9 ns over two samples, and 82.3 to 93.2 ns over five in the clean-clone run with the tighter Newton tolerance, against 152 to 180 ns before, since the legs now start at their held gate voltage rather than from the cascode line's slow charge, and first_pass read 0.318 dB at tt with the 1 µs ramp (sweep). pn_low is met with more than 6 dB to spare. pn_high gained another 11 dB and stops 2.7 dB short. The legs' product is 0.32 Hz/√Hz against the budget's 0.18, since K_I is near 15 MHz/mA and the legs' degeneration is held to about 0.15 V by the tail node, and the parts outside the tail already sum to −151.1 dBc/Hz at ss_cold. The clean-clone run, with the drawn tail and the tighter Newton tolerance, reads −147.2 dBc/Hz at both slow corners in high mode and −146.7 and −146.6 in low mode, with every part within 1 dB of the table (datasheet, Phase noise). A fourth step would need both the varactor bias at its budget and about 5 dB more from the tail, for example more headroom at the tail node for degeneration and a larger filter capacitor.
 
 A MODE step at ss_cold at the pnoise point (VT = 1.244 V, B = 0, S = 3, extracted core and tail, a copy of the pnoise deck with MODE stepped at 200 ns and run to 600 ns) brought the tank to within 10% of its new amplitude 50 ns after the step from low to high mode and 78 ns after the step back. The frequency came within 0.1% of its value at 600 ns after 257 and 223 ns, and the coil's mean current rose 5.7% past its final value about 150 ns after the step up before it settled, with the varactor bias still relaxing at 600 ns.
 
@@ -287,3 +287,11 @@ With the degenerated tail the whole circuit read 0.97% against the model at tt a
 The varactor bias part of pn_high read −156.4 dBc/Hz at ss_hot against the −161 that the plan budgets (pnoise at ss_hot, tail and core extracted). Its elements in the same .noise run, each as its share of the part, are the two 2 kΩ well resistors from VT (77%), the midpoint resistors of group b and group a (10% and 5%), the gate-bias string's top resistor (3%) and the near-gate resistors (about 2% together). The near gates and VB and VBH, the lever that the plan names, therefore hold about a tenth of the part, and the 84 pF on VB and VBH that the settle row was once tried with would move the part by about 0.2 dB.
 
 By hand a well resistor R with the well's 12 pF leaves 4kT·R/(1 + (ωRC)²) on the well at 10 MHz, 4kT·611 Ω for 2 kΩ, where ωRC is 1.5. A lower R gains little until it is far below 2 kΩ (4kT·438 Ω at 500 Ω), and 200 Ω gives −159.6 dBc/Hz for the part, while 20 kΩ gives 4kT·88 Ω and −161.1 but makes the wells lag VT by about 220 ns more, against the 110 ns that the tail's filter was matched to and that first_pass's 1 µs ramp allows. Without the well resistors' noise the part would read −162.9. The change was not made. With the tail near DC at −150.2 dBc/Hz in the same run, pn_high can't reach −150 whatever the varactor bias does, and a 20 kΩ well resistor would trade the tracking that first_pass needs for 0.4 dB of total. The gate bias part reads −172.5, inside its −163 budget, so the gate-bias string was not decoupled further.
+
+## Start-up read against a longer run
+
+The start-up plot of the third attempt (startup at ss_cold, sample 2 of `make plots`) showed the tank still growing at the end of its 400 ns, from 0.85 V at 90 ns to 0.93 V, so the final amplitude that the 90% point is taken against might have been read early. The same deck run to 1.6 µs grew on, to 0.927 V at 400 ns, 0.948 V at 1 µs and 0.958 V at 1.6 µs, with the supply current rising from 3.37 mA at 100 ns to 3.65 mA at 400 ns and 3.72 mA at 1.6 µs, while VB and VBH moved by less than 2 mV after 200 ns. Against the amplitude at 1.6 µs the 90% point falls at 93.9 ns, against 90.5 ns with the bench's own 400 ns record, so the startup row reads a few ns early and is far inside its 300 ns either way. The slow rise of about 2% in the supply current after 400 ns was not traced to a node, since the tail's gate line has no label in the extracted netlist, and it may be part of what the settle row reads.
+
+## Planted C-gm fault stopped applying to the rescaled C-gm
+
+When the C-gm was scaled four times for the degenerated tail, its pair's lines changed width and finger count, and the planted fault that swaps the pair's outputs still carried the old lines. The first clean-clone run of the third attempt's design failed the fault check in 3 s, since the patch exited with a rejected hunk, and the configuration ended with SIGNOFF FAIL. The unit tests and the single benches run during the design do not apply the faults, so nothing caught it earlier. The patch now swaps the present pair's drains, and its check was run again with `signoff run signoff/wescgm.toml --only faults`.
