@@ -84,8 +84,10 @@ $(FLOW_REPORTS)/ctrl_timing.sdc: rtl/vco_ctrl.sv flow/config.mk flow/vco_ctrl.sd
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # two simulations at once within a command bench, since the last long benches and the faults leave cores idle
+# signoff prints the pending rows that name its checks, so the whole list is printed for the project's own items
 signoff: layout model netlist flow
-	status=0; for c in $(CONFIGS); do WESCGM_JOBS=2 $(SIGNOFF) run $$c || status=1; done; exit $$status
+	status=0; for c in $(CONFIGS); do WESCGM_JOBS=2 $(SIGNOFF) run $$c || status=1; done; \
+	echo "open in signoff/pending:"; cat signoff/pending || status=1; exit $$status
 
 # tune and startup at the crossings of the specification's ranges, outside CI
 # each run prints its rows, and a miss does not stop the next one

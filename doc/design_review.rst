@@ -11,8 +11,9 @@ against the 1.1 pF that R2 budgets, a shortfall that stays open.
 
 The last column names the bench or test that covers the finding. Figures are
 from the signoff run of the models configuration named in the README, on the
-extracted core and tail with every other block as schematic transistors. A row that is not built yet
-stands in the pending list of the signoff configuration, and this table says so.
+extracted core and tail with every other block as schematic transistors.
+A row that is not built yet stands in the pending list of the signoff
+configuration, and this table says so.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +61,8 @@ stands in the pending list of the signoff configuration, and this table says so.
        VG comes from a divider whose lower leg is a replica of one pair device,
        and the tail is a wide-swing cascode mirror.
      - Bench supply prints the tail node's minimum in high mode (0.507 V at
-       tt, 0.317 V at ss_hot) and the row tail_ratio at every corner, met at each.
+       tt, 0.317 V at ss_hot) and the row tail_ratio at every corner, met
+       at each.
    * - R5
      - major
      - With VG a fixed fraction of VDD, the swing limit falls at ss_hot and the
@@ -308,8 +310,9 @@ unless the row names a run of the design notes.
        the legs' gates sit behind a 1.4 MHz filter held at a replica.
      - Bench pnoise at ss_cold and ss_hot prints every contributor, K_I in
        each mode, each tail leg and the tuning slope at the point. pn_low
-       reads −146.7 dBc/Hz at ss_cold and −146.6 at ss_hot, met. pn_high reads −147.2 at both, misses, and stands in the pending
-       list with three recorded attempts and its contributor table.
+       reads −146.7 dBc/Hz at ss_cold and −146.6 at ss_hot, met. pn_high
+       reads −147.2 at both, misses, and stands in the pending list with
+       three recorded attempts and its contributor table.
    * - R26
      - major
      - The tuning curve is gathered above VT = 0.9 V, with a slope from about
@@ -322,8 +325,9 @@ unless the row names a run of the design notes.
        it is the wells' 2 kΩ resistors from VT, whose lever would cost the
        tracking of R27 (design notes). The resistors were not changed.
      - The datasheet's tuning-slope curve, figures kvt_high and kvt_low of
-       pnoise, the varactor bias contributor (−156.4 dBc/Hz at ss_hot in high mode against −161), and the band and
-       flatness rows at five corners, met.
+       pnoise, the varactor bias contributor (−156.4 dBc/Hz at ss_hot in
+       high mode against −161, a miss that pn_high's pending row carries),
+       and the band and flatness rows at five corners, met.
    * - R27
      - major
      - A 1.5 µs RC on the tail's gate lines made the tail follow the C-gm
@@ -332,8 +336,8 @@ unless the row names a run of the design notes.
        lag), with the C-gm's VT filter shortened from 90 to 11 ns so that
        the tail's whole lag stays near the wells' 90 ns. The datasheet states
        the VT slew that the tail tracks.
-     - first_pass at tt with the 1 µs ramp reads 0.320 dB. Copies of the sweep
-       deck with 500, 300 and 200 ns ramps read 0.61, 0.56 and 0.38 dB
+     - first_pass at tt with the 1 µs ramp reads 0.320 dB. Copies of the
+       sweep deck with 500, 300 and 200 ns ramps read 0.61, 0.56 and 0.38 dB
        (design notes, third attempt).
    * - R28
      - minor
@@ -345,15 +349,15 @@ unless the row names a run of the design notes.
    * - R29
      - blocker
      - The legs' own drain noise, 53 pA/√Hz for both legs at ss_hot, gives
-       −145.8 dBc/Hz at today's K_I, so the K_I target of 5 MHz/mA left the
+       −145.8 dBc/Hz at that design's K_I, so the K_I target of 5 MHz/mA left the
        total near −149.6.
      - Each unit carries about 0.15 V of source degeneration in res_high_po,
        which is what the tail node leaves at ss_hot. K_I stayed near
        15 MHz/mA, since the split found no element that moves it by more than
        3 MHz/mA.
      - pnoise prints each leg as a density and the legs' product K_I · i_n.
-       It reads 0.328 at ss_cold and 0.318 at ss_hot Hz/√Hz in high mode against 0.18, the reason pn_high
-       stays open.
+       It reads 0.328 Hz/√Hz at ss_cold and 0.318 at ss_hot in high mode
+       against 0.18, the reason pn_high stays open.
    * - R30
      - major
      - A gate-line filter's resistor adds 4kT/(ω²τC) on the line, and a
@@ -373,7 +377,8 @@ unless the row names a run of the design notes.
    * - R31
      - major
      - A varactor group folds once (VDD − VB_g) plus the swing on one device
-       reaches |Vth| at ff_hot_1p62, so the knees can't be spread across VT.
+       reaches the magnitude of the threshold at ff_hot_1p62, so the knees
+       can't be spread across VT.
      - The groups and their bias stay as they were, inside the box.
      - tuning_slope and the band rows at ff_hot_1p62, met.
    * - R32

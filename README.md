@@ -37,7 +37,7 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
 
 ## Results
 
-The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-25 (commit "Pending list after the model, the logic and the phase-noise bench, notes from their runs, datasheet draft"). The core and the tail are their extracted netlists, capacitance only with parallel fingers merged, vco_ctrl is the kit's standard cells at transistor level in the lo bench, and every other block is its schematic with estimated wire loads on the LO outputs. signoff labels every row "on the schematic" because most blocks are schematics. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. The phase-noise figures are estimates from .noise densities at the average bias and the transient amplitude, since ngspice has no periodic noise analysis. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
+The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-26 (commit "CI_COMMIT"). The core and the tail are their extracted netlists, capacitance only with parallel fingers merged, vco_ctrl is the kit's standard cells at transistor level in the lo bench, and every other block is its schematic with estimated wire loads on the LO outputs. signoff labels every row "on the schematic" because most blocks are schematics. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. The phase-noise figures are estimates from .noise densities at the average bias and the transient amplitude, since ngspice has no periodic noise analysis. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Met |
 |---|---|---|---|---|---|---|---|
@@ -74,19 +74,19 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 | tap_ratio, the project's own | 1.9 to 2.1 | 1.989 | | | | | yes |
 | code_stress, the project's own | at most 1.98 V | 1.800000 | 1.620000 | 1.620000 | 1.980000 | 1.620000 | yes |
 
-The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. The band's margins are 3.3 MHz at the low end (ss_cold) and 5.6 MHz at the high end (ff_hot_1p62). stress_thin reads the supply itself at every corner, across an output device of the reference with EN low. code_stress reads the register outputs of vco_ctrl to 1 µV, the resolution of ngspice's voltage tolerance, and prints seven digits, so a reading within 0.5 µV of the rating prints as the rating itself. At every corner the largest reading is on mode_r at 24.05 ns, 0.2 to 0.4 µV past its rail, and at ff_hot it is 1.9800002 V (lo at each corner, the bench's own log). The 5 µV that the registers' band output once carried past the supply came from the tank's 2 f0 ripple on the bank switch gates, coupled back through the line drivers, and longer driver lines removed it (design notes, "Register outputs rode 5 µV above the supply through the code lines"). The supply current with EN low is 182 to 426 µA over the corners (supply), most of it in the gate-bias string and the tail's always-on cascode bias and replica (design notes). The tail node's lowest point in high mode is 0.317 V at ss_hot and 0.507 V at tt (supply). pn_low is met at both slow corners. pn_high misses by 2.8 dB and stands in signoff/pending with its three recorded attempts, its best figure and the reason (datasheet, Phase noise). settle misses at tt in high mode with 0.126% (741.206 MHz at 150 ns against 740.275 MHz at 1.5 µs) and meets its row at ss_cold, varactor_swing misses on the extracted core with 1.077 pF, and both stand there with what was tried, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 45.6 minutes (2736 s) on this machine's 8 cores, with the models configuration's specification group at 2398 s. In that run the planted C-gm fault's patch no longer applied to the rescaled C-gm and its check failed in 3 s, so the run ended with SIGNOFF FAIL. The patch was redrawn against the present C-gm, and `signoff run signoff/wescgm.toml --only faults` then FAULTS_RESULT. That is over the 30 minutes that the specification aims at (design review, R28).
+The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. The band's margins are 3.3 MHz at the low end (ss_cold) and 5.6 MHz at the high end (ff_hot_1p62). stress_thin reads the supply itself at every corner, across an output device of the reference with EN low. code_stress reads the register outputs of vco_ctrl to 1 µV, the resolution of ngspice's voltage tolerance, and prints seven digits, so a reading within 0.5 µV of the rating prints as the rating itself. At every corner the largest reading is on mode_r at 24.05 ns, 0.2 to 0.4 µV past its rail, and at ff_hot it is 1.9800002 V (lo at each corner, the bench's own log). The 5 µV that the registers' band output once carried past the supply came from the tank's 2 f0 ripple on the bank switch gates, coupled back through the line drivers, and longer driver lines removed it (design notes, "Register outputs rode 5 µV above the supply through the code lines"). The supply current with EN low is 182 to 426 µA over the corners (supply), most of it in the gate-bias string and the tail's always-on cascode bias and replica (design notes). The tail node's lowest point in high mode is 0.317 V at ss_hot and 0.507 V at tt (supply). pn_low is met at both slow corners. pn_high misses by 2.8 dB and stands in signoff/pending with its three recorded attempts, its best figure and the reason (datasheet, Phase noise). settle misses at tt in high mode with 0.126% (741.206 MHz at 150 ns against 740.275 MHz at 1.5 µs) and meets its row at ss_cold, varactor_swing misses on the extracted core with 1.077 pF, and both stand there with what was tried, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took CI_MIN minutes (CI_SEC s) on this machine's 8 cores, with the models configuration's specification group at CI_SPEC s and its two planted faults at CI_FAULT s, most of it the model bench rerun at five corners under the C-gm fault. That is over the 30 minutes that the specification aims at (design review, R28). A first clean-clone run of this design, on commit "Datasheet sections for phase noise, tuning slope and tracking", gave the same figure in every row, but the planted C-gm fault's patch no longer applied to the rescaled C-gm, its check failed in 3 s and the configuration ended with SIGNOFF FAIL (design notes). After the run CI prints signoff/pending whole, since signoff prints only the rows that name its own checks.
 
 ![First pass at tt](doc/first_pass.png)
 
-The first pass at typical ramps VT over 1 µs from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4, on the extracted core and tail (sweep at tt, `make plots` on commit "Sweep listed first, plots redrawn on the extracted core, pending list, review table and notes for the bias, C-gm and extraction changes", before vco_ctrl and vco_cdrv came in; the CI run above reads 0.086 dB with C-gm on). With C-gm off the amplitude rises by 3.06 dB across the band, as the varactors' loss falls when they leave accumulation, and with S = 4 the spread is 0.10 dB.
+The first pass at typical ramps VT over 1 µs from 0 to VDD in low mode at B = 1, first with C-gm off and then with S = 4, on the extracted core and tail (sweep at tt, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row", the design of the CI run, with the same 0.320 dB). With C-gm off the amplitude rises by 3.07 dB across the band, as the varactors' loss falls when they leave accumulation, and with S = 4 the spread is 0.32 dB. The ramp is 1.8 V/µs, and the part tracks VT within the flatness limit up to 9 V/µs (datasheet, Tracking).
 
 ![Core C-V and C-gm transfer](doc/cv_cgm.png)
 
-The core's large-signal capacitance and the C-gm's output current share the VT axis (cv and cgm_dc at tt, `make plots` on the same earlier commit, extracted core). The C-gm's current falls between about 0.7 and 1.5 V of VT, where the varactors tune. The swing is 1.118 pF at 0.3 V a side and 1.078 pF at 1.0 V a side, below the project's 1.1 pF row.
+The core's large-signal capacitance and the C-gm's output current share the VT axis (cv and cgm_dc at tt, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row", extracted core). The C-gm's current falls between about 0.6 and 1.6 V of VT, over the span where the varactors tune. The swing is 1.118 pF at 0.3 V a side and 1.077 pF at 1.0 V a side, below the project's 1.1 pF row.
 
 ## Crossings
 
-The commands of `make crossings`, tune and then startup at each of the four crossings of crossings/crossings.toml, ran on 2026-12-25 outside CI on the extracted core and tail (the design of that earlier commit, before vco_ctrl and vco_cdrv), one crossing per checkout side by side. A band code covers the band at every crossing, the tuning curve rises everywhere and start-up is met. Flatness is met at three crossings and misses at ff_hot_1p62_high_rc by 0.18 dB, where the trim takes band code 0 and the band lies between VT = 0.24 and 1.12 V, below most of the C-gm's fall.
+The commands of `make crossings`, tune and then startup at each of the four crossings of crossings/crossings.toml, ran on 2026-12-25 outside CI on the extracted core and tail of an earlier design, before vco_ctrl, vco_cdrv and the degenerated tail with its filtered gate line came in, one crossing per checkout side by side. They were not run on the present design. A band code covers the band at every crossing, the tuning curve rises everywhere and start-up is met. Flatness is met at three crossings and misses at ff_hot_1p62_high_rc by 0.18 dB, where the trim takes band code 0 and the band lies between VT = 0.24 and 1.12 V, below most of the C-gm's fall.
 
 | Crossing | Process, supply, temperature, passives | Codes B, S | band_low (MHz) | band_high (MHz) | flatness (dB) | output (mV) | band_points | tuning_slope (MHz/V) | startup (ns) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -110,10 +110,10 @@ layout/vco_core.tcl draws vco_core with the kit's generators and wires it direct
 
 | lo_core around the core (schematic with `signoff sim --schematic`, extracted in the CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| schematic, MHz and mV | 800.6, 486.3 | 787.1, 472.2 | 817.7, 454.3 |
-| extracted, MHz and mV | 738.6, 492.0 | 726.5, 476.6 | 753.4, 461.9 |
+| schematic, MHz and mV | 800.1, 476.7 | 786.4, 458.7 | 817.2, 450.1 |
+| extracted, MHz and mV | 738.2, 482.0 | 726.0, 462.0 | 753.2, 457.8 |
 
-The locked row function is met on the extracted core at all three corners. The frequency falls by 7.7 to 7.9%, mostly through the wiring of the tank nodes and the varactor gates (design notes). The centring capacitor is gone from the core, and the whole circuit now runs on the extracted netlist that `make layout` builds, where lo reads 748.4 MHz at tt. That netlist drops Magic's linear well-to-substrate capacitance, since vco_analog carries the well junction as the kit's diode, while this configuration's own extraction keeps it and counts the junction twice. That accounts for most of the 9.8 MHz between lo_core here (738.6 MHz at tt) and lo in the whole circuit (748.4 MHz), which also differ in the tail, its schematic here and its extracted netlist there.
+The locked row function is met on the extracted core at all three corners. The frequency falls by 7.7 to 7.8%, mostly through the wiring of the tank nodes and the varactor gates (design notes). The centring capacitor is gone from the core, and the whole circuit now runs on the extracted netlist that `make layout` builds, where lo reads 747.9 MHz at tt. That netlist drops Magic's linear well-to-substrate capacitance, since vco_analog carries the well junction as the kit's diode, while this configuration's own extraction keeps it and counts the junction twice. That accounts for most of the 9.7 MHz between lo_core here (738.2 MHz at tt) and lo in the whole circuit (747.9 MHz), which also differ in the tail, its schematic here and its extracted netlist there.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
@@ -132,17 +132,17 @@ layout/vco_tail.tcl draws vco_tail with the kit's transistor, resistor and MiM g
 
 | Check | Result |
 |---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | CI_TAIL_DRC |
-| LVS | CI_TAIL_LVS |
-| extraction, capacitance only | CI_TAIL_CAP |
-| area | CI_TAIL_AREA |
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 44 devices and 8 ports match |
+| extraction, capacitance only | 1,899 fF of wiring |
+| area | 18,633 µm² |
 
 The tail bench (benches/tail.sp) drives 265 µA into isum, 10 µA into itail and 5 µA into ihold and holds the tail node at 0.35 V in both modes, near the lowest tail voltage of the oscillating circuit in high mode. With both outputs at one voltage the ratio is the unit count, 5 over 16, on the schematic and on the extracted netlist alike.
 
 | tail_ratio, limit 0.3333 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| schematic | CI_TR_S |
-| extracted | CI_TR_E |
+| schematic, `signoff sim --schematic` | 0.3125 | 0.312499 | 0.312506 |
+| extracted, the CI run | 0.3125 | 0.3125 | 0.312503 |
 
 Magic extracts every finger of the drawn tail as its own transistor, so the whole-circuit configuration simulates a netlist that layout/extract.tcl builds from the same GDS with Magic, capacitance only, with parallel fingers merged (`make extract`, part of `make layout`), as it did for the earlier drawing (design notes, "Extracted tail slowed the whole circuit sixfold").
 

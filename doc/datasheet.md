@@ -133,7 +133,7 @@ The defaults in model/wescgm.va are the fit at tt (run model at tt), so a deck t
 
 ## Results
 
-Every figure comes from the CI run of 2026-12-25 on a clean clone (`signoff run signoff/wescgm.toml`, commit "Pending list after the model, the logic and the phase-noise bench, notes from their runs, datasheet draft"), after the trim at each corner. In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
+Every figure comes from the CI run of 2026-12-26 on a clean clone (`signoff run signoff/wescgm.toml`, commit "CI_COMMIT"), after the trim at each corner. In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Source |
 |---|---|---|---|---|---|---|---|
@@ -211,7 +211,7 @@ Tuning slope against frequency for every band code in each mode at tt with S = 4
 
 ## Tracking
 
-The C-gm sets the tail current from VT through a filter of about 11 ns, and the tail's output legs follow through their gate-line filter with about 110 ns of lag, near the 90 ns by which the varactors' wells follow VT. During a VT ramp the amplitude therefore stays flat within the flatness row as long as VT moves no faster than the part tracks. Copies of the sweep deck at tt with C-gm on ramped VT from 0 to 1.8 V in 1 µs, 500 ns, 300 ns and 200 ns, and read 0.32, 0.61, 0.56 and 0.38 dB of amplitude spread from 740 to 830 MHz (design notes, "Phase noise, third attempt"). The tail tracks VT within the 1.0 dB flatness limit at slews up to 9 V/µs, and the first pass ramps at 1.8 V/µs.
+The C-gm sets the tail current from VT through a filter of about 11 ns, and the tail's output legs follow through their gate-line filter with about 110 ns of lag, near the 90 ns by which the varactors' wells follow VT. During a VT ramp the amplitude therefore stays flat within the flatness row as long as VT moves no faster than the part tracks. Copies of the sweep deck at tt with C-gm on ramped VT from 0 to 1.8 V in 1 µs, 500 ns, 300 ns and 200 ns, and read 0.32, 0.61, 0.56 and 0.38 dB of amplitude spread from 740 to 830 MHz (design notes, "Phase noise, third attempt"). The tail tracks VT within the 1.0 dB flatness limit at slews up to 9 V/µs. The first pass ramps at 1.8 V/µs, and its sweep bench keeps its 420 k time points.
 
 ## Curves
 
