@@ -85,9 +85,10 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # two simulations at once within a command bench, since the last long benches and the faults leave cores idle
 # signoff prints the pending rows that name its checks, so the whole list is printed for the project's own items
+# first, which leaves signoff's verdict as the last line
 signoff: layout model netlist flow
-	status=0; for c in $(CONFIGS); do WESCGM_JOBS=2 $(SIGNOFF) run $$c || status=1; done; \
-	echo "open in signoff/pending:"; cat signoff/pending || status=1; exit $$status
+	echo "open in signoff/pending:"; cat signoff/pending
+	status=0; for c in $(CONFIGS); do WESCGM_JOBS=2 $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 # tune and startup at the crossings of the specification's ranges, outside CI
 # each run prints its rows, and a miss does not stop the next one

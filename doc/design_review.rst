@@ -345,7 +345,7 @@ unless the row names a run of the design notes.
        specification aims at.
      - Not taken in this design. It is the next piece of work, with the
        crossings on the final design.
-     - CI time in the README, CI_TIME. Open.
+     - CI time in the README, 61.6 minutes in the last run. Open.
    * - R29
      - blocker
      - The legs' own drain noise, 53 pA/√Hz for both legs at ss_hot, gives

@@ -108,32 +108,32 @@ The model bench (benches/model.py) fits every parameter at the corner being judg
 | Symbol | Meaning | Unit | tt |
 |---|---|---|---|
 | L_S, R_S | coil inductance and series loss per side (design values) | nH, Ω | 12.5, 7.85 |
-| I_C1 to I_C4 | tail current of each C-V curve | mA | 1.001, 1.582, 2.162, 5.302 |
-| C_01 to C_04 | capacitance with both varactor groups depleted, at VT = 0 | pF | 2.708, 2.699, 2.734, 3.029 |
-| S_J1 to S_J4 | fall of the well junction's capacitance with VT | pF/V | 0.106, 0.107, 0.108, 0.087 |
-| C_V1 to C_V4 | swing of one varactor group | pF | 0.459, 0.438, 0.408, 0.356 |
-| V_A1 to V_A4 | knee of group a | V | 1.168, 1.147, 1.117, 0.989 |
-| V_B1 to V_B4 | knee of group b | V | 1.461, 1.448, 1.438, 1.382 |
-| W_V1 to W_V4 | knee width | V | 0.203, 0.221, 0.243, 0.321 |
+| I_C1 to I_C4 | tail current of each C-V curve | mA | 1.001, 1.553, 2.106, 5.188 |
+| C_01 to C_04 | capacitance with both varactor groups depleted, at VT = 0 | pF | 2.708, 2.698, 2.732, 3.014 |
+| S_J1 to S_J4 | fall of the well junction's capacitance with VT | pF/V | 0.106, 0.107, 0.109, 0.086 |
+| C_V1 to C_V4 | swing of one varactor group | pF | 0.459, 0.439, 0.410, 0.359 |
+| V_A1 to V_A4 | knee of group a | V | 1.168, 1.149, 1.120, 0.994 |
+| V_B1 to V_B4 | knee of group b | V | 1.461, 1.449, 1.438, 1.388 |
+| W_V1 to W_V4 | knee width | V | 0.203, 0.220, 0.240, 0.319 |
 | C_B1 to C_B3 | bank capacitance over code 0, at each code's amplitude | pF | 0.120, 0.245, 0.355 |
-| G_B1 to G_B3 | bank loss across the tank at F_R | µS | 42.5, 84.4, 118.1 |
-| I_0 | low-mode tail current with C-gm off | mA | 1.002 |
-| I_UL, I_UH | C-gm share per slope code below and above its span | mA | 0.1662, 0.0097 |
-| V_GL, V_GH | start and end of the C-gm's fall in VT | V | 0.982, 1.748 |
-| W_GL, W_GH | rounding of those corners | V | 0.057, 0.059 |
+| G_B1 to G_B3 | bank loss across the tank at F_R | µS | 42.2, 83.8, 117.2 |
+| I_0 | low-mode tail current with C-gm off | mA | 1.007 |
+| I_UL, I_UH | C-gm share per slope code below and above its span | mA | 0.1593, 0.0065 |
+| V_GL, V_GH | start and end of the C-gm's fall in VT | V | 0.929, 1.741 |
+| W_GL, W_GH | rounding of those corners | V | 0.063, 0.058 |
 | K_H | high-mode weight of the tail current | | 3.200 |
 | TAU_F | tail's lag behind VT, the C-gm's VT filter and the tail's gate-line filter (design value) | ns | 120 |
 | F_R | reference frequency of the amplitude law | MHz | 785 |
-| R_TL, R_TH | tank transresistance at F_R, low and high mode | Ω | 945.1, 484.3 |
-| N_TL, N_TH | frequency exponent of the tank resistance | | 2.260, 1.601 |
-| A_ONL, A_ONH | amplitude offset | V | 0.260, −0.611 |
-| K_SL, K_SH | amplitude compression | 1/V | 0.328, 0.000 |
+| R_TL, R_TH | tank transresistance at F_R, low and high mode | Ω | 940.7, 482.6 |
+| N_TL, N_TH | frequency exponent of the tank resistance | | 2.265, 1.613 |
+| A_ONL, A_ONH | amplitude offset | V | 0.256, −0.620 |
+| K_SL, K_SH | amplitude compression | 1/V | 0.324, 0.000 |
 
-The defaults in model/wescgm.va are the fit at tt (run model at tt), so a deck that gives no parameters gets the typical part. The model follows the frequency within 0.12 to 0.70% over the five corners, but its amplitude runs up to about 4% low at the top of VT, and model_spread is a model figure that does not track the transistors' flatness closely (0.38 dB against 0.10 dB at tt).
+The tt column is the fit of the present design (model at tt in the CI run). The defaults in model/wescgm.va, which a deck that gives no parameters gets, are still the fit at tt of the design before the tail was degenerated, and they differ from the column by less than 3% in the C-V and tank terms and by up to 10% in the C-gm's corners and share per code, with I_UH, the C-gm's small residue above its span, at 0.0097 mA against 0.0065 mA. They were not refitted to the present design. The model follows the frequency within 0.13 to 0.55% over the five corners, but its amplitude runs up to about 4% low at the top of VT, and model_spread is a model figure that does not track the transistors' flatness closely (0.26 dB against 0.10 dB at tt).
 
 ## Results
 
-Every figure comes from the CI run of 2026-12-26 on a clean clone (`signoff run signoff/wescgm.toml`, commit "CI_COMMIT"), after the trim at each corner. In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
+Every figure comes from the CI run of 2026-12-26 on a clean clone (`signoff run signoff/wescgm.toml`, commit "CI prints the whole pending list, pending figures from the clean-clone run"), after the trim at each corner. In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Source |
 |---|---|---|---|---|---|---|---|
