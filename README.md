@@ -74,7 +74,7 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 | tap_ratio, the project's own | 1.9 to 2.1 | 1.989 | | | | | yes |
 | code_stress, the project's own | at most 1.98 V | 1.800000 | 1.620000 | 1.620000 | 1.980000 | 1.620000 | yes |
 
-The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. The band's margins are 3.3 MHz at the low end (ss_cold) and 5.6 MHz at the high end (ff_hot_1p62). stress_thin reads the supply itself at every corner, across an output device of the reference with EN low. code_stress reads the register outputs of vco_ctrl to 1 µV, the resolution of ngspice's voltage tolerance, and prints seven digits, so a reading within 0.5 µV of the rating prints as the rating itself. At every corner the largest reading is on mode_r at 24.05 ns, 0.2 to 0.4 µV past its rail, and at ff_hot it is 1.9800002 V (lo at each corner, the bench's own log). The 5 µV that the registers' band output once carried past the supply came from the tank's 2 f0 ripple on the bank switch gates, coupled back through the line drivers, and longer driver lines removed it (design notes, "Register outputs rode 5 µV above the supply through the code lines"). The supply current with EN low is 182 to 426 µA over the corners (supply), most of it in the gate-bias string and the tail's always-on cascode bias and replica (design notes). The tail node's lowest point in high mode is 0.317 V at ss_hot and 0.507 V at tt (supply). pn_low is met at both slow corners. pn_high misses by 2.8 dB and stands in signoff/pending with its three recorded attempts, its best figure and the reason (datasheet, Phase noise). settle misses at tt in high mode with 0.126% (741.206 MHz at 150 ns against 740.275 MHz at 1.5 µs) and meets its row at ss_cold, varactor_swing misses on the extracted core with 1.077 pF, and both stand there with what was tried, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 61.6 minutes (3695 s) on this machine's 8 cores, with the models configuration's specification group at 2656 s and its two planted faults at 706 s, most of it the model bench rerun at five corners under the C-gm fault. That is over the 30 minutes that the specification aims at (design review, R28). A first clean-clone run of this design, on commit "Datasheet sections for phase noise, tuning slope and tracking", gave the same figure in every row, but the planted C-gm fault's patch no longer applied to the rescaled C-gm, its check failed in 3 s and the configuration ended with SIGNOFF FAIL (design notes). A second, on commit "C-gm fault redrawn against the rescaled C-gm, results, phase-noise, review and notes from the clean-clone run", caught both faults and took 58.2 minutes (3490 s). CI now prints signoff/pending whole, since signoff prints only the rows that name its own checks. The run above printed it after the last verdict, and the print was then moved ahead of the configurations so that signoff's verdict stays the last line, which `make signoff CONFIGS=signoff/vco_tail.toml` in that run's checkout showed. The whole of CI was not run again after that move.
+The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. The band's margins are 3.3 MHz at the low end (ss_cold) and 5.6 MHz at the high end (ff_hot_1p62). stress_thin reads the supply itself at every corner, across an output device of the reference with EN low. code_stress reads the register outputs of vco_ctrl to 1 µV, the resolution of ngspice's voltage tolerance, and prints seven digits, so a reading within 0.5 µV of the rating prints as the rating itself. At every corner the largest reading is on mode_r at 24.05 ns, 0.2 to 0.4 µV past its rail, and at ff_hot it is 1.9800002 V (lo at each corner, the bench's own log). The 5 µV that the registers' band output once carried past the supply came from the tank's 2 f0 ripple on the bank switch gates, coupled back through the line drivers, and longer driver lines removed it (design notes, "Register outputs rode 5 µV above the supply through the code lines"). The supply current with EN low is 182 to 426 µA over the corners (supply), against 167 to 410 µA before the tail's always-on cascode bias and replica came in, and most of it is the gate-bias string (design notes). The tail node's lowest point in high mode is 0.317 V at ss_hot and 0.507 V at tt (supply). pn_low is met at both slow corners. pn_high misses by 2.8 dB and stands in signoff/pending with its three recorded attempts, its best figure and the reason (datasheet, Phase noise). settle misses at tt in high mode with 0.126% (741.206 MHz at 150 ns against 740.275 MHz at 1.5 µs) and meets its row at ss_cold, varactor_swing misses on the extracted core with 1.077 pF, and both stand there with what was tried, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 61.6 minutes (3695 s) on this machine's 8 cores, with the models configuration's specification group at 2656 s and its two planted faults at 706 s, most of it the model bench rerun at five corners under the C-gm fault. That is over the 30 minutes that the specification aims at (design review, R28). A first clean-clone run of this design, on commit "Datasheet sections for phase noise, tuning slope and tracking", gave the same figure in every row, but the planted C-gm fault's patch no longer applied to the rescaled C-gm, its check failed in 3 s and the configuration ended with SIGNOFF FAIL (design notes). A second, on commit "C-gm fault redrawn against the rescaled C-gm, results, phase-noise, review and notes from the clean-clone run", caught both faults and took 58.2 minutes (3490 s). CI now prints signoff/pending whole, since signoff prints only the rows that name its own checks. The run above printed it after the last verdict, and the print was then moved ahead of the configurations so that signoff's verdict stays the last line, which `make signoff CONFIGS=signoff/vco_tail.toml` in that run's checkout showed. The whole of CI was not run again after that move.
 
 ![First pass at tt](doc/first_pass.png)
 
