@@ -225,7 +225,7 @@ Tank amplitude and frequency during a 1 µs VT ramp in low mode at B = 1, with C
 
 ![Start-up](startup.png)
 
-Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at ss_cold, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row"). The tail's legs start from their held gate line, so the supply current comes up within about 80 ns of EN, and the tank reaches 90% of its amplitude 86.7 ns after EN against the 300 ns limit (82.3 to 93.2 ns over five samples in the CI run). The amplitude creeps up by a further 3% between 400 ns and 1.6 µs, and sample 2 run to 1.6 µs puts its 90% point 3.4 ns later against that longer record (design notes, "Start-up read against a longer run").
+Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at ss_cold, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row"). The tail's legs start from their held gate line, so the supply current comes up within about 80 ns of EN, and the tank reaches 90% of its amplitude 86.7 ns after EN against the 300 ns limit (82.3 to 93.2 ns over five samples in the CI run). Sample 2 run to 1.6 µs creeps up by a further 3% in amplitude between 400 ns and 1.6 µs, and its 90% point falls 3.4 ns later against that longer record (design notes, "Start-up read against a longer run").
 
 ## Layout
 
