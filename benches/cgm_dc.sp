@@ -12,7 +12,8 @@ vt vt 0 0
 * vref divider stand-in
 vrs vrs 0 {0.593*vdd}
 rvref vrs vref 10k
-xref vdd_r 0 iref en isum_r icgm ibuf itail ihold vco_ref
+xref vdd_r 0 iref en isum_r icgm ibuf itail ihold icas fast vco_ref
+xla icas icas 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 xcgm vdd_c 0 vt vref icgm en s0 s1 s2 isum_c vco_cgm
 * sum node into a tail mirror input
 vmr isum_r sum 0
@@ -22,7 +23,8 @@ xlb ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps
 xlh ihold ihold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt itail itail 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * output compliance copy, isum forced by a source
-xref2 vdd 0 iref2 en isum_r2 icgm2 ibuf2 itail2 ihold2 vco_ref
+xref2 vdd 0 iref2 en isum_r2 icgm2 ibuf2 itail2 ihold2 icas2 fast2 vco_ref
+xla2 icas2 icas2 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 iref2 vdd iref2 20u
 xcgm2 vdd 0 vt2 vref icgm2 en vdd vdd vdd isum_c2 vco_cgm
 vt2 vt2 0 0

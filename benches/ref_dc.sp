@@ -5,7 +5,8 @@ vdr vdd vdd_r 0
 * the reference is drawn through the meter, so idd counts the block's whole bias
 iref vdd_r iref 20u
 ven en 0 {vdd}
-xref vdd_r 0 iref en isum icgm ibuf itail ihold vco_ref
+xref vdd_r 0 iref en isum icgm ibuf itail ihold icas fast vco_ref
+xla icas icas 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 * diode loads near 0.7 v
 vms isum ls 0
 vmc icgm lc 0
@@ -17,7 +18,8 @@ xlb lb lb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.
 xlh ihold ihold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt lt lt 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * compliance copy, every output forced by one source
-xref2 vdd 0 iref2 en isum2 icgm2 ibuf2 itail2 ihold2 vco_ref
+xref2 vdd 0 iref2 en isum2 icgm2 ibuf2 itail2 ihold2 icas2 fast2 vco_ref
+vma2 icas2 ox 0
 iref2 vdd iref2 20u
 vx ox 0 0.7
 vms2 isum2 ox 0

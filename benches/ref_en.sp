@@ -5,7 +5,8 @@ iref vdd iref 20u
 * en rises at 20 ns through a gate-like source resistance
 ven en_src 0 pwl(0 0 20n 0 20.2n {vdd})
 ren en_src en 1k
-xref vdd 0 iref en isum icgm ibuf itail ihold vco_ref
+xref vdd 0 iref en isum icgm ibuf itail ihold icas fast vco_ref
+xla icas icas 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 * diode loads near 0.7 v
 vms isum ls 0
 vmc icgm lc 0

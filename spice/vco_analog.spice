@@ -1,8 +1,8 @@
 .subckt vco_analog vdd vss vt iref en mode b0 b1 s0 s1 s2 lop lon
 xgbias vdd vss vg vb vbh vref vco_gbias
-xref vdd vss iref en isum icgm ibuf itail ihold vco_ref
+xref vdd vss iref en isum icgm ibuf itail ihold icas fast vco_ref
 xcgm vdd vss vt vref icgm en s0_d s1_d s2_d isum vco_cgm
-xtail vdd vss isum itail ihold tail mode_d en vco_tail
+xtail vdd vss isum itail ihold icas tail mode_d en fast vco_tail
 * what the tail, the bank switches and the c-gm couple onto the codes stays off the code pins
 xcdrv vdd vss mode b0 b1 s0 s1 s2 mode_d b0_d b1_d s0_d s1_d s2_d vco_cdrv
 xcore tp tn tail gp gn vg vb vbh vt b0_d b1_d wp wn vdd vss vco_core

@@ -2,17 +2,28 @@
 * output leg unit against the fixed 120 um diode, 8.4 ua at full scale for wu=50
 * scales the whole c-gm in steps of 10 um, up to wu=250 where the 4-unit leg meets the 1000 um model bin
 .param wu=100
-* control inverters
+* enable inverter and code nands, each code switch off while en is low
 * thick oxide, since each output rests on one rail with the full supply across the off device
 * wide nfets hold enb and the code outputs against the ripple that the switches couple back
 xien_n enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xien_p enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi0_n s0b s0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi0_n s0b s0 n0 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xe0_n n0 en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xi0_p s0b s0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1_n s1b s1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xe0_p s0b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1_n s1b s1 n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xe1_n n1 en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xi1_p s1b s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi2_n s2b s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xe1_p s1b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2_n s2b s2 n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xe2_n n2 en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xi2_p s2b s2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe2_p s2b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink bias reservoir, charged to vdd while en is low and shared with the sink gates at turn-on
+* sized to land below the diode's level at every corner, since the diode pulls an undershoot up fast and an overshoot down slowly
+xrp res en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs res en ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrc res vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * tail sinks, 10 ua each from the 20 ua diode
 * wide for a low vdsat
 * at ss_cold the vt-side sink still falls into triode at low vt, which sets the full scale
@@ -39,8 +50,8 @@ xmd pg pg pd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=528 
 * switches are thick oxide, since an on switch holds the full supply from gate to source
 * twice the thin width, about 5 mv of drop at ss_cold
 xsd pd vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=247.2 ps=247.2
-* off pull-up, thick oxide since its gate is the en pin
-xpu pg en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bleed of a few ua while en is low, so that pg waits near its level at the top of vt and not at vdd
+xbl pg enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * output legs of 1, 2 and 4 units, switched at the source
 * switches scale with the unit, so their drop matches xsd
 xm0 isum pg p0 vdd sky130_fd_pr__pfet_01v8 w={wu} l=1 nf={0.1*wu} ad={0.29*wu} as={0.29*wu} pd={2.2*wu} ps={2.2*wu}

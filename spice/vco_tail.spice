@@ -1,9 +1,10 @@
-.subckt vco_tail vdd vss isum itail ihold tail mode en
+.subckt vco_tail vdd vss isum itail ihold icas tail mode en fast
 .param wb=100
 .param wc=60
 .param ru_l=6.6
 .param rf_l=18
 .param ncap=40
+.param wh=2.8
 
 * enable and mode inverters
 xien enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -11,29 +12,42 @@ xinen enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16
 xipm modeb mode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinm modeb mode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* cascode bias, always on
+* cascode bias of the input unit, always on
 xcr itail itail xr vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrr xr vss vss sky130_fd_pr__res_high_po w=0.35 l=26
 xcv itail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* cascode bias of the legs, always on, at four times the current so that their gate line charges within 150 ns of en
+* the input unit has its own line, since this one sags as it charges the legs' gates and would starve the input
+xca icas icas xa vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.45 as=1.45 pd=12.58 ps=12.58
+xra xa vss vss sky130_fd_pr__res_high_po w=1.41 l=26
 * cascode gates, off while en is low, mode leg off in low mode
-xsc vcg enb itail itail sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
+* the switches share an n-well on icas
+xsci vci enb itail icas sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpci vci enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc vcg enb icas icas sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
 xpc vcg enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsm vcm modeb vcg itail sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
+xsm vcm modeb vcg icas sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
 * parks at the replica's source, about 0.13 v, since at vss the off pfet above saw the whole supply
 xpm vcm modeb sh vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate line replica, always on, holds isum while en is low
-xbh ihold ihold sh vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 nf=1 ad=0.49 as=0.49 pd=3.98 ps=3.98
+* sized to hold the input unit's gate voltage at vt = vdd, where the c-gm adds least current
+xbh ihold ihold sh vss sky130_fd_pr__nfet_01v8 w={wh} l=0.5 nf=1 ad={0.29*wh} as={0.29*wh} pd={2*wh+0.58} ps={2*wh+0.58}
 xrh sh vss vss sky130_fd_pr__res_high_po w=0.35 l=21
 xsh isum enb ihold ihold sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input unit
-xci isum vcg xi vss sky130_fd_pr__nfet_01v8 w={wc} l=0.25 nf={wc/5} ad={0.145*wc} as={0.145*wc} pd={1.058*wc} ps={1.058*wc}
+xci isum vci xi vss sky130_fd_pr__nfet_01v8 w={wc} l=0.25 nf={wc/5} ad={0.145*wc} as={0.145*wc} pd={1.058*wc} ps={1.058*wc}
 xbi xi isum si vss sky130_fd_pr__nfet_01v8 w={wb} l=0.5 nf={wb/5} ad={0.145*wb} as={0.145*wb} pd={1.058*wb} ps={1.058*wb}
 xri si vss vss sky130_fd_pr__res_high_po w=5.73 l={ru_l}
 
-* gate line filter
+* gate line filter, bypassed during the settling pulse
 xrf isum gl vss sky130_fd_pr__res_high_po w=2.85 l={rf_l}
+* the bypass and its half-size dummy share the hold switch's isolated p-well on ihold
+xbf isum fast gl ihold sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=46 ps=46
+xbd gl fastb gl ihold sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=23 ps=23
+xifp fastb fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xifn fastb fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcf vss gl vss vss sky130_fd_pr__nfet_01v8 w={ncap*10} l=10 nf={ncap} ad={0.29*ncap*10} as={0.29*ncap*10} pd={2.2*ncap*10} ps={2.2*ncap*10}
 
 * base leg, 5 units
