@@ -12,7 +12,10 @@ set cap_w 10
 set cap_l 10
 set cap_nf 40
 set rr_l 26
+set ra_w 1.41
+set ra_l 26
 set rh_l 21
+set replica_w 2.8
 set tail_mim 22.5
 set bias_mim 30
 
@@ -82,7 +85,7 @@ proc tap_column {x y0 y1} {
 
 # one kit device a cell, centred on the origin
 proc device {cell type args} {
-    global finger diffusion poly_top size
+    global finger fingers length diffusion poly_top poly_bottom size
     load $cell -silent
     set parameters [sky130::${type}_defaults]
     foreach {key value} $args {
@@ -90,6 +93,10 @@ proc device {cell type args} {
     }
     sky130::${type}_draw $parameters
     set finger($cell) [dict get $parameters w]
+    if {[dict exists $parameters nf]} {
+        set fingers($cell) [dict get $parameters nf]
+        set length($cell) [dict get $parameters l]
+    }
     select top cell
     set size($cell) [lmap value [select bbox] {expr {$value * 0.005}}]
     select area ndiff,pdiff,mvndiff,mvpdiff
@@ -97,6 +104,7 @@ proc device {cell type args} {
     select top cell
     select area poly
     set poly_top($cell) [expr {[lindex [select bbox] 3] * 0.005}]
+    set poly_bottom($cell) [expr {[lindex [select bbox] 1] * 0.005}]
     select clear
 }
 
@@ -150,15 +158,22 @@ set single {guard 0 topc 1 botc 0 min_allc 0}
 set nmv sky130_fd_pr__nfet_g5v0d10v5
 set pmv sky130_fd_pr__pfet_g5v0d10v5
 device tail_cr $nfet w 2 l 0.25 nf 1 {*}$single
-device tail_bh $nfet w 1.7 l 0.5 nf 1 {*}$single
+device tail_ca $nfet w 2 l 0.25 nf 4 {*}$single
+device tail_bh $nfet w $replica_w l 0.5 nf 1 {*}$single
 device tail_sh $nfet w 2 l 0.15 nf 1 {*}$single
+device tail_bf $nfet w 10 l 0.15 nf 4 guard 0
+device tail_bd $nfet w 10 l 0.15 nf 2 guard 0
 device tail_sw sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 2 guard 0
+device tail_sci sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 {*}$single
+device tail_hn1 $nmv w 1 l 0.5 nf 1 {*}$single
 device tail_hn2 $nmv w 2 l 0.5 nf 1 {*}$single
 device tail_hn4 $nmv w 4 l 0.5 nf 1 {*}$single
+device tail_hp1 $pmv w 1 l 0.5 nf 1 {*}$single
 device tail_hp2 $pmv w 2 l 0.5 nf 1 {*}$single
 device tail_rf sky130_fd_pr__res_high_po_2p85 w $rf_w l $rf_l guard 0
 device tail_rr sky130_fd_pr__res_high_po_0p35 w 0.35 l $rr_l guard 0
 device tail_rh sky130_fd_pr__res_high_po_0p35 w 0.35 l $rh_l guard 0
+device tail_ra sky130_fd_pr__res_high_po_1p41 w $ra_w l $ra_l guard 0
 
 load vco_tail -silent
 
@@ -170,6 +185,7 @@ set centre [expr {[llength $order] / 2}]
 set y_cascode 0
 set y_vcg 3.5
 set y_vcm 4.3
+set y_vci 4.95
 set y_bus(xm) -3.2
 set y_bus(xb) -4.5
 set y_bus(xi) -5.8
@@ -187,7 +203,6 @@ set ring_bottom -35.2
 set ring_top 56.5
 set rungs {-4.5 -21.0}
 set tap_low 5.5
-set tap_row_y 25.0
 set cap_x -45.5
 set cap_nfr [expr {$cap_nf / 4}]
 set comb_x [expr {[strip $cap_x 0 $cap_nfr $cap_l] - 0.65}]
@@ -221,7 +236,7 @@ proc bars {x y half} {
 
 # cascode unit, drains on the tail, the input's on isum
 proc cascode_unit {c kind} {
-    global y_cascode y_vcg y_vcm unit_nf cascode_l
+    global y_cascode y_vcg y_vcm y_vci unit_nf cascode_l
     set x [column_x $c]
     set y $y_cascode
     set nf $unit_nf
@@ -237,7 +252,8 @@ proc cascode_unit {c kind} {
     tie_dummy $x $y [expr {$nf - 1}] $nf $nf $l $yp
     set px [pad_x $l]
     rect m1 [expr {[finger $x 1 $nf $l] - $px}] [expr {$yp - 0.115}] [expr {[finger $x [expr {$nf - 2}] $nf $l] + $px}] [expr {$yp + 0.115}]
-    set lane [expr {$kind eq "M" ? $y_vcm : $y_vcg}]
+    # the input's gate crosses both lanes to its own line above them
+    set lane [dict get [list I $y_vci M $y_vcm B $y_vcg] $kind]
     foreach j {3 10} {
         set xs [finger $x $j $nf $l]
         rect m1 [expr {$xs - 0.13}] $yp [expr {$xs + 0.13}] $lane
@@ -318,6 +334,9 @@ rect m2 -$array_edge [expr {$y_vcm - 0.25}] $array_edge [expr {$y_vcm + 0.25}]
 set gl_right 88.5
 rect m2 [expr {$gl_left - 0.5}] [expr {$y_gl - 0.25}] [expr {$gl_right + 0.5}] [expr {$y_gl + 0.25}]
 rect m2 -3.2 [expr {$y_isum - 0.25}] 3.2 [expr {$y_isum + 0.25}]
+# the input's cascode gate line, out to the right of the capacitor's columns
+set vci_x 11.6
+rect m2 [expr {[finger 0 3 $unit_nf $cascode_l] - 0.2}] [expr {$y_vci - 0.15}] [expr {$vci_x + 0.2}] [expr {$y_vci + 0.15}]
 
 # source resistors in the unit order, a dummy at each end on vss
 for {set c -1} {$c <= [llength $order]} {incr c} {
@@ -404,7 +423,7 @@ set mim_right [expr {$mimv_x - $vx0}]
 rect m3 [expr {$mim_xl + $mx0}] 7.3 $mim_right $ring_top
 
 # channel above the cascodes, a metal2 track a net
-set channel {gl isum xr sh vss vcg vcm itail enb modeb ihold en mode vdd}
+set channel {gl isum xr sh vss vcg vcm vci icas itail enb modeb ihold fastb fast en mode vdd}
 set index 0
 foreach net $channel {
     set track($net) [expr {12.0 + 0.9 * $index}]
@@ -435,7 +454,8 @@ long_res tail_rr 30.1 9.5 {xr vss}
 long_res tail_rf 73.6 8.25 {isum gl}
 
 # bias and logic row, every pin a metal3 column down to its track
-set row_y 29.5
+set row_y [expr {$track([lindex $channel end]) + 5.8}]
+set tap_row_y [expr {$row_y - 4.5}]
 proc row_centre {cell} {
     global diffusion finger row_y
     return [expr {$row_y - $finger($cell) / 2.0 - [lindex $diffusion($cell) 1]}]
@@ -492,61 +512,133 @@ proc pass_pair {x nets} {
     pin_column $gate_net [expr {$x + 0.22}] $bottom
 }
 
+# multi-finger device on the row, even and odd strips each on a metal2 bar out to its column
+# the kit alternates the pads of short gates top and bottom, so each side is joined apart
+proc comb {cell x nets columns {base 1.0}} {
+    global diffusion finger fingers length poly_bottom row_y track
+    lassign $nets even gate_net odd
+    lassign $columns xe xg xo
+    set nf $fingers($cell)
+    set w $finger($cell)
+    lassign $diffusion($cell) dx0 dy0 dx1
+    set pitch [expr {($dx1 - $dx0 - 0.29) / $nf}]
+    set s0 [expr {$x + $dx0 + 0.145}]
+    set y0 [expr {$row_y - $base}]
+    place $cell $x [expr {$y0 - $dy0}]
+    set h [expr {max(0.26, min(2.0, $w / 2.0 - 0.8))}]
+    foreach first {0 1} net [list $even $odd] xc [list $xe $xo] {
+        set y [expr {$y0 + $w * (0.3 + 0.4 * $first)}]
+        set xs {}
+        for {set i $first} {$i <= $nf} {incr i 2} {
+            lappend xs [expr {$s0 + $i * $pitch}]
+            via via1 [lindex $xs end] $y 0.26 $h
+        }
+        lappend xs $xc
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.14}] [expr {$y - $h / 2 - 0.05}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.14}] [expr {$y + $h / 2 + 0.05}]
+        via via2 $xc $y 0.28 [expr {max($h, 0.28)}]
+        if {[info exists track($net)]} {
+            pin_column $net $xc $y
+        }
+    }
+    set px [pad_x $length($cell)]
+    set sides [expr {$dy0 - $poly_bottom($cell) > 0.2 ? {1 -1} : {1}}]
+    foreach side $sides {
+        set first [expr {[llength $sides] == 1 ? 0 : ($side > 0)}]
+        set step [llength $sides]
+        set xf {}
+        for {set j $first} {$j < $nf} {incr j $step} {
+            lappend xf [expr {$s0 + ($j + 0.5) * $pitch}]
+        }
+        set yp [expr {$side > 0 ? $y0 + $w + 0.275 : $y0 - 0.275}]
+        set yg [expr {$yp + $side * 0.5}]
+        set xm [expr {([lindex $xf 0] + [lindex $xf end]) / 2}]
+        rect m1 [expr {[lindex $xf 0] - $px}] [expr {$yp - 0.115}] [expr {[lindex $xf end] + $px}] [expr {$yp + 0.115}]
+        rect m1 [expr {$xm - 0.13}] $yp [expr {$xm + 0.13}] $yg
+        via via1 $xm $yg 0.26 0.26
+        rect m2 [expr {min($xm, $xg) - 0.14}] [expr {$yg - 0.19}] [expr {max($xm, $xg) + 0.14}] [expr {$yg + 0.19}]
+        via via2 $xg $yg 0.28 0.28
+        pin_column $gate_net $xg $yg
+    }
+    return [list [expr {$y0 + $w * 0.3}] [expr {$y0 + $w * 0.7}]]
+}
+
+# legs' cascode bias, its resistor above the row ending on the ring
+set ca_x 14.5
+set ra_x 26.6
+set ra_y [expr {$ring_top - 4.5}]
+set reach [expr {[lindex $size(tail_ra) 3] - 1.0825}]
+lassign [comb tail_ca $ca_x {xa icas icas} [list [expr {$ra_x - $reach}] 16.7 16.7]] y
+place tail_ra $ra_x $ra_y 90
+up2 [expr {$ra_x - $reach}] $ra_y 0.26 0.26
+rect m3 [expr {$ra_x - $reach - 0.2}] $y [expr {$ra_x - $reach + 0.2}] [expr {$ra_y + 0.2}]
+rect m1 [expr {$ra_x + $reach - 0.3}] $ra_y [expr {$ra_x + $reach + 0.3}] $ring_top
+
 small tail_cr 20.0 {xr itail itail}
 small tail_bh 23.5 {sh ihold ihold}
 
-# cascode gate switches in one n-well on itail
-pass_pair 29.5 {itail enb vcg}
+# cascode gate switches in one n-well on icas
+small tail_sci 26.3 {itail enb vci}
+pass_pair 29.5 {icas enb vcg}
 pass_pair 34.0 {vcg modeb vcm}
-box values [um 27.0] [um [expr {$row_y - 3.5}]] [um 36.8] [um [expr {$row_y + 3.7}]]
+box values [um 24.8] [um [expr {$row_y - 3.5}]] [um 36.8] [um [expr {$row_y + 3.7}]]
 sky130::nwell_draw
 set y [expr {$row_y - 1.5}]
 via mcon 36.8 $y 0.17 0.6
 via via1 36.8 $y 0.26 0.6
 rect m2 36.67 [expr {$y - 0.3}] 37.8 [expr {$y + 0.3}]
 via via2 37.6 $y 0.28 0.28
-pin_column itail 37.6 $y
+pin_column icas 37.6 $y
 
 # pulldowns and inverters, thick oxide
 small tail_hn2 40.5 {vss enb vcg}
-small tail_hn2 43.5 {sh modeb vcm}
-small tail_hn4 46.5 {vss en enb}
-small tail_hn4 55.0 {vss mode modeb}
-small tail_hp2 62.0 {vdd en enb}
-small tail_hp2 65.0 {vdd mode modeb}
+small tail_hn1 43.5 {vss enb vci}
+small tail_hn2 46.5 {sh modeb vcm}
+small tail_hn4 49.5 {vss en enb}
+small tail_hn4 52.5 {vss mode modeb}
+small tail_hn1 55.5 {vss fast fastb}
+small tail_hp2 61.0 {vdd en enb}
+small tail_hp2 64.0 {vdd mode modeb}
+small tail_hp1 67.0 {vdd fast fastb}
 
-# n-well of the two pfets, tapped to vdd
+# n-well of the three pfets, tapped to vdd
 # the tap diffusion is widened so that its thick-oxide marker is wide enough
 set y [expr {$row_y - 2.0}]
-rect nwell 57.5 [expr {$row_y - 2.7}] 68.3 [expr {$row_y + 1.9}]
-rect mvnsd 58.0 [expr {$y - 0.35}] 67.8 [expr {$y + 0.35}]
-box values [um 58.1] [um [expr {$y - 0.085}]] [um 67.7] [um [expr {$y + 0.085}]]
+rect nwell 58.0 [expr {$row_y - 2.7}] 70.3 [expr {$row_y + 1.9}]
+rect mvnsd 58.5 [expr {$y - 0.35}] 69.8 [expr {$y + 0.35}]
+box values [um 58.6] [um [expr {$y - 0.085}]] [um 69.7] [um [expr {$y + 0.085}]]
 paint mvnsc
 box grow e 0.08um
 box grow w 0.08um
 paint li
-box values [um 58.1] [um [expr {$y - 0.085}]] [um 67.7] [um [expr {$y + 0.085}]]
+box values [um 58.6] [um [expr {$y - 0.085}]] [um 69.7] [um [expr {$y + 0.085}]]
 sky130::mcon_draw
-via via1 66.7 $y 0.26 0.26
-rect m2 66.5 [expr {$y - 0.19}] 67.7 [expr {$y + 0.19}]
-via via2 67.5 $y 0.28 0.28
-pin_column vdd 67.5 $y
+via via1 69.2 $y 0.26 0.26
+rect m2 69.0 [expr {$y - 0.19}] 70.2 [expr {$y + 0.19}]
+via via2 70.0 $y 0.28 0.28
+pin_column vdd 70.0 $y
 
-# gate line hold switch, its body on ihold in an isolated p-well over deep n-well
-set x 79.0
-set well_y [expr {$row_y + 0.25}]
-small tail_sh $x {isum enb ihold}
-box values [um [expr {$x - 1.6}]] [um [expr {$well_y - 1.95}]] [um [expr {$x + 1.6}]] [um [expr {$well_y + 1.95}]]
+# gate line hold switch, bypass and its dummy
+# their bodies on ihold in one isolated p-well over deep n-well
+# the bypass's gl column joins the strap up from the bottom rows
+set x 81.0
+small tail_sh $x {ihold enb isum}
+comb tail_bf 86.0 {gl fast isum} [list $gl_right 86.0 84.3] 0
+comb tail_bd 90.0 {gl fastb gl} [list $gl_right 90.0 $gl_right] 0
+set ring [list [expr {$x - 1.6}] [expr {$row_y - 1.7}] 91.9 [expr {$row_y + 11.5}]]
+box values {*}[lmap v $ring {um $v}]
 sky130::subconn_guard_draw
-rect li [expr {$x + 0.135}] [expr {$row_y - 0.9}] [expr {$x + 1.6}] [expr {$row_y - 0.73}]
-box values [um [expr {$x - 3.2}]] [um [expr {$well_y - 3.55}]] [um [expr {$x + 3.2}]] [um [expr {$well_y + 3.55}]]
+rect li [expr {$x - 1.6}] [expr {$row_y - 0.9}] [expr {$x - 0.135}] [expr {$row_y - 0.73}]
+lassign $ring x0 y0 x1 y1
+box values [um [expr {$x0 - 1.6}]] [um [expr {$y0 - 1.6}]] [um [expr {$x1 + 1.6}]] [um [expr {$y1 + 1.6}]]
 sky130::deep_nwell_draw
-set y [expr {$well_y + 3.58}]
-via mcon [expr {$x + 1.6}] $y 0.6 0.17
-via via1 [expr {$x + 1.6}] $y 0.6 0.26
-rect m2 [expr {$x + 1.2}] [expr {$y - 0.18}] [expr {$x + 2.6}] [expr {$y + 0.18}]
-via via2 [expr {$x + 2.4}] $y 0.28 0.28
-pin_column vdd [expr {$x + 2.4}] $y
+set x [expr {$x1 + 1.63}]
+set y [expr {$row_y + 4.0}]
+via mcon $x $y 0.17 0.6
+via via1 $x $y 0.26 0.6
+rect m2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 1.1}] [expr {$y + 0.3}]
+via via2 [expr {$x + 0.9}] $y 0.28 0.28
+pin_column vdd [expr {$x + 0.9}] $y
 
 # connections out of the channel
 # cascode gates down to their lanes
@@ -571,8 +663,11 @@ via via2 $x $track(itail) 0.4 0.3
 via via3 $x $track(itail) 0.5 0.5
 rect m4 [expr {$mimv_x + $vx1 - 4.0}] [expr {$track(itail) - 0.5}] [expr {$x + 0.4}] [expr {$track(itail) + 0.5}]
 lappend pins(itail) $x
+# the input's cascode gate line
+via via2 $vci_x $y_vci 0.28 0.28
+pin_column vci $vci_x $y_vci
 # ports and vss at the right edge
-foreach net {itail ihold en mode vdd} {
+foreach net {itail ihold icas en mode fast vdd} {
     lappend pins($net) 98.2
 }
 lappend pins(vss) $ring_right
@@ -612,9 +707,11 @@ port_label vss m3 0.0 [expr {$y_res - 4.3}]
 port_label isum m3 $isum_x 8.0
 port_label itail m2 98.0 $track(itail)
 port_label ihold m2 98.0 $track(ihold)
+port_label icas m2 98.0 $track(icas)
 port_label tail m4 0.0 $y_cascode
 port_label mode m2 98.0 $track(mode)
 port_label en m2 98.0 $track(en)
+port_label fast m2 98.0 $track(fast)
 
 select top cell
 file mkdir build/layout
