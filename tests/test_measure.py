@@ -5,7 +5,8 @@ import pytest
 
 from wescgm.measure import (
     MeasureError, NoOscillation, amplitude, band_spread_db, crossings, drift_pct, drop_db,
-    envelope, frequency, least_slope, read_wrdata, settle_time, spread_db, worst)
+    cycle_mean, envelope, frequency, least_slope, read_wrdata, settle_time, settled_drift_pct,
+    spread_db, window_readings, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 STEP = 5e-12
@@ -260,3 +261,89 @@ def test_drift_rejects_garbled_input():
     for bad in ((None, 800.0), ("x", 800.0), (800.0, 0.0), (-1.0, 800.0), (float("nan"), 800.0)):
         with pytest.raises(MeasureError):
             drift_pct(*bad)
+
+
+def drifting(f0=800e6, f1=801e6, t_step=100e-9, stop=400e-9):
+    # phase-continuous step of the frequency, then a steady tone
+    t = np.arange(0.0, stop, STEP)
+    f = np.where(t < t_step, f0, f1)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(f[:-1]) * STEP])
+    return t, 0.3 * np.sin(phase)
+
+
+def test_window_readings_of_a_step():
+    t, v = drifting()
+    starts, f = window_readings(t, v, 0.0, 50e-9, frequency)
+    assert starts.size == 7
+    assert starts[1] == pytest.approx(50e-9)
+    assert f[0] == pytest.approx(800e6, rel=2e-4)
+    assert f[-1] == pytest.approx(801e6, rel=2e-4)
+    assert settled_drift_pct(f, 0.01) == pytest.approx(100 / 801, rel=0.05)
+    _, late = window_readings(t, v, 150e-9, 50e-9, frequency)
+    assert settled_drift_pct(late, 0.01) < 0.01
+
+
+def test_cycle_mean_ignores_ripple_at_twice_the_frequency():
+    t, ref = sine(f=736.7e6, stop=50e-9)
+    ripple = 1.0 + 0.8 * np.cos(2 * np.pi * 2 * 736.7e6 * t)
+    assert abs(np.mean(ripple) - 1.0) > 1e-3
+    assert cycle_mean(t, ripple, ref) == pytest.approx(1.0, abs=2e-4)
+    assert cycle_mean(t, 2 * ripple, ref) == pytest.approx(2.0, abs=4e-4)
+
+
+def test_window_readings_of_a_current_step():
+    t, ref = sine(stop=100e-9)
+    i = np.where(t < 50e-9, 1.0, 3.0) + 0.5 * np.cos(2 * np.pi * 1.6e9 * t)
+    _, m = window_readings(t, i, 0.0, 25e-9, cycle_mean, ref)
+    assert m[0] == pytest.approx(1.0, abs=2e-3)
+    assert m[-1] == pytest.approx(3.0, abs=2e-3)
+    assert m[-1] > m[0]
+
+
+def test_cycle_mean_rejects():
+    t, ref = sine()
+    with pytest.raises(NoOscillation):
+        cycle_mean(t, np.ones_like(t), np.zeros_like(t))
+    with pytest.raises(MeasureError):
+        cycle_mean(t, np.full_like(t, np.nan), ref)
+    with pytest.raises(MeasureError):
+        cycle_mean(t, np.ones(3), ref)
+
+
+def test_settled_drift_both_orders():
+    assert settled_drift_pct([1.02, 1.0, 1.0], 0.1) == pytest.approx(2.0)
+    assert settled_drift_pct([0.98, 1.0, 1.0], 0.1) == pytest.approx(2.0)
+    assert settled_drift_pct([0.99, 1.02, 1.0, 1.0], 0.1) == pytest.approx(2.0)
+    assert settled_drift_pct([1.02, 0.99, 1.0, 1.0], 0.1) == pytest.approx(2.0)
+
+
+def test_settled_drift_fails_while_still_moving():
+    with pytest.raises(MeasureError, match="settled"):
+        settled_drift_pct([1.0, 1.01, 1.02], 0.1)
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, float("nan")], [1.0, -1.0, 1.0], ["x", 1.0]])
+def test_settled_drift_rejects(values):
+    with pytest.raises(MeasureError):
+        settled_drift_pct(values, 0.1)
+
+
+def test_window_readings_rejects():
+    t, v = drifting(stop=80e-9)
+    with pytest.raises(MeasureError, match="windows"):
+        window_readings(t, v, 0.0, 50e-9, frequency)
+    with pytest.raises(MeasureError):
+        window_readings(t, v, 0.0, 0.0, frequency)
+    with pytest.raises(MeasureError):
+        window_readings(t, v * np.nan, 0.0, 20e-9, frequency)
+
+
+def test_settle_time_against_a_settled_record():
+    t, v = startup(tau=10e-9, stop=300e-9)
+    assert settle_time(t, v, 10e-9, 0.9, 40e-9, still=0.005) == pytest.approx(10e-9 * math.log(10), rel=0.05)
+
+
+def test_settle_time_fails_while_the_amplitude_still_grows():
+    t, v = startup(tau=60e-9, stop=200e-9)
+    with pytest.raises(MeasureError, match="settled"):
+        settle_time(t, v, 10e-9, 0.9, 40e-9, still=0.005)

@@ -141,7 +141,10 @@ def amplitude(t, v, start=0.0, floor=FLOOR):
     return float(np.mean(amps))
 
 
-def settle_time(t, v, t0, fraction=0.9, window=20e-9, floor=FLOOR):
+def settle_time(t, v, t0, fraction=0.9, window=20e-9, floor=FLOOR, still=None):
+    """Time from t0 until the envelope reaches the fraction of its final amplitude, the mean over
+    the last window. With still given, the window before the last must lie within that fraction of
+    the final amplitude, or the record ends before the amplitude has stopped moving."""
     t, v = _wave(t, v)
     if not 0 < fraction <= 1:
         raise MeasureError(f"fraction {fraction} is outside (0, 1]")
@@ -157,6 +160,16 @@ def settle_time(t, v, t0, fraction=0.9, window=20e-9, floor=FLOOR):
     final = float(np.mean(amps[last]))
     if final < floor:
         raise NoOscillation(f"final amplitude {final * 1e3:.3g} mV is below {floor * 1e3:.3g} mV")
+    if still is not None:
+        before = (mids >= t[-1] - 2 * window) & ~last
+        if np.count_nonzero(before) < 3:
+            raise MeasureError(
+                f"the window before the last holds {np.count_nonzero(before)} cycles, at least 3 needed")
+        moved = abs(float(np.mean(amps[before])) / final - 1)
+        if moved > still:
+            raise MeasureError(
+                f"the amplitude moves by {moved:.2%} over the last {window:.4g} s, more than {still:.2%}, "
+                "so the record ends before it has settled")
     target = fraction * final
     for k in np.nonzero(mids >= t0)[0]:
         if amps[k] < target:
@@ -217,6 +230,60 @@ def drift_pct(reading, settled):
     if not (math.isfinite(a) and math.isfinite(b)) or a <= 0 or b <= 0:
         raise MeasureError(f"readings {a} and {b} must be positive and finite")
     return 100.0 * abs(a - b) / b
+
+
+def window_readings(t, v, start, window, read, ref=None):
+    """Readings of a waveform in back-to-back windows from start to the end of the record, each
+    taken by read(t, v, window_start) on that window's samples, or by read(t, v, ref, window_start)
+    where a reference waveform is given."""
+    t, v = _wave(t, v)
+    if ref is not None:
+        _, ref = _wave(t, ref)
+    if not (math.isfinite(window) and window > 0):
+        raise MeasureError(f"window {window} is not positive and finite")
+    count = int(math.floor((t[-1] - start) / window * (1 + 1e-9)))
+    if count < 2:
+        raise MeasureError(f"the record from {start:.4g} s to {t[-1]:.4g} s holds {max(count, 0)} "
+                           f"windows of {window:.4g} s, at least 2 needed")
+    starts = start + window * np.arange(count)
+    values = []
+    for a in starts:
+        inside = (t >= a) & (t <= a + window)
+        if ref is None:
+            values.append(float(read(t[inside], v[inside], a)))
+        else:
+            values.append(float(read(t[inside], v[inside], ref[inside], a)))
+    return starts, np.array(values)
+
+
+def cycle_mean(t, v, ref, start=0.0, floor=FLOOR):
+    """Time average of v over the whole cycles of the reference after start, so that ripple at
+    the reference's harmonics does not leave a partial period in the average."""
+    t, v = _wave(t, v)
+    _, ref = _wave(t, ref)
+    edges = crossings(t, ref, 0.0, "rise")
+    edges = edges[edges >= start]
+    _check_oscillation(t, ref, start, floor, max(edges.size - 1, 0))
+    a, b = edges[0], edges[-1]
+    grid = np.concatenate([[a], t[(t > a) & (t < b)], [b]])
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (b - a))
+
+
+def settled_drift_pct(values, still_pct):
+    """Worst drift of a run of readings against the last one, in percent of the last. The last
+    two readings must agree within still_pct, or the record ends before the value has settled."""
+    try:
+        vals = _positive(values, "reading")
+    except (TypeError, ValueError):
+        raise MeasureError(f"readings {values!r} are not numbers") from None
+    if len(vals) < 2:
+        raise MeasureError(f"{len(vals)} readings, at least 2 needed")
+    final = vals[-1]
+    moving = drift_pct(vals[-2], final)
+    if moving > still_pct:
+        raise MeasureError(f"the last two readings differ by {moving:.3g}%, more than {still_pct:g}%, "
+                           "so the record ends before the value has settled")
+    return max(drift_pct(x, final) for x in vals)
 
 
 def worst(values, key="max"):

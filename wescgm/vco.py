@@ -13,6 +13,8 @@ MODES = ("low", "high")
 KICK_V = 0.002
 TSTOP = 150e-9
 WINDOW = 40e-9
+# time from an en edge out of standby to the first count, as the datasheet states it
+ENABLE_WAIT = 400e-9
 
 PROBES = ["v(xdut.tp)", "v(xdut.tn)", "v(lop)", "v(lon)", "v(xdut.tail)",
           "v(xdut.xcoil.mid_p)", "v(xdut.xcoil.mid_n)", "i(vdd)"]
@@ -112,6 +114,11 @@ def deck(p):
     return "\n".join(lines) + "\n"
 
 
+def coil_current(waves, vdd):
+    """Tail current as the coil's centre tap carries it, from the drops across its two halves."""
+    return ((vdd - waves["v(xdut.xcoil.mid_p)"]) + (vdd - waves["v(xdut.xcoil.mid_n)"])) / COIL_R
+
+
 def read(p, folder, keep=False):
     saves = list(dict.fromkeys(PROBES + list(p.saves)))
     w = measure.read_wrdata(os.path.join(folder, "waves.txt"), saves)
@@ -120,7 +127,7 @@ def read(p, folder, keep=False):
     lo = w["v(lop)"] - w["v(lon)"]
     start = p.tstop - p.window
     last = t >= start
-    coil = ((p.vdd - w["v(xdut.xcoil.mid_p)"]) + (p.vdd - w["v(xdut.xcoil.mid_n)"])) / COIL_R
+    coil = coil_current(w, p.vdd)
     r = Reading(point=p, f_hz=0.0, tank_v=0.0, lo_v=0.0,
                 idd_a=float(-np.mean(w["i(vdd)"][last])),
                 tail_a=float(np.mean(coil[last])),
