@@ -394,3 +394,10 @@ unless the row names a run of the design notes.
      - The tail's lag is about 110 ns, so the first pass keeps its 1 µs
        ramp and its time points.
      - first_pass at tt and the sweep bench's time points in the README.
+   * - R34
+     - major
+     - Out of standby the part settled over about 1 µs, so trim codes
+       depended on timing.
+     - A settling pulse bypasses the gate-line filters, and each bias line
+       starts near its level.
+     - enable at three corners.

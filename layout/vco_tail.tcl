@@ -13,7 +13,7 @@ set cap_l 10
 set cap_nf 40
 set rr_l 26
 set ra_w 1.41
-set ra_l 26
+set ra_l 28
 set rh_l 21
 set replica_w 2.8
 set tail_mim 22.5
@@ -592,7 +592,7 @@ pin_column icas 37.6 $y
 
 # pulldowns and inverters, thick oxide
 small tail_hn2 40.5 {vss enb vcg}
-small tail_hn1 43.5 {vss enb vci}
+small tail_hn1 43.5 {sh enb vci}
 small tail_hn2 46.5 {sh modeb vcm}
 small tail_hn4 49.5 {vss en enb}
 small tail_hn4 52.5 {vss mode modeb}

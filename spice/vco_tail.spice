@@ -19,11 +19,14 @@ xcv itail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * cascode bias of the legs, always on, at four times the current so that their gate line charges within 150 ns of en
 * the input unit has its own line, since this one sags as it charges the legs' gates and would starve the input
 xca icas icas xa vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.45 as=1.45 pd=12.58 ps=12.58
-xra xa vss vss sky130_fd_pr__res_high_po w=1.41 l=26
+xra xa vss vss sky130_fd_pr__res_high_po w=1.41 l=28
+* keeps the reference's and the diode's noise off the legs' cascode gates near 10 mhz
+xcva vss icas vss vss sky130_fd_pr__nfet_01v8 w=90 l=10 nf=9 ad=26.1 as=26.1 pd=198 ps=198
 * cascode gates, off while en is low, mode leg off in low mode
 * the switches share an n-well on icas
+* the input's line parks at the replica's source, so that its off switch holds less than the supply
 xsci vci enb itail icas sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpci vci enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpci vci enb sh vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsc vcg enb icas icas sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
 xpc vcg enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsm vcm modeb vcg icas sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58

@@ -255,3 +255,21 @@ def test_leg_density():
     for bad in ((0.25, 0.0), (-1.0, 10e9), (float("nan"), 10e9)):
         with pytest.raises(NoiseError):
             pnoise.leg_density(*bad)
+
+
+def test_tail_legs_when_the_input_cascode_has_its_own_line():
+    # both legs then own a cascode line; the mode leg's is touched only by devices that the mode input switches
+    inst = tail_instances("tail_legs_own_lines.spice")
+    for order in (inst, list(reversed(inst))):
+        groups = pnoise.tail_groups(order)
+        assert {n for n, g in groups.items() if g == "leg_base"} == {"xcb", "xbb", "xrb1"}
+        assert {n for n, g in groups.items() if g == "leg_mode"} == {"xcm", "xbm1", "xrm1"}
+        assert groups["xbf"] == groups["xci"] == groups["xca"] == groups["xsm"] == "tail_in"
+
+
+def test_tail_legs_refuse_two_own_lines_that_the_mode_does_not_tell():
+    inst = tail_instances("tail_legs_own_lines.spice")
+    # the mode leg's pulldown on enb: neither line is switched from the mode input alone
+    enb = [(n, [("enb" if (n == "xpm" and x == "modeb") else x) for x in nodes], m) for n, nodes, m in inst]
+    with pytest.raises(NoiseError, match="mode leg"):
+        pnoise.tail_groups(enb)

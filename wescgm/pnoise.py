@@ -247,7 +247,7 @@ def _other(nodes, node):
     return s if d == node else d if s == node else None
 
 
-def tail_groups(instances, vss="vss", out="tail", into="isum"):
+def tail_groups(instances, vss="vss", out="tail", into="isum", vdd="vdd", mode="mode"):
     # each output leg is a cascode on the tail node over its mirror devices and their source
     # resistors; the leg that owns a gate line no other chain shares is the one the mode switches
     mos = [(n, nodes, m) for n, nodes, m in instances if "fet" in m and len(nodes) >= 4]
@@ -270,15 +270,28 @@ def tail_groups(instances, vss="vss", out="tail", into="isum"):
                              and set(nodes[:2]) & sources and set(nodes[:2]) - sources <= {vss}]
     legs = {}
     for chain in chains[out]:
-        leg = legs.setdefault(chain["inner"], {"members": [], "gates": set()})
+        leg = legs.setdefault(chain["inner"], {"members": [], "gates": set(), "top_gates": set()})
         leg["members"] += chain["members"]
         leg["gates"] |= chain["gates"]
+        leg["top_gates"].add(chain["top_gate"])
     legs = list(legs.values())
     if len(legs) != 2:
         raise NoiseError(f"the tail has {len(legs)} output legs on its {out} node, not 2")
     # the input unit is a diode, the device under its cascode has its gate on the input node
     inputs = set().union(*(c["gates"] for c in chains[into] if into in c["gates"] - {c["top_gate"]}))
     own = [i for i, leg in enumerate(legs) if leg["gates"] - legs[1 - i]["gates"] - inputs]
+    if len(own) == 2:
+        # both legs own a line, as when the input unit's cascode has its own; the mode leg's
+        # cascode line is then the one that only devices switched from the mode input touch
+        driven = {mode} | {x for _, nodes, _ in mos if nodes[1] == mode for x in (nodes[0], nodes[2])}
+        driven -= {vss, vdd}
+
+        def mode_only(leg):
+            lines = leg["top_gates"]
+            touching = [nodes[1] for _, nodes, _ in mos if {nodes[0], nodes[2]} & lines]
+            return bool(touching) and set(touching) <= driven
+
+        own = [i for i in own if mode_only(legs[i])]
     if len(own) != 1:
         raise NoiseError("no single output leg of the tail has a gate line of its own, "
                          "so the mode leg can't be told from the base leg")
