@@ -11,6 +11,7 @@ set rf_l 18
 set cap_w 10
 set cap_l 10
 set cap_nf 40
+set cva_nf 9
 set rr_l 26
 set ra_w 1.41
 set ra_l 28
@@ -150,6 +151,8 @@ device tail_ru sky130_fd_pr__res_high_po_5p73 w $ru_w l $ru_l guard 0
 
 # gate line filter capacitor, two blocks of two rows
 device tail_cap $nfet w $cap_w l $cap_l nf [expr {$cap_nf / 4}] m 2 guard 0
+# legs' cascode line capacitor, one row
+device tail_cva $nfet w $cap_w l $cap_l nf $cva_nf guard 0
 device tail_mim sky130_fd_pr__cap_mim_m3_1 w $tail_mim l $tail_mim
 device tail_mimv sky130_fd_pr__cap_mim_m3_1 w $bias_mim l $bias_mim
 
@@ -200,7 +203,7 @@ set y_res -28.2
 set ring_left -100.5
 set ring_right 99.5
 set ring_bottom -35.2
-set ring_top 56.5
+set ring_top 64.15
 set rungs {-4.5 -21.0}
 set tap_low 5.5
 set cap_x -45.5
@@ -399,6 +402,26 @@ for {set i 0} {$i <= $cap_nfr} {incr i} {
 up2 $comb_x $gl_top 0.26 0.4
 strap $gl_left $y_gl $gl_top [list $y_gl]
 
+# legs' cascode line capacitor above it, a tap row between
+# its strips stand on the right ten capacitor columns, its gates combed from the right
+set cva_x [expr {$cap_x + ($cap_l + 0.29) / 2}]
+set tap_cva [expr {[lindex $gate_lines end 0] + 0.77}]
+set cva_y [expr {$tap_cva + 0.77 + $cap_w / 2 + 0.275}]
+set cva_comb [expr {[strip $cva_x $cva_nf $cva_nf $cap_l] + 0.65}]
+place tail_cva $cva_x $cva_y
+tap_row [expr {$comb_x + 1.1}] [expr {$cap_right + 1.0}] $tap_cva
+for {set i 0} {$i <= $cap_nfr} {incr i} {
+    via via1 [strip $cap_x $i $cap_nfr $cap_l] $tap_cva 0.26 0.26
+}
+for {set i 0} {$i <= $cva_nf} {incr i} {
+    via via1 [strip $cva_x $i $cva_nf $cap_l] $cva_y 0.26 [expr {$cap_w - 1.0}]
+}
+foreach side {-1 1} {
+    set yl [expr {$cva_y + $side * ($cap_w / 2 + 0.275)}]
+    rect m1 [expr {[finger $cva_x 0 $cva_nf $cap_l] - 4.9}] [expr {$yl - 0.115}] [expr {$cva_comb + 0.25}] [expr {$yl + 0.115}]
+}
+rect m1 [expr {$cva_comb - 0.25}] [expr {$cva_y - $cap_w / 2 - 0.39}] [expr {$cva_comb + 0.25}] [expr {$cva_y + $cap_w / 2 + 0.39}]
+
 # tail MiM, four squares with their bottom contacts outward, and the itail MiM beside it
 lassign $size(tail_mim) mx0 my0 mx1 my1
 set mim_h [expr {$my1 - $my0}]
@@ -573,6 +596,12 @@ place tail_ra $ra_x $ra_y 90
 up2 [expr {$ra_x - $reach}] $ra_y 0.26 0.26
 rect m3 [expr {$ra_x - $reach - 0.2}] $y [expr {$ra_x - $reach + 0.2}] [expr {$ra_y + 0.2}]
 rect m1 [expr {$ra_x + $reach - 0.3}] $ra_y [expr {$ra_x + $reach + 0.3}] $ring_top
+
+# the line capacitor's gates join the diode's icas column over the resistor
+set y [expr {$ra_y + 1.8}]
+up2 $cva_comb $y 0.26 0.4
+rect m3 [expr {$cva_comb - 0.2}] [expr {$y - 0.2}] 16.9 [expr {$y + 0.2}]
+rect m3 16.5 $row_y 16.9 [expr {$y + 0.2}]
 
 small tail_cr 20.0 {xr itail itail}
 small tail_bh 23.5 {sh ihold ihold}
