@@ -119,25 +119,25 @@ The locked row function is met on the extracted core at all three corners. The f
 
 ## Tail layout
 
-layout/vco_tail.tcl draws vco_tail with the kit's transistor, resistor and MiM generators and wires it directly on metal 1 to 4. The mirror is 17 equal unit columns, each a 12-finger cascode at l = 0.25 µm over two 10-finger halves of its bottom device at l = 0.5 µm and its own degeneration resistor. The columns stand in the order M B M M B M M M I B M B M M M B M, with the input unit at the centre and the base units at −7, −4, +1, +3 and +7 from it, so that both legs share the input's centroid. The upper bottom row follows that order and the lower row is its mirror image, so each unit's two halves sit symmetrically about the array's centre. The cascode and resistor rows can't be mirrored around a centred input with five base units, and they rely on the order's zero-sum placement. Every diffusion ends in a dummy whose gate is tied to its source, and the resistor row has a dummy at each end. Each unit's current runs in its own metal 3 straps, the gate line runs between the two bottom rows, and the tail node is a metal 4 plate over the cascodes. The filter's MOS capacitor stands as two 20-finger blocks in the top left band under the four tail MiM squares and the cascode bias MiM, and the bias, switch, hold and inverter devices and the three long resistors fill the top right band above a channel of one metal 2 track a net. The cascode gate switches share an n-well on itail, and the hold switch sits in an isolated p-well over deep n-well with its body on ihold.
+layout/vco_tail.tcl draws vco_tail with the kit's transistor, resistor and MiM generators and wires it directly on metal 1 to 4. The mirror is 17 equal unit columns, each a 12-finger cascode at l = 0.25 µm over two 10-finger halves of its bottom device at l = 0.5 µm and its own degeneration resistor. The columns stand in the order M B M M B M M M I B M B M M M B M, with the input unit at the centre and the base units at −7, −4, +1, +3 and +7 from it, so that both legs share the input's centroid. The upper bottom row follows that order and the lower row is its mirror image, so each unit's two halves sit symmetrically about the array's centre. The cascode and resistor rows can't be mirrored around a centred input with five base units, and they rely on the order's zero-sum placement. Every diffusion ends in a dummy whose gate is tied to its source, and the resistor row has a dummy at each end. Each unit's current runs in its own metal 3 straps, the gate line runs between the two bottom rows, and the tail node is a metal 4 plate over the cascodes. The filter's MOS capacitor stands as two 20-finger blocks in the top left band under the four tail MiM squares and the input's cascode bias MiM, with the legs' cascode line capacitor as a row of nine fingers above them, and the bias, switch, hold and inverter devices and the four long resistors fill the top right band above a channel of one metal 2 track a net. The input unit's cascode takes its gate from a short lane of its own over the centre column. The cascode gate switches share an n-well on icas, and the hold switch, the gate line's bypass and its dummy sit in one isolated p-well over deep n-well with their body on ihold.
 
 | Pin | Metal |
 |---|---|
 | tail | met4, at the left edge |
 | isum | met3 |
 | vss | met3, at the left edge |
-| vdd, itail, ihold, en, mode | met2, at the right edge |
+| vdd, itail, icas, ihold, en, fast, mode | met2, at the right edge |
 
 `signoff run signoff/vco_tail.toml` in the CI run above gives these results.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 44 devices and 8 ports match |
-| extraction, capacitance only | 1,899 fF of wiring |
-| area | 18,633 µm² |
+| LVS | 53 devices and 10 ports match |
+| extraction, capacitance only | 2,130 fF of wiring |
+| area | 20,170 µm² |
 
-The tail bench (benches/tail.sp) drives 265 µA into isum, 10 µA into itail and 5 µA into ihold and holds the tail node at 0.35 V in both modes, near the lowest tail voltage of the oscillating circuit in high mode. With both outputs at one voltage the ratio is the unit count, 5 over 16, on the schematic and on the extracted netlist alike.
+The tail bench (benches/tail.sp) drives 265 µA into isum, 10 µA into itail, 40 µA into icas and 5 µA into ihold, holds fast low and holds the tail node at 0.35 V in both modes, near the lowest tail voltage of the oscillating circuit in high mode. With both outputs at one voltage the ratio is the unit count, 5 over 16, on the schematic and on the extracted netlist alike.
 
 | tail_ratio, limit 0.3333 | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -165,7 +165,8 @@ Every transient other than start-up begins from a 2 mV differential kick through
 | trim | command, the band trim alone, three mismatch samples at tt | band_mismatch | about 6 runs a sample, 0.2 M |
 | sweep | plain deck, 1 µs VT ramp with C-gm off and then on, at tt | first_pass | 420 k |
 | settle | command, default codes at VT = VDD/2, one 1.5 µs run in each mode side by side, the 110 to 150 ns reading against the last 40 ns, at tt and ss_cold | settle | 2 × 300 k |
-| startup | command, trim, then EN rising at VT = 0 in low mode, 400 ns, five samples at ss_cold | startup | about 620 k a sample |
+| startup | command, trim, then EN rising at VT = 0 in low mode, 800 ns, the LO against its amplitude over the last 40 ns, five samples at ss_cold | startup | about 0.4 M a sample |
+| enable | command, trim, then EN rising out of standby in high mode at VT = VDD and in low mode at VT = 0, 1.5 µs side by side, frequency and tail current in 50 ns windows from 400 ns after EN against the last window, at ss_cold, ss_hot and ff_hot | enable_drift, enable_tail | about 0.85 M |
 | supply | command, trim, then three VT points in each mode and one run with EN low, whose supply current it prints | supply_high, tail_ratio | 14 to 18 runs, 0.4 to 0.6 M |
 | stress | command, B = 0 and S = 7 for the widest swing, both VT ends in each mode and one run with EN low at VT = 0, every terminal pair | stress_thin, stress_thick | 124 k |
 | pushing | command, VDD ± 50 mV at VT = VDD/2 | pushing | 60 k |

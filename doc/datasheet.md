@@ -232,7 +232,7 @@ Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at 
 | Block | Area | Extracted wiring |
 |---|---|---|
 | vco_core | 73,692 µm² | 5,142 fF |
-| vco_tail | 18,633 µm² | 1,899 fF |
+| vco_tail | 20,170 µm² | 2,130 fF |
 
 ![vco_core layout](vco_core_layout.png)
 

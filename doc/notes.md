@@ -295,3 +295,30 @@ The start-up plot of the third attempt (startup at ss_cold, sample 2 of `make pl
 ## Planted C-gm fault stopped applying to the rescaled C-gm
 
 When the C-gm was scaled four times for the degenerated tail, its pair's lines changed width and finger count, and the planted fault that swaps the pair's outputs still carried the old lines. The first clean-clone run of the third attempt's design failed the fault check in 3 s, since the patch exited with a rejected hunk, and the configuration ended with SIGNOFF FAIL. The unit tests and the single benches run during the design do not apply the faults, so nothing caught it earlier. The patch now swaps the present pair's drains, and its check was run again with `signoff run signoff/wescgm.toml --only faults`.
+
+## The part settled for a microsecond after EN
+
+Enabled out of standby (operating point with EN low, EN at 12 ns), the whole circuit at ff_hot, B = 3, S = 3, VT = VDD in high mode carried 5.51 mA at the coil's centre tap over 200 to 300 ns and 3.47 mA at 1.4 to 1.5 µs, and its frequency rose by 3.7% over that time (the whole circuit as the benches build it, with the core as its schematic). Every bench starts from an operating point with EN high, so none of them saw it, and a trim that counts soon after EN would have picked other codes. A deck of the reference, the C-gm, the gate bias and the tail with its tail node held at 0.45 V (build/dev, not kept) showed the same settling in 15 s a run and split it into five causes, each seen on its own node at ff_hot, tt and ss_cold.
+
+| Cause | What the deck showed | Hand figure |
+|---|---|---|
+| the cascode gate line charged from the 10 µA bias | vcg 0.66 V at 50 ns, 0.94 V at 200 ns, 1.02 V at 400 ns (ff_hot) | 3 pF from 10 µA slews for about 300 ns, then τ = 4.8 pF × 1/30 µS = 160 ns |
+| the input unit's cascode shares that line and starved | isum rose to 1.17 V and gl to 1.02 V against 0.755 V | |
+| the replica held gl above its operating level | 43 to 51 mV over the corners | replica 1.7 µm at 2.9 µA/µm, units 5 µm fingers at 2.65 µA/µm |
+| the reference's outputs kick their gate line at turn-on | pgf 3.8 mV low at ff_hot, 0.8 mV at tt, 3 mV high at ss_cold, relaxing over about 1 µs, the summing output 213 µA at 150 ns and 204 µA at 1.2 µs | τ = 54.6 kΩ × 18 pF ≈ 1 µs |
+| the C-gm's sink bias and its diode's gate started far from their levels | its output arrived 150 to 250 ns after EN, 6.7 µA at tt and 3.6 µA at ss_cold at VT = VDD | 10 pF of sink gates from 80 µA, 75 ns, and the diode's gate from VDD at a few µA |
+
+Four times the cascode bias alone still left the tail current 8% high at 300 ns at ff_hot. With the cascode line driven by an ideal source, gl still stood 44 to 54 mV high at 50 ns, which is the replica's offset and not the legs' channel charge. The fix kept has these parts.
+
+- A settling pulse of about 230 ns at tt (165 to 310 ns over the corners, an RC of 101 kΩ and 3.2 pF into thick-oxide logic in the reference) closes the reference's gate-line filter through a 2 µm switch and the tail's through a 40 µm one. Each switch has a half-size dummy on the filtered side, driven the other way, which cut the tail's release step from 0.6 to 0.15 mV. The reference's diode runs at 40 µA, twice its former current, so that its gate line settles within the pulse (τ of 55 to 78 ns at 20 µA, about 50 ns at 40 µA, against 18 pF × 2 to 3 kΩ by hand). A 2 µm thick-oxide bypass did not close at ff_hot.
+- The legs' cascode gates take their bias from a line of their own at 40 µA, and the input unit's cascode keeps the 10 µA line with a small switch of its own, so the input never starves. A drain switch in the input unit was tried first, and its body on ihold was forward biased by the unit's floating drain, which pulled the hold line 127 mV low at tt.
+- The replica is 2.8 µm wide, which holds gl within 6 to 18 mV of its level at VT = VDD.
+- The C-gm's sink gates share a 3.2 pF reservoir, charged to VDD while EN is low, at turn-on. The diode pulls an undershoot up at its full 80 µA but takes an overshoot down slowly through the diode at the top of VT, so the reservoir lands below the diode's level at every corner (0.39 V at ss_cold against 0.61 V). Reservoirs of 6 and 9 pF overshot at tt and ff_hot, where the C-gm's output read 29 µA at 100 ns against 6.7 µA. Its diode's gate now waits near its level through a few µA of bleed rather than at VDD, and the code switches are gated by EN.
+
+The tail deck then read the tail current within 0.5% of its final value 300 ns after EN at five corners in both modes at both VT ends. Low mode at VT = 0 at ss_cold is the slowest case, since isum sits 60 mV above the held level there and the bypass has only 0.1 V of gate drive, so gl settles with τ near 60 ns. On the whole circuit with the extracted tail (enable at ss_cold, ss_hot and ff_hot), the frequency at ss_cold in high mode was still 0.101% high 300 ns after EN, while the varactor bias relaxes, and 0.061% at 400 ns. The datasheet therefore asks a count to wait 400 ns, and EN to have been low for 50 ns, since the pulse's RC is cleared through its own inverter (with the reference's enb, whose pull-up is small, 50 ns of standby gave no pulse at ss_cold).
+
+The first pnoise run of this design read −146.2 dBc/Hz at ss_hot in high mode against −147.2 before. The new 40 µA cascode line had no capacitance, so the reference's 40 µA output and the line's diode reached the legs' cascode gates unfiltered (21% of the frequency noise from that output alone, in the run's device list), and the line sat 18 to 23 mV below the input's, which lowered the high-mode tail current by 0.3% and moved the trim at ss_hot from band code 0 to a code 1 with 3 kHz of margin. A 7.5 pF MOS capacitor on the line and its bias resistor lengthened from 26 to 28 µm restored both (pn_high −147.2 dBc/Hz and pn_low −146.7 at ss_hot, band code 0). Halving the reference's gate-line resistor moved the total by less than 0.05 dB in the same runs, and it stays at 27 µm, which halves the time that a kick left after the pulse takes to relax. The supply current with EN low rose by 64 µA at tt (supply, 351 µA against 286.7), the new line's 40 µA, the reference diode's 20 µA and the C-gm's bleed.
+
+The tail was redrawn for the new devices and the input's own cascode lane, with the legs' line capacitor as a row of nine 10 µm fingers above the gate-line capacitor, which raised the outline by 7.65 µm to 20,170 µm² (signoff run signoff/vco_tail.toml, 53 devices and 10 ports, 2,130 fF of wiring).
+
+The startup bench now reads the LO, as the specification's row names it, against its amplitude over the last 40 ns of an 800 ns record, and fails when the window before differs from it by more than 0.5%. It read 132.2 to 139.1 ns at ss_cold over five samples, where it read 82.3 to 93.2 ns on the tank of the earlier design against a 400 ns record. The LO follows the tank by the time its buffer's bias takes to come up.
