@@ -25,11 +25,10 @@ def main():
         report.fail(FAILED, str(e))
         return 0
 
-    # the two ends of the trim's range, where the c-gm adds least and most
-    points = [Point(mode=m, band=band, slope=slope, vt=vt, vdd=vdd, tstop=ENABLE_AT + LONG,
-                    window=WINDOW, enable_at=ENABLE_AT)
-              for m, vt in (("high", vdd), ("low", 0.0))]
-    readings = run(points, "enable", keep=True, workers=len(points))
+    # high mode at the top of vt carries the largest tail and the c-gm's full share
+    points = [Point(mode="high", band=band, slope=slope, vt=vdd, vdd=vdd, tstop=ENABLE_AT + LONG,
+                    window=WINDOW, enable_at=ENABLE_AT)]
+    readings = run(points, "enable", keep=True, workers=1)
     f_drifts, tail_drifts = [], []
     for r in readings:
         w = r.waves

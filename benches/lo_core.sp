@@ -42,9 +42,10 @@ cload_n lon 0 200f
 .ic v(xdut.tp)={vdd+0.002} v(xdut.tn)={vdd-0.002}
 .save v(xdut.tp) v(xdut.tn) v(lop) v(lon)
 
+* 125 points a cycle at 800 MHz, as in the command benches
 .control
 set num_threads=1
-tran 5p 150n 0 5p
+tran 10p 150n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(xdut.tp) v(xdut.tn) v(lop) v(lon)

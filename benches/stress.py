@@ -7,6 +7,8 @@ from wescgm import report, spice, stress  # noqa: E402
 from wescgm.vco import LEVELS, MODES, ROOT, Point, run  # noqa: E402
 
 OFF_TSTOP = 20e-9
+# peaks are read off the samples, so half the benches' step
+PEAK_STEP = 5e-12
 TOP = ["xdut vdd 0 vt iref en mode b0 b1 s0 s1 s2 lop lon vco_analog"]
 
 
@@ -17,10 +19,10 @@ def main():
     devices = stress.devices("\n".join(texts), TOP)
     saves = tuple(stress.save_list(devices))
     # band 0 at full slope swings widest, with every bank switch open
-    points = [Point(mode=m, band=0, slope=7, vt=vt, vdd=vdd, saves=saves)
+    points = [Point(mode=m, band=0, slope=7, vt=vt, vdd=vdd, saves=saves, step=PEAK_STEP)
               for m in MODES for vt in (0.0, vdd)]
     # en held low for the whole run, vt at 0 where the c-gm input sees the most
-    points.append(Point(mode="low", band=0, slope=7, vt=0.0, vdd=vdd, saves=saves,
+    points.append(Point(mode="low", band=0, slope=7, vt=0.0, vdd=vdd, saves=saves, step=PEAK_STEP,
                         tstop=OFF_TSTOP, window=OFF_TSTOP / 2, enable_at=1.0))
     worst, off = {}, {}
     for r in run(points, "stress", keep=True):

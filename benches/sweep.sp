@@ -36,15 +36,16 @@ cload_n lon 0 200f
 .ic v(xdut.tp)={vdd+0.002} v(xdut.tn)={vdd-0.002}
 .save v(xdut.tp) v(xdut.tn) v(vt)
 
+* 125 points a cycle at 800 MHz, as in the command benches
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 1050n 0 5p
+tran 10p 1050n 0 10p
 wrdata waves_off.txt v(xdut.tp) v(xdut.tn) v(vt)
 alterparam cgm_on=1
 reset
-tran 5p 1050n 0 5p
+tran 10p 1050n 0 10p
 wrdata waves_on.txt v(xdut.tp) v(xdut.tn) v(vt)
 .endc
 .end

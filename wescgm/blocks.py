@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from wescgm import measure, spice
-from wescgm.vco import KICK_V, ROOT, TSTOP, WINDOW
+from wescgm.vco import KICK_V, ROOT, STEP, TSTOP, WINDOW
 
 WIRES = os.path.join(ROOT, "spice/vco_wires.spice")
 MODES = ("low", "high")
@@ -74,7 +74,7 @@ def core_deck(p, vdd):
         ".save v(tp) v(tn)",
         ".control",
         "set num_threads=1",
-        f"tran 5p {TSTOP:.4g} 0 5p",
+        f"tran {STEP:.4g} {TSTOP:.4g} 0 {STEP:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata waves.txt v(tp) v(tn)",

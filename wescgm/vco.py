@@ -13,6 +13,8 @@ MODES = ("low", "high")
 KICK_V = 0.002
 TSTOP = 150e-9
 WINDOW = 40e-9
+# 125 points a cycle at 800 MHz, where the trapezoidal rule reads the frequency 0.021% low, (wh)^2/12
+STEP = 10e-12
 # time from an en edge out of standby to the first count, as the datasheet states it
 ENABLE_WAIT = 400e-9
 
@@ -32,6 +34,7 @@ class Point:
     enable_at: float | None = None
     saves: tuple = field(default_factory=tuple)
     extra: tuple = field(default_factory=tuple)
+    step: float = STEP
 
     def name(self):
         en = "" if self.enable_at is None else "_en"
@@ -104,7 +107,7 @@ def deck(p):
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
-        f"tran 5p {p.tstop:.4g} 0 5p",
+        f"tran {p.step:.4g} {p.tstop:.4g} 0 {p.step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata waves.txt " + " ".join(saves),
