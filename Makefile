@@ -86,9 +86,13 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # two simulations at once within a command bench, since the last long benches and the faults leave cores idle
 # signoff prints the pending rows that name its checks, so the whole list is printed for the project's own items
 # first, which leaves signoff's verdict as the last line
+# the models configuration runs beside the blocks' own, which use three cores, and its log is printed last
+MODELS = signoff/wescgm.toml
 signoff: layout model netlist flow
 	echo "open in signoff/pending:"; cat signoff/pending
-	status=0; for c in $(CONFIGS); do WESCGM_JOBS=2 $(SIGNOFF) run $$c || status=1; done; exit $$status
+	mkdir -p build; WESCGM_JOBS=2 $(SIGNOFF) run $(MODELS) > build/models_signoff.log 2>&1 & models=$$!; \
+	status=0; for c in $(filter-out $(MODELS),$(CONFIGS)); do $(SIGNOFF) run $$c || status=1; done; \
+	wait $$models || status=1; cat build/models_signoff.log; exit $$status
 
 # tune and startup at the crossings of the specification's ranges, outside CI
 # each run prints its rows, and a miss does not stop the next one

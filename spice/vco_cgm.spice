@@ -3,22 +3,31 @@
 * scales the whole c-gm in steps of 10 um, up to wu=250 where the 4-unit leg meets the 1000 um model bin
 .param wu=100
 * enable inverter and code nands, each code switch off while en is low
+* code device at the foot of each nand, so that its source holds still when en switches
 * thick oxide, since each output rests on one rail with the full supply across the off device
 * wide nfets hold enb and the code outputs against the ripple that the switches couple back
 xien_n enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xien_p enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi0_n s0b s0 n0 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xe0_n n0 en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xi0_p s0b s0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi0_n n0 s0f vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xe0_n s0b en n0 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xi0_p s0b s0f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe0_p s0b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1_n s1b s1 n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xe1_n n1 en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xi1_p s1b s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1_n n1 s1f vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xe1_n s1b en n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xi1_p s1b s1f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe1_p s1b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi2_n s2b s2 n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xe2_n n2 en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xi2_p s2b s2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi2_n n2 s2f vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xe2_n s2b en n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xi2_p s2b s2f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe2_p s2b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* code filters, 100 ns, since the nands switch at the en edge and kick their inputs back
+* through two stages of vco_cdrv that kick reached the register outputs, 2.8 mv above vdd at ff_hot
+xrk0 s0 s0f vss sky130_fd_pr__res_high_po w=0.35 l=100
+xck0 s0f vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrk1 s1 s1f vss sky130_fd_pr__res_high_po w=0.35 l=100
+xck1 s1f vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrk2 s2 s2f vss sky130_fd_pr__res_high_po w=0.35 l=100
+xck2 s2f vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * sink bias reservoir, charged to vdd while en is low and shared with the sink gates at turn-on
 * sized to land below the diode's level at every corner, since the diode pulls an undershoot up fast and an overshoot down slowly
 xrp res en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
