@@ -114,13 +114,14 @@ configuration, and this table says so.
      - Bench startup at ss_cold with five mismatch samples. It read 312.9 to
        323.6 ns on the first cut, where the core current arrived some 270 ns
        after EN through the reference mirror (design notes, Start-up waits
-       for the reference mirror), and reads 82.3 to 93.2 ns now (R16, R30).
+       for the reference mirror), and reads 135.2 to 137.8 ns on the LO now
+       (R16, R30, R34).
    * - R11
      - major
      - At about 1 ms per time point the tune bench alone takes some 17 minutes
        at one corner, and the whole run exceeds 30 minutes of CI.
      - Transients other than start-up begin from a small kick and stop after
-       150 ns with a 5 ps step, each bench has a budget of time points, and
+       150 ns with a 10 ps step, each bench has a budget of time points, and
        the benches run in parallel.
      - The README records each bench's time points and the CI time.
    * - R12
@@ -199,8 +200,8 @@ fix is not yet in the circuit says so.
        channel charges balance.
      - ref_en prints every output at 90% within 5.1 ns of EN at ss_cold and
        the gate line's largest excursion. Row startup with five samples read
-       152.1 to 180.1 ns at ss_cold with that fix, and reads 82.3 to 93.2 ns
-       since the tail's legs start from a held gate line (R30).
+       152.1 to 180.1 ns at ss_cold with that fix, and reads 135.2 to 137.8 ns
+       on the LO since the tail's legs start from a held gate line (R30).
    * - R17
      - major
      - stress_thin reads 2.057 V at ff_hot across drain and gate of the C-gm's
@@ -336,7 +337,7 @@ unless the row names a run of the design notes.
        lag), with the C-gm's VT filter shortened from 90 to 11 ns so that
        the tail's whole lag stays near the wells' 90 ns. The datasheet states
        the VT slew that the tail tracks.
-     - first_pass at tt with the 1 µs ramp reads 0.320 dB. Copies of the
+     - first_pass at tt with the 1 µs ramp reads 0.318 dB. Copies of the
        sweep deck with 500, 300 and 200 ns ramps read 0.61, 0.56 and 0.38 dB
        (design notes, third attempt).
    * - R28
@@ -345,7 +346,7 @@ unless the row names a run of the design notes.
        specification aims at.
      - Not taken in this design. It is the next piece of work, with the
        crossings on the final design.
-     - CI time in the README, 61.6 minutes in the last run. Open.
+     - CI time in the README, 104.9 minutes in the last run. Open.
    * - R29
      - blocker
      - The legs' own drain noise, 53 pA/√Hz for both legs at ss_hot, gives
@@ -367,7 +368,7 @@ unless the row names a run of the design notes.
        resistor noise pnoise counts in the input side. The line is never
        switched, the mode leg turns on at its cascode gates, and while EN is
        low a switch holds the line at a replica unit's gate voltage.
-     - startup at ss_cold with five samples reads 82.3 to 93.2 ns. The input
+     - startup at ss_cold with five samples reads 135.2 to 137.8 ns. The input
        side with the filter resistor, the reference and the C-gm reads
        −151.3 dBc/Hz at ss_cold and −151.2 at ss_hot in high mode against
        −162, a miss that pn_high's pending row carries. A MODE step at

@@ -38,7 +38,7 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VT | analog in | tuning voltage, 0 V to VDD, a capacitive load with no DC current |
 | IREF | analog in | 20 µA into the pin |
-| EN | digital in | 1 runs the oscillator; 0 turns off every current but the gate-bias string's and the reference diode's |
+| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias string's, the reference diode's and the tail's two cascode bias lines' (Use and trim) |
 | CLK | digital in | register clock, rising edge |
 | RST_N | digital in | asynchronous reset, active low, to B = 1, S = 4 and low mode |
 | LOAD | digital in | 1 loads MODE, B and S on the next rising edge of CLK |
@@ -61,7 +61,7 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
 
 ## Use and trim
 
-The codes are loaded into vco_ctrl with LOAD high on a rising edge of CLK, and RST_N low sets the reset codes (B = 1, S = 4, low mode). EN is taken straight to the analog blocks, so the codes can be loaded before the oscillator is enabled. When EN rises out of standby, a settling pulse of about 230 ns (165 to 310 ns over the corners) closes the gate-line filters of the reference and the tail while their lines take up the charge of turn-on. A count must therefore begin at least 400 ns after EN rises, and EN must have been low for at least 50 ns before, so that the pulse fires in full. From 400 ns on, the frequency lies within 0.061% and the tail current within 0.24% of their values at 1.5 µs, in high mode at VT = VDD and in low mode at VT = 0 at the trimmed codes (enable at ss_cold, ss_hot and ff_hot). The band and slope codes are chosen for each part at power-up by a trim at the conditions of use. The trim runs low mode at both ends of VT at B = 1 and S = 4, converts the two frequencies to tank capacitance with the known coil, and predicts the band code whose span has the most margin at 740 and 830 MHz. It then checks that code at both VT ends in both modes and moves to the neighbouring code if an end misses. The slope code is taken from the low-mode amplitudes at the two VT ends, at S = 4 and at one other code, so that the two amplitudes come out equal. Each point is counted with its codes loaded while EN is low, 400 ns after EN rises. A part with no oscillation, or with no code that covers the band, is reported as a trim failure. Every figure below is taken after the trim.
+The codes are loaded into vco_ctrl with LOAD high on a rising edge of CLK, and RST_N low sets the reset codes (B = 1, S = 4, low mode). EN is taken straight to the analog blocks, so the codes can be loaded before the oscillator is enabled. When EN rises out of standby, a settling pulse of about 230 ns (165 to 310 ns over the corners) closes the gate-line filters of the reference and the tail while their lines take up the charge of turn-on. A count must therefore begin at least 400 ns after EN rises, and EN must have been low for at least 50 ns before, so that the pulse fires in full. From 400 ns on, the frequency lies within 0.056% and the tail current within 0.095% of their values at 1.5 µs, in high mode at VT = VDD at the trimmed codes, where the tail is largest (enable at ss_cold, ss_hot and ff_hot in the CI run named under Results). The supply current with EN low is 244 to 492 µA over the corners. A slope code reaches its switch about 70 ns after it changes, through a filter that keeps the enable step off the register outputs. The band and slope codes are chosen for each part at power-up by a trim at the conditions of use. The trim runs low mode at both ends of VT at B = 1 and S = 4, converts the two frequencies to tank capacitance with the known coil, and predicts the band code whose span has the most margin at 740 and 830 MHz. It then checks that code at both VT ends in both modes and moves to the neighbouring code if an end misses. The slope code is taken from the low-mode amplitudes at the two VT ends, at S = 4 and at one other code, so that the two amplitudes come out equal. Each point is counted with its codes loaded while EN is low, 400 ns after EN rises. A part with no oscillation, or with no code that covers the band, is reported as a trim failure. Every figure below is taken after the trim.
 
 ## Design
 
@@ -133,38 +133,40 @@ The tt column is the fit of the present design (model at tt in the CI run). The 
 
 ## Results
 
-Every figure comes from the CI run of 2026-12-26 on a clean clone (`signoff run signoff/wescgm.toml`, commit "CI prints the whole pending list, pending figures from the clean-clone run"), after the trim at each corner. In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
+Every figure comes from the CI run of 2026-12-27 on a clean clone (`signoff run signoff/wescgm.toml`, commit "Command benches, sweep and lo_core at a 10 ps step, enable read in high mode only"), after the trim at each corner, except the voltage on vco_ctrl's output stages. The C-gm's slope-code filters came in after that run, and that row comes from the lo bench run again at five corners on the present design (`signoff sim signoff/wescgm.toml lo`). In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Source |
 |---|---|---|---|---|---|---|---|
-| frequency at reset codes, VT = VDD/2 (MHz) | 740 to 830 | 747.9 | | | | | extracted, with vco_ctrl in cells |
-| LO peak at reset codes (mV) | at least 200 | 457.8 | 426.6 | 443.8 | 462.0 | 436.1 | extracted, with vco_ctrl in cells |
+| frequency at reset codes, VT = VDD/2 (MHz) | 740 to 830 | 748.2 | | | | | extracted, with vco_ctrl in cells |
+| LO peak at reset codes (mV) | at least 200 | 470.6 | 450.3 | 456.8 | 440.0 | 420.0 | extracted, with vco_ctrl in cells |
 | band code, slope code | | 2, 3 | 0, 3 | 0, 4 | 3, 3 | 3, 3 | trim on extracted |
-| frequency at VT = 0, higher mode (MHz) | at most 740 | 721.0 | 736.7 | 729.9 | 721.8 | 721.7 | extracted |
-| frequency at VT = VDD, lower mode (MHz) | at least 830 | 835.8 | 839.6 | 839.3 | 840.1 | 835.6 | extracted |
-| amplitude flatness, low mode, C-gm on (dB) | at most 1.0 | 0.10 | 0.67 | 0.61 | 0.72 | 0.62 | extracted |
-| least LO peak over VT, both modes (mV) | at least 200 | 371.9 | 433.3 | 492.9 | 310.4 | 280.6 | extracted |
-| start-up, five mismatch samples (ns) | at most 300 | | 82.3 to 93.2 | | | | extracted |
-| supply current, high mode, worst VT (mA) | at most 10 | 7.15 | 6.64 | 7.34 | 7.63 | 7.16 | extracted |
-| supply current with EN low (µA) | | 286.7 | 182.0 | 206.3 | 425.6 | 308.1 | extracted |
-| low-mode over high-mode tail current | at most 0.3333 | 0.3124 | 0.3117 | 0.3194 | 0.3128 | 0.3131 | extracted |
+| frequency at VT = 0, higher mode (MHz) | at most 740 | 720.9 | 736.7 | 729.8 | 721.7 | 721.5 | extracted |
+| frequency at VT = VDD, lower mode (MHz) | at least 830 | 835.7 | 839.3 | 839.0 | 840.0 | 835.5 | extracted |
+| amplitude flatness, low mode, C-gm on (dB) | at most 1.0 | 0.10 | 0.68 | 0.58 | 0.69 | 0.64 | extracted |
+| least LO peak over VT, both modes (mV) | at least 200 | 372.1 | 434.4 | 493.9 | 309.4 | 279.6 | extracted |
+| start-up to 90% of the settled LO, five mismatch samples (ns) | at most 300 | | 135.2 to 137.8 | | | | extracted |
+| frequency drift from 400 ns after EN, high mode (%) | | | 0.056 | 0.020 | 0.006 | | extracted |
+| tail current drift from 400 ns after EN, high mode (%) | | | 0.064 | 0.012 | 0.095 | | extracted |
+| supply current, high mode, worst VT (mA) | at most 10 | 7.21 | 6.71 | 7.42 | 7.67 | 7.19 | extracted |
+| supply current with EN low (µA) | | 351.0 | 243.6 | 268.2 | 492.3 | 371.2 | extracted |
+| low-mode over high-mode tail current | at most 0.3333 | 0.3123 | 0.3118 | 0.3199 | 0.3127 | 0.3128 | extracted |
 | phase noise at 10 MHz, high mode (dBc/Hz) | at most −150 | | −147.2 | −147.2 | | | estimate |
-| phase noise at 10 MHz, low mode (dBc/Hz) | at most −140 | | −146.7 | −146.6 | | | estimate |
-| low-mode less high-mode phase noise (dB), stretch | at least 8 | 0.54 | 0.50 | 0.61 | 0.63 | 0.99 | estimate |
-| tail sensitivity K_I at 800 MHz, high and low mode (MHz/mA) | | | −15.83, 13.01 | −15.12, 7.97 | | | extracted |
-| model frequency error at five VT points (%) | at most 1 | 0.22 | 0.30 | 0.13 | 0.55 | 0.53 | model against extracted |
-| model amplitude spread, 740 to 830 MHz (dB) | at most 1.0 | 0.26 | 0.63 | 0.63 | 0.69 | 0.53 | model |
-| supply pushing (MHz/V), stretch | at most 20 | 36.2 | 11.6 | 88.5 | 68.7 | 128.2 | extracted |
+| phase noise at 10 MHz, low mode (dBc/Hz) | at most −140 | | −146.8 | −146.7 | | | estimate |
+| low-mode less high-mode phase noise (dB), stretch | at least 8 | 0.46 | 0.40 | 0.48 | 0.68 | 0.97 | estimate |
+| tail sensitivity K_I at 800 MHz, high and low mode (MHz/mA) | | | −15.85, 12.84 | −15.15, 7.71 | | | extracted |
+| model frequency error at five VT points (%) | at most 1 | 0.21 | 0.32 | 0.11 | 0.54 | 0.52 | model against extracted |
+| model amplitude spread, 740 to 830 MHz (dB) | at most 1.0 | 0.27 | 0.67 | 0.55 | 0.74 | 0.58 | model |
+| supply pushing (MHz/V), stretch | at most 20 | 36.8 | 11.9 | 88.9 | 70.0 | 128.3 | extracted |
 | largest thin-oxide voltage (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 | 1.62 | extracted |
 | largest voltage on vco_ctrl's output stages (V) | at most 1.98 | 1.800000 | 1.620000 | 1.620000 | 1.980000 | 1.620000 | extracted, with vco_ctrl in cells |
-| largest thick-oxide voltage (V) | at most 5.5 | 3.477 | 3.151 | 3.073 | 3.736 | 3.180 | extracted |
-| first pass, C-gm on, 1 µs VT ramp (dB) | at most 1.0 | 0.320 | | | | | extracted |
-| settled frequency against a 1.5 µs run (%) | at most 0.1 | 0.126 | 0.049 | | | | extracted |
+| largest thick-oxide voltage (V) | at most 5.5 | 3.480 | 3.157 | 3.080 | 3.711 | 3.164 | extracted |
+| first pass, C-gm on, 1 µs VT ramp (dB) | at most 1.0 | 0.318 | | | | | extracted |
+| settled frequency against a 1.5 µs run (%) | at most 0.1 | 0.126 | 0.050 | | | | extracted |
 | register bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | logic around the model |
 | setup and hold slack, worse of slow and fast (ns) | at least 0 | 10.42, 0.116 | | | | | logic, OpenROAD flow, 5% derate |
 | detailed router violations | 0 | 0 | | | | | logic, OpenROAD flow |
 
-Low mode meets its phase-noise row at both slow corners, and high mode misses by 2.8 dB, set by the tail's output legs and its input side near 10 MHz, which reach the frequency through the amplitude (Phase noise, below). High mode is therefore no quieter than low mode, the other way from the stretch row. Supply pushing follows the varactor bias, which tracks VDD by design. The settled-frequency row misses at tt in high mode, and the varactor swing row of the plan (1.077 pF against 1.1 pF at tt) misses too, with the band still covered at every corner. The largest voltage on vco_ctrl's output stages is printed to 1 µV, the simulator's voltage resolution, and lies 0.2 to 0.4 µV past the rail at every corner.
+Low mode meets its phase-noise row at both slow corners, and high mode misses by 2.8 dB, set by the tail's output legs and its input side near 10 MHz, which reach the frequency through the amplitude (Phase noise, below). High mode is therefore no quieter than low mode, the other way from the stretch row. Supply pushing follows the varactor bias, which tracks VDD by design. The settled-frequency row misses at tt in high mode, and the varactor swing row of the plan (1.077 pF against 1.1 pF at tt) misses too, with the band still covered at every corner. The largest voltage on vco_ctrl's output stages is printed to 1 µV, the simulator's voltage resolution, and lies 0.2 µV past the rail at every corner.
 
 ## Phase noise
 
@@ -172,27 +174,27 @@ The phase noise at 10 MHz is an estimate, since ngspice has no periodic noise an
 
 | Part (dBc/Hz at 10 MHz) | high, ss_cold | high, ss_hot | low, ss_cold | low, ss_hot |
 |---|---|---|---|---|
-| total | −147.2 | −147.2 | −146.7 | −146.6 |
-| coil loss | −162.4 | −161.8 | −153.8 | −154.1 |
-| tank's other loss | −176.5 | −177.1 | −168.3 | −171.0 |
+| total | −147.2 | −147.2 | −146.8 | −146.7 |
+| coil loss | −162.4 | −161.9 | −153.8 | −154.1 |
+| tank's other loss | −176.4 | −177.1 | −168.4 | −171.1 |
 | pair | −159.0 | −158.2 | −151.3 | −151.2 |
-| buffer | −159.9 | −159.6 | −157.1 | −156.8 |
-| tail near 2 f0 | −162.0 | −163.7 | −161.8 | −162.8 |
-| tail near DC | −149.6 | −150.2 | −158.1 | −161.5 |
-| base leg | −157.7 | −158.0 | −159.2 | −162.8 |
-| mode leg, off in low mode | −154.3 | −154.6 | −185.9 | −189.6 |
-| mirror input side and filter resistor | −153.8 | −154.8 | −165.6 | −169.0 |
-| reference | −158.7 | −159.3 | −170.7 | −172.2 |
-| C-gm, near DC and 2 f0 | −157.4 | −155.2 | −166.4 | −165.6 |
-| varactor bias | −156.9 | −156.4 | −153.0 | −151.9 |
-| gate bias | −164.1 | −172.5 | −181.2 | −177.6 |
-| other | −166.9 | −166.4 | −180.7 | −178.9 |
-| K_I (MHz/mA) | −15.83 | −15.12 | 13.01 | 7.97 |
-| base and mode leg density (pA/√Hz) | 11.6, 17.2 | 11.8, 17.4 | 11.9, 0.6 | 12.8, 0.6 |
-| legs' K_I · i_n (Hz/√Hz) | 0.328 | 0.318 | 0.155 | 0.102 |
-| tuning slope at the point (MHz/V) | 147.2 | 128.0 | 204.7 | 196.4 |
-| VT of 800 MHz (V) | 1.341 | 1.259 | 1.243 | 1.055 |
-| tank amplitude, differential peak (V) | 2.466 | 2.744 | 0.910 | 1.118 |
+| buffer | −159.9 | −159.6 | −157.1 | −156.9 |
+| tail near 2 f0 | −162.0 | −163.7 | −161.9 | −163.0 |
+| tail near DC | −149.5 | −150.0 | −158.1 | −161.9 |
+| base leg | −157.7 | −157.9 | −159.3 | −163.0 |
+| mode leg, off in low mode | −154.3 | −154.4 | −186.0 | −189.7 |
+| mirror input side and filter resistor | −153.7 | −154.6 | −165.8 | −169.6 |
+| reference | −158.3 | −159.1 | −170.6 | −173.7 |
+| C-gm, near DC and 2 f0 | −157.4 | −155.2 | −166.5 | −165.7 |
+| varactor bias | −156.9 | −156.4 | −153.0 | −152.0 |
+| gate bias | −163.6 | −172.8 | −181.5 | −178.7 |
+| other | −166.6 | −167.1 | −180.9 | −179.8 |
+| K_I (MHz/mA) | −15.85 | −15.15 | 12.84 | 7.71 |
+| base and mode leg density (pA/√Hz) | 11.6, 17.3 | 11.9, 17.7 | 12.0, 0.6 | 13.0, 0.6 |
+| legs' K_I · i_n (Hz/√Hz) | 0.330 | 0.323 | 0.154 | 0.100 |
+| tuning slope at the point (MHz/V) | 146.8 | 127.8 | 203.7 | 195.7 |
+| VT of 800 MHz (V) | 1.342 | 1.262 | 1.243 | 1.054 |
+| tank amplitude, differential peak (V) | 2.469 | 2.747 | 0.913 | 1.124 |
 | band and slope code | 0, 3 | 0, 4 | 0, 3 | 0, 4 |
 
 The figures come from pnoise at ss_cold and ss_hot in the CI run named under Results, on the extracted core and tail. The tail near DC is the sum of its four parts below it, the base and mode legs with their own noise, the mirror's input side with the gate-line filter's resistor, and the reference. The legs' product K_I · i_n is the quantity that the plan holds to 0.18 Hz/√Hz. High mode misses its −150 dBc/Hz row by about 3 dB. Its output legs read near −153 dBc/Hz, since K_I stays near 15 MHz/mA and the tail node leaves room for only about 0.15 V of degeneration, and the input side and the C-gm together read near −151, against a plan that gives the legs −158 and the input side −162. Low mode meets its row with more than 6 dB to spare. High mode is therefore no quieter than low mode, the other way from the stretch row pn_delta.
@@ -201,7 +203,7 @@ K_I was split by element at ss_hot in both modes on the design before the tail w
 
 ![Phase-noise contributors](pn_parts.png)
 
-Phase-noise contributors in each mode at both slow corners (pnoise at ss_cold and ss_hot, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row", the same design and figures as the CI run).
+Phase-noise contributors in each mode at both slow corners (pnoise at ss_cold and ss_hot in the CI run named under Results).
 
 ## Tuning slope
 
@@ -211,7 +213,7 @@ Tuning slope against frequency for every band code in each mode at tt with S = 4
 
 ## Tracking
 
-The C-gm sets the tail current from VT through a filter of about 11 ns, and the tail's output legs follow through their gate-line filter with about 110 ns of lag, near the 90 ns by which the varactors' wells follow VT. During a VT ramp the amplitude therefore stays flat within the flatness row as long as VT moves no faster than the part tracks. Copies of the sweep deck at tt with C-gm on ramped VT from 0 to 1.8 V in 1 µs, 500 ns, 300 ns and 200 ns, and read 0.32, 0.61, 0.56 and 0.38 dB of amplitude spread from 740 to 830 MHz (design notes, "Phase noise, third attempt"). The tail tracks VT within the 1.0 dB flatness limit at slews up to 9 V/µs. The first pass ramps at 1.8 V/µs, and its sweep bench keeps its 420 k time points.
+The C-gm sets the tail current from VT through a filter of about 11 ns, and the tail's output legs follow through their gate-line filter with about 110 ns of lag, near the 90 ns by which the varactors' wells follow VT. During a VT ramp the amplitude therefore stays flat within the flatness row as long as VT moves no faster than the part tracks. Copies of the sweep deck at tt with C-gm on ramped VT from 0 to 1.8 V in 1 µs, 500 ns, 300 ns and 200 ns, and read 0.32, 0.61, 0.56 and 0.38 dB of amplitude spread from 740 to 830 MHz (design notes, "Phase noise, third attempt"). The tail tracks VT within the 1.0 dB flatness limit at slews up to 9 V/µs. The first pass ramps at 1.8 V/µs, and its sweep bench takes 210 k time points.
 
 ## Curves
 
@@ -221,11 +223,11 @@ Frequency against VT for every band code in each mode at tt with S = 4, on the e
 
 ![Tank amplitude against VT with C-gm off and on](first_pass.png)
 
-Tank amplitude and frequency during a 1 µs VT ramp in low mode at B = 1, with C-gm off and on (sweep at tt, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row"). With C-gm off the amplitude rises by 3.07 dB across the band, and with S = 4 it varies by 0.32 dB there, as in the CI run.
+Tank amplitude and frequency during a 1 µs VT ramp in low mode at B = 1, with C-gm off and on (sweep at tt in the CI run named under Results). With C-gm off the amplitude rises by 3.06 dB across the band, and with S = 4 it varies by 0.32 dB there.
 
 ![Start-up](startup.png)
 
-Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at ss_cold, `make plots` on commit "Notes on the Newton tolerance, pnoise bench row"). The tail's legs start from their held gate line, so the supply current comes up within about 80 ns of EN, and the tank reaches 90% of its amplitude 86.7 ns after EN against the 300 ns limit (82.3 to 93.2 ns over five samples in the CI run). Sample 2 run to 1.6 µs creeps up by a further 3% in amplitude between 400 ns and 1.6 µs, and its 90% point falls 3.4 ns later against that longer record (design notes, "Start-up read against a longer run").
+Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at ss_cold in the CI run named under Results, an 800 ns record). The tail's legs start from their held gate line, so the supply current reaches 3.27 mA 70 ns after EN, and it settles near 3.84 mA by 200 ns as the bias lines arrive. The LO follows, 0.433 V over 150 to 190 ns and 0.467 V over the last 40 ns. The LO reaches 90% of its amplitude over the last 40 ns of the record 137.3 ns after EN against the 300 ns limit, and 135.2 to 137.8 ns over five samples, and the 40 ns before that window agree with it within 0.5%, which the bench checks, so the amplitude has stopped moving.
 
 ## Layout
 

@@ -315,10 +315,23 @@ Four times the cascode bias alone still left the tail current 8% high at 300 ns 
 - The replica is 2.8 µm wide, which holds gl within 6 to 18 mV of its level at VT = VDD.
 - The C-gm's sink gates share a 3.2 pF reservoir, charged to VDD while EN is low, at turn-on. The diode pulls an undershoot up at its full 80 µA but takes an overshoot down slowly through the diode at the top of VT, so the reservoir lands below the diode's level at every corner (0.39 V at ss_cold against 0.61 V). Reservoirs of 6 and 9 pF overshot at tt and ff_hot, where the C-gm's output read 29 µA at 100 ns against 6.7 µA. Its diode's gate now waits near its level through a few µA of bleed rather than at VDD, and the code switches are gated by EN.
 
-The tail deck then read the tail current within 0.5% of its final value 300 ns after EN at five corners in both modes at both VT ends. Low mode at VT = 0 at ss_cold is the slowest case, since isum sits 60 mV above the held level there and the bypass has only 0.1 V of gate drive, so gl settles with τ near 60 ns. On the whole circuit with the extracted tail (enable at ss_cold, ss_hot and ff_hot), the frequency at ss_cold in high mode was still 0.101% high 300 ns after EN, while the varactor bias relaxes, and 0.061% at 400 ns. The datasheet therefore asks a count to wait 400 ns, and EN to have been low for 50 ns, since the pulse's RC is cleared through its own inverter (with the reference's enb, whose pull-up is small, 50 ns of standby gave no pulse at ss_cold).
+The tail deck then read the tail current within 0.5% of its final value 300 ns after EN at five corners in both modes at both VT ends. Low mode at VT = 0 at ss_cold is the slowest case, since isum sits 60 mV above the held level there and the bypass has only 0.1 V of gate drive, so gl settles with τ near 60 ns. On the whole circuit with the extracted tail (enable at ss_cold, ss_hot and ff_hot, before the legs' line capacitor came in), the frequency at ss_cold in high mode was still 0.101% high 300 ns after EN, while the varactor bias relaxes, and 0.061% at 400 ns. The clean-clone run of the finished design read at most 0.056% of frequency drift (ss_cold) and 0.095% of tail drift (ff_hot) from 400 ns on, in high mode at VT = VDD. The datasheet therefore asks a count to wait 400 ns, and EN to have been low for 50 ns, since the pulse's RC is cleared through its own inverter (with the reference's enb, whose pull-up is small, 50 ns of standby gave no pulse at ss_cold).
 
 The first pnoise run of this design read −146.2 dBc/Hz at ss_hot in high mode against −147.2 before. The new 40 µA cascode line had no capacitance, so the reference's 40 µA output and the line's diode reached the legs' cascode gates unfiltered (21% of the frequency noise from that output alone, in the run's device list), and the line sat 18 to 23 mV below the input's, which lowered the high-mode tail current by 0.3% and moved the trim at ss_hot from band code 0 to a code 1 with 3 kHz of margin. A 7.5 pF MOS capacitor on the line and its bias resistor lengthened from 26 to 28 µm restored both (pn_high −147.2 dBc/Hz and pn_low −146.7 at ss_hot, band code 0). Halving the reference's gate-line resistor moved the total by less than 0.05 dB in the same runs, and it stays at 27 µm, which halves the time that a kick left after the pulse takes to relax. The supply current with EN low rose by 64 µA at tt (supply, 351 µA against 286.7), the new line's 40 µA, the reference diode's 20 µA and the C-gm's bleed.
 
 The tail was redrawn for the new devices and the input's own cascode lane, with the legs' line capacitor as a row of nine 10 µm fingers above the gate-line capacitor, which raised the outline by 7.65 µm to 20,170 µm² (signoff run signoff/vco_tail.toml, 53 devices and 10 ports, 2,130 fF of wiring).
 
-The startup bench now reads the LO, as the specification's row names it, against its amplitude over the last 40 ns of an 800 ns record, and fails when the window before differs from it by more than 0.5%. It read 132.2 to 139.1 ns at ss_cold over five samples, where it read 82.3 to 93.2 ns on the tank of the earlier design against a 400 ns record. The LO follows the tank by the time its buffer's bias takes to come up.
+The startup bench now reads the LO, as the specification's row names it, against its amplitude over the last 40 ns of an 800 ns record, and fails when the window before differs from it by more than 0.5%. It read 132.2 to 139.1 ns at ss_cold over five samples in a design run and 135.2 to 137.8 ns in the clean-clone run, where it read 82.3 to 93.2 ns on the tank of the earlier design against a 400 ns record. The LO follows the tank by the time its buffer's bias takes to come up. The same run read pn_high at −147.2 dBc/Hz at both slow corners and pn_low at −146.8 and −146.7, as before the fix, and the supply current with EN low at 244 to 492 µA over the corners.
+
+## CI ran past two hours after the settling fix
+
+The first clean-clone run of the settling fix had finished vco_core, vco_tail and five of the models configuration's benches after 93 minutes, and CI stopped at its two hours with that configuration unfinished. The new circuit costs about 20% more a time point, with 1114 circuit equations against 925 and 183 transistors against 149 (a pushing deck at tt took 90.6 s against 76.4 s), and the enable bench with its own trim at three corners and the 800 ns start-up record added some 3 M time points. Eight tune decks side by side ran at 2,475 time points a second on this machine, which put the specification group near 125 minutes.
+
+The transistor-level benches now step at 10 ps, 125 points a cycle at 800 MHz. By hand the trapezoidal rule reads an LC tank's frequency low by (ωh)²/12, 0.021% at 10 ps against 0.005% at 5 ps, so readings should fall by about 0.016%. Copies of that run's decks read 734.0085 against 734.1003 MHz (tune at tt, low mode, −0.0125%) and 719.1591 against 719.2584 MHz (supply at ff_hot, high mode, −0.014%), with the tank and LO amplitudes and the supply current equal to four digits, and a start-up deck read 135.77 against 135.79 ns, each in half the time. The stress bench keeps 5 ps since it reads peaks off the samples, and so do lo, whose code_stress reads microvolts, and cv. The enable bench runs high mode at VT = VDD alone, where the tail is largest.
+
+The next clean-clone run took 104.9 minutes, 78.5 of them in the specification group and 16.7 in the planted faults, since the C-gm fault reran the model bench at all five corners. That fault now aims at first_pass, whose ramp runs at tt alone, and the models configuration runs beside the blocks' own configurations, which use three cores for about 8 minutes.
+
+## Slope nands kicked the register outputs at the EN edge
+
+The same run read code_stress at 1.982816 V at ff_hot, on s2_r 0.28 ns after EN rose. The settling fix had gated each of the C-gm's slope codes with EN in a nand, and at the edge the nand switched. Its code device sat above the EN device, so its source fell from 1.85 V to VSS with the output, and through the device's gate the slope line s2_d fell from 1.98 to 1.60 V. vco_cdrv passes about a twelfth of a kick back through each of its two stages, and s2_r rose 2.8 mV above VDD. With the code device at the foot of the nand its source stays near VSS, and s2_r read 1.9802000 V, still 0.2 mV high (copies of the lo deck at ff_hot to 30 ns). A filter ahead of each nand spreads the rest of the kick in time. With ideal parts it read 8.8 µV past the rail at 20 kΩ and 100 fF, 2.0 µV at 100 kΩ and 100 fF, 0.65 µV at 30 kΩ and 1 pF, 0.5 µV at 100 kΩ and 400 fF, and 0.16 µV at 100 kΩ and 1 pF, which leaves mode_r at 0.24 µV as the largest reading, as before the fix. The filter is 100 kΩ of high-resistance poly and a 1 pF MiM capacitor, and a code reaches its switch about 70 ns after it changes, inside the 400 ns that a count waits.
+
