@@ -321,7 +321,7 @@ The first pnoise run of this design read −146.2 dBc/Hz at ss_hot in high mode 
 
 The tail was redrawn for the new devices and the input's own cascode lane, with the legs' line capacitor as a row of nine 10 µm fingers above the gate-line capacitor, which raised the outline by 7.65 µm to 20,170 µm² (signoff run signoff/vco_tail.toml, 53 devices and 10 ports, 2,130 fF of wiring).
 
-The startup bench now reads the LO, as the specification's row names it, against its amplitude over the last 40 ns of an 800 ns record, and fails when the window before differs from it by more than 0.5%. It read 132.2 to 139.1 ns at ss_cold over five samples in a design run and 135.2 to 137.8 ns in the clean-clone run, where it read 82.3 to 93.2 ns on the tank of the earlier design against a 400 ns record. The LO follows the tank by the time its buffer's bias takes to come up. The same run read pn_high at −147.2 dBc/Hz at both slow corners and pn_low at −146.8 and −146.7, as before the fix, and the supply current with EN low at 244 to 492 µA over the corners.
+The startup bench now reads the LO, as the specification's row names it, against its amplitude over the last 40 ns of an 800 ns record, and fails when the window before differs from it by more than 0.5%. It read 132.2 to 139.1 ns at ss_cold over five samples in a design run and 135.2 to 137.8 ns in the clean-clone run at the 10 ps step (next entry), where it read 82.3 to 93.2 ns on the tank of the earlier design against a 400 ns record. The LO follows the tank by the time its buffer's bias takes to come up. The same run read pn_high at −147.2 dBc/Hz at both slow corners and pn_low at −146.8 and −146.7, as before the fix, and the supply current with EN low at 244 to 492 µA over the corners.
 
 ## CI ran past two hours after the settling fix
 
@@ -333,5 +333,5 @@ The next clean-clone run took 104.9 minutes, 78.5 of them in the specification g
 
 ## Slope nands kicked the register outputs at the EN edge
 
-The same run read code_stress at 1.982816 V at ff_hot, on s2_r 0.28 ns after EN rose. The settling fix had gated each of the C-gm's slope codes with EN in a nand, and at the edge the nand switched. Its code device sat above the EN device, so its source fell from 1.85 V to VSS with the output, and through the device's gate the slope line s2_d fell from 1.98 to 1.60 V. vco_cdrv passes about a twelfth of a kick back through each of its two stages, and s2_r rose 2.8 mV above VDD. With the code device at the foot of the nand its source stays near VSS, and s2_r read 1.9802000 V, still 0.2 mV high (copies of the lo deck at ff_hot to 30 ns). A filter ahead of each nand spreads the rest of the kick in time. With ideal parts it read 8.8 µV past the rail at 20 kΩ and 100 fF, 2.0 µV at 100 kΩ and 100 fF, 0.65 µV at 30 kΩ and 1 pF, 0.5 µV at 100 kΩ and 400 fF, and 0.16 µV at 100 kΩ and 1 pF, which leaves mode_r at 0.24 µV as the largest reading, as before the fix. The filter is 100 kΩ of high-resistance poly and a 1 pF MiM capacitor, and a code reaches its switch about 70 ns after it changes, inside the 400 ns that a count waits.
+The same run read code_stress at 1.982816 V at ff_hot, on s2_r 0.28 ns after EN rose. The settling fix had gated each of the C-gm's slope codes with EN in a nand, and at the edge the nand switched. Its code device sat above the EN device, so its source fell from 1.85 V to VSS with the output, and through the device's gate the slope line s2_d fell from 1.98 to 1.60 V. vco_cdrv passes about a twelfth of a kick back through each of its two stages, and s2_r rose 2.8 mV above VDD. With the code device at the foot of the nand its source stays near VSS, and s2_r read 1.9802000 V, still 0.2 mV high (copies of the lo deck at ff_hot to 30 ns). A filter ahead of each nand spreads the rest of the kick in time. With ideal parts it read 8.8 µV past the rail at 20 kΩ and 100 fF, 2.0 µV at 100 kΩ and 100 fF, 0.65 µV at 30 kΩ and 1 pF, 0.5 µV at 100 kΩ and 400 fF, and 0.16 µV at 100 kΩ and 1 pF, which leaves mode_r at 0.24 µV as the largest reading, as before the fix. The filter is 100 kΩ of high-resistance poly and a 1 pF MiM capacitor, and by hand a code crosses the nand's threshold 0.69 τ = 70 ns after it changes, inside the 400 ns that a count waits. With those parts the lo bench at five corners reads s2_r 0.2 µV past its rail at each corner, 1.9800002 V at ff_hot (`signoff sim signoff/wescgm.toml lo`).
 
