@@ -61,7 +61,7 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
 
 ## Use and trim
 
-The codes are loaded into vco_ctrl with LOAD high on a rising edge of CLK, and RST_N low sets the reset codes (B = 1, S = 4, low mode). EN is taken straight to the analog blocks, so the codes can be loaded before the oscillator is enabled. When EN rises out of standby, a settling pulse of about 230 ns (165 to 310 ns over the corners) closes the gate-line filters of the reference and the tail while their lines take up the charge of turn-on. A count must therefore begin at least 400 ns after EN rises, and EN must have been low for at least 50 ns before, so that the pulse fires in full. From 400 ns on, the frequency lies within 0.056% and the tail current within 0.095% of their values at 1.5 µs, in high mode at VT = VDD at the trimmed codes, where the tail is largest (enable at ss_cold, ss_hot and ff_hot in the CI run named under Results). The supply current with EN low is 244 to 492 µA over the corners. A slope code reaches its switch about 70 ns after it changes, through a filter that keeps the enable step off the register outputs. The band and slope codes are chosen for each part at power-up by a trim at the conditions of use. The trim runs low mode at both ends of VT at B = 1 and S = 4, converts the two frequencies to tank capacitance with the known coil, and predicts the band code whose span has the most margin at 740 and 830 MHz. It then checks that code at both VT ends in both modes and moves to the neighbouring code if an end misses. The slope code is taken from the low-mode amplitudes at the two VT ends, at S = 4 and at one other code, so that the two amplitudes come out equal. Each point is counted with its codes loaded while EN is low, 400 ns after EN rises. A part with no oscillation, or with no code that covers the band, is reported as a trim failure. Every figure below is taken after the trim.
+The codes are loaded into vco_ctrl with LOAD high on a rising edge of CLK, and RST_N low sets the reset codes (B = 1, S = 4, low mode). EN is taken straight to the analog blocks, so the codes can be loaded before the oscillator is enabled. When EN rises out of standby, a settling pulse of about 230 ns (165 to 310 ns over the corners) closes the gate-line filters of the reference and the tail while their lines take up the charge of turn-on. A count must therefore begin at least 400 ns after EN rises, and EN must have been low for at least 50 ns before, so that the pulse fires in full. From 400 ns on, the frequency lies within 0.056% and the tail current within 0.095% of their values at 1.5 µs, in high mode at VT = VDD at the trimmed codes, where the tail is largest (enable at ss_cold, ss_hot and ff_hot in the CI run named under Results). The supply current with EN low is 244 to 492 µA over the corners. A slope code reaches its switch through a 100 ns filter that keeps the enable step off the register outputs, and by hand it crosses the switch logic's threshold about 70 ns after it changes. The band and slope codes are chosen for each part at power-up by a trim at the conditions of use. The trim runs low mode at both ends of VT at B = 1 and S = 4, converts the two frequencies to tank capacitance with the known coil, and predicts the band code whose span has the most margin at 740 and 830 MHz. It then checks that code at both VT ends in both modes and moves to the neighbouring code if an end misses. The slope code is taken from the low-mode amplitudes at the two VT ends, at S = 4 and at one other code, so that the two amplitudes come out equal. Each point is counted with its codes loaded while EN is low, 400 ns after EN rises. A part with no oscillation, or with no code that covers the band, is reported as a trim failure. Every figure below is taken after the trim.
 
 ## Design
 
