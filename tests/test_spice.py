@@ -112,3 +112,80 @@ def test_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(SimError, match="SIGNOFF_CORNER"):
         spice.corner()
+
+
+def included_divider(path, top):
+    path.write_text(f"* {top}\nr2 out 0 1k\n")
+    return (f"included divider\n.include {path}\nv1 in 0 1.8\nr1 in out 2k\n"
+            ".control\nset num_threads=1\nop\nprint v(out)\n"
+            "echo 'out' > out.txt\nwrite out.raw v(out)\n.endc\n.end\n")
+
+
+def test_shared_deck_runs_once(tmp_path, monkeypatch):
+    store = tmp_path / "store"
+    a, b = tmp_path / "a", tmp_path / "b"
+    a.mkdir()
+    b.mkdir()
+    deck_a = included_divider(tmp_path / "cells_a.spice", "cells of bench a")
+    deck_b = included_divider(tmp_path / "cells_b.spice", "cells of bench b")
+    spice.run_many([(deck_a, "run", a)], outputs=["out.raw"], store=store)
+    assert not (a / "shared.txt").exists()
+    # a second run would have to find ngspice
+    monkeypatch.setenv("PATH", str(tmp_path))
+    r, = spice.run_many([(deck_b, "run", b)], outputs=["out.raw"], store=store)
+    assert (b / "shared.txt").read_text() == f"simulated in {a}\n"
+    assert (b / "out.raw").read_bytes() == (a / "out.raw").read_bytes()
+    assert (b / "run.sp").read_text() == deck_b
+    line = next(x for x in r.text.splitlines() if x.startswith("v(out)"))
+    assert float(line.split("=")[1]) == pytest.approx(0.6)
+
+
+def test_shared_deck_differs_by_included_text(tmp_path):
+    store = tmp_path / "store"
+    a, b = tmp_path / "a", tmp_path / "b"
+    a.mkdir()
+    b.mkdir()
+    deck_a = included_divider(tmp_path / "cells_a.spice", "cells")
+    (tmp_path / "cells_b.spice").write_text("* cells\nr2 out 0 2k\n")
+    deck_b = deck_a.replace("cells_a", "cells_b")
+    spice.run_many([(deck_a, "run", a), (deck_b, "run", b)], workers=2, outputs=["out.raw"], store=store)
+    assert not (a / "shared.txt").exists() and not (b / "shared.txt").exists()
+    assert "9.000000e-01" in (b / "run.log").read_text()
+    assert len(list(store.glob("*.lock"))) == 2
+
+
+def test_shared_deck_at_once_runs_once(tmp_path):
+    store = tmp_path / "store"
+    folders = [tmp_path / f"f{i}" for i in range(4)]
+    for f in folders:
+        f.mkdir()
+    deck = included_divider(tmp_path / "cells.spice", "cells")
+    spice.run_many([(deck, "run", f) for f in folders], workers=4, outputs=["out.raw"], store=store)
+    shared = [f for f in folders if (f / "shared.txt").exists()]
+    assert len(shared) == 3
+    assert {(f / "shared.txt").read_text() for f in shared} == {
+        f"simulated in {next(f for f in folders if f not in shared)}\n"}
+
+
+def test_shared_failure_leaves_nothing(tmp_path):
+    store = tmp_path / "store"
+    for name in ("x", "y"):
+        (tmp_path / name).mkdir()
+        with pytest.raises(SimError, match="broken"):
+            spice.run_many([(BROKEN, "broken", tmp_path / name)], outputs=["out.raw"], store=store)
+        assert not (tmp_path / name / "shared.txt").exists()
+    assert [p.name for p in store.iterdir() if not p.name.endswith(".lock")] == []
+
+
+def test_shared_missing_output_fails(tmp_path):
+    (tmp_path / "a").mkdir()
+    deck = included_divider(tmp_path / "cells.spice", "cells")
+    with pytest.raises(SimError, match="wrote no nothing.raw"):
+        spice.run_many([(deck, "run", tmp_path / "a")], outputs=["nothing.raw"], store=tmp_path / "s")
+
+
+def test_shared_missing_include_fails(tmp_path):
+    (tmp_path / "a").mkdir()
+    deck = ".title x\n.include nowhere.spice\n.end\n"
+    with pytest.raises(SimError, match="can't be read"):
+        spice.run_many([(deck, "run", tmp_path / "a")], outputs=["out.raw"], store=tmp_path / "s")

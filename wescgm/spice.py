@@ -1,6 +1,9 @@
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -127,6 +130,73 @@ def run(deck_text, name, cwd):
     return Result(name=name, deck=deck, log=log, text=text)
 
 
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
+
+
+def shared_store():
+    """Folder that the benches of one signoff run share, beside their own."""
+    return os.path.join(os.path.dirname(os.path.dirname(workdir())), ".points")
+
+
+def deck_key(deck_text, cwd):
+    """Digest of a deck with each included file's text, less its comments, in place of its path."""
+    h = hashlib.sha256()
+    for line in deck_text.splitlines():
+        m = INCLUDE.match(line)
+        if m:
+            path = os.path.join(cwd, m.group(1).strip('"'))
+            try:
+                with open(path, "rb") as f:
+                    # comment lines name the bench that wrote the file
+                    h.update(b"".join(x for x in f.read().splitlines(True)
+                                      if not x.lstrip().startswith(b"*")))
+            except OSError as e:
+                raise SimError(f"deck includes a file that can't be read: {path} ({e})") from None
+        else:
+            h.update(line.encode())
+        h.update(b"\n")
+    return h.hexdigest()[:40]
+
+
+def run_shared(deck_text, name, cwd, outputs, store):
+    """run(), once for each deck among all the benches that share store.
+
+    A deck that another bench has run already has its outputs and log copied into cwd, and
+    shared.txt there names the folder that ran it. A run that fails leaves nothing behind.
+    """
+    key = deck_key(deck_text, cwd)
+    os.makedirs(store, exist_ok=True)
+    entry = os.path.join(store, key)
+    files = list(outputs) + [name + ".log"]
+    with open(entry + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.isdir(entry):
+            deck = os.path.join(cwd, name + ".sp")
+            with open(deck, "w") as f:
+                f.write(deck_text)
+            for x in files:
+                if not os.path.isfile(os.path.join(entry, x)):
+                    raise SimError(f"shared run {entry} lacks {x}")
+                shutil.copyfile(os.path.join(entry, x), os.path.join(cwd, x))
+            shutil.copyfile(os.path.join(entry, "shared.txt"), os.path.join(cwd, "shared.txt"))
+            log = os.path.join(cwd, name + ".log")
+            with open(log, errors="replace") as f:
+                text = f.read()
+            return Result(name=name, deck=deck, log=log, text=text)
+        r = run(deck_text, name, cwd)
+        part = entry + ".part"
+        shutil.rmtree(part, ignore_errors=True)
+        os.makedirs(part)
+        for x in files:
+            if not os.path.isfile(os.path.join(cwd, x)):
+                raise SimError(f"{name}: the run wrote no {x} in {cwd}")
+            shutil.copyfile(os.path.join(cwd, x), os.path.join(part, x))
+        with open(os.path.join(part, "shared.txt"), "w") as f:
+            f.write(f"simulated in {os.path.abspath(cwd)}\n")
+        os.rename(part, entry)
+        return r
+
+
 def default_workers():
     raw = os.environ.get("WESCGM_JOBS", "1")
     try:
@@ -136,7 +206,9 @@ def default_workers():
     return max(n, 1)
 
 
-def run_many(jobs, workers=None):
+def run_many(jobs, workers=None, outputs=None, store=None):
+    """Each job is (deck text, name, folder). With outputs and store, each deck runs once among
+    all the callers that share store, and those files and the log are what a later caller gets."""
     jobs = list(jobs)
     if workers is None:
         workers = default_workers()
@@ -147,6 +219,8 @@ def run_many(jobs, workers=None):
 
     def one(job):
         try:
+            if store is not None:
+                return run_shared(*job, outputs, store), None
             return run(*job), None
         except SimError as e:
             return None, e

@@ -154,7 +154,8 @@ def run(points, tag, keep=False, workers=None):
         os.makedirs(folder, exist_ok=True)
         jobs.append((deck(p), "run", folder))
         folders.append(folder)
-    spice.run_many(jobs, workers)
+    # benches at one corner trim alike, so each point runs once in a signoff run
+    spice.run_many(jobs, workers, outputs=["waves.txt"], store=spice.shared_store())
     return [read(p, f, keep) for p, f in zip(points, folders)]
 
 
