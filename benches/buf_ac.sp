@@ -1,7 +1,5 @@
 vco_buf ac and transient bench
 vdd vdd 0 {vdd}
-vhi hi 0 {vdd}
-vlo lo 0 0
 
 * running, antiphase drive through 100 ohm
 vsp sp 0 dc 1.35 ac 1 sin(1.35 0.3 800meg 0 0 0)
@@ -9,19 +7,16 @@ rsp sp gp 100
 vsn sn 0 dc 1.35 ac 1 180 sin(1.35 0.3 800meg 0 0 180)
 rsn sn gn 100
 ib 0 ibias 20u
-ren hi en 1k
 cp lop 0 200f
 cn lon 0 200f
-x1 vdd 0 gp gn lop lon ibias en vco_buf
+x1 vdd 0 gp gn lop lon ibias vco_buf
 
-* off, own supply
+* off, own supply and no bias current, as with en low
 vddo vddo 0 {vdd}
 vgo go 0 1.35
-ibo 0 ibias_o 20u
-reo lo en_o 1k
 cpo lop_o 0 200f
 cno lon_o 0 200f
-xo vddo 0 go go lop_o lon_o ibias_o en_o vco_buf
+xo vddo 0 go go lop_o lon_o ibias_o vco_buf
 
 .control
 set num_threads=1

@@ -17,8 +17,7 @@ xdwp 0 wp sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
 xdwn 0 wn sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
 * the buffer as the gate-side load
 ibuf vdd ibias 20u
-ven en 0 {vdd}
-xbuf vdd 0 gp gn lop lon ibias en vco_buf
+xbuf vdd 0 gp gn lop lon ibias vco_buf
 cload_p lop 0 200f
 cload_n lon 0 200f
 

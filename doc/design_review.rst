@@ -402,3 +402,10 @@ unless the row names a run of the design notes.
      - A settling pulse bypasses the gate-line filters, and each bias line
        starts near its level.
      - enable at three corners.
+   * - R35
+     - major
+     - At ff_hot, thin devices in the C-gm, the tail and the reference took
+       up to 2.062 V as EN rose from standby.
+     - Each off node rests clear of the rails, and the tail's park and enb
+       carry capacitors.
+     - stress with both EN edges at five corners.

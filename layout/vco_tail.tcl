@@ -155,6 +155,8 @@ device tail_cap $nfet w $cap_w l $cap_l nf [expr {$cap_nf / 4}] m 2 guard 0
 device tail_cva $nfet w $cap_w l $cap_l nf $cva_nf guard 0
 device tail_mim sky130_fd_pr__cap_mim_m3_1 w $tail_mim l $tail_mim
 device tail_mimv sky130_fd_pr__cap_mim_m3_1 w $bias_mim l $bias_mim
+device tail_mimsh sky130_fd_pr__cap_mim_m3_1 w 46 l 22
+device tail_mimen sky130_fd_pr__cap_mim_m3_1 w 5 l 5
 
 # bias and logic devices, gate contact on top only
 set single {guard 0 topc 1 botc 0 min_allc 0}
@@ -171,6 +173,7 @@ device tail_sci sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 {*}$single
 device tail_hn1 $nmv w 1 l 0.5 nf 1 {*}$single
 device tail_hn2 $nmv w 2 l 0.5 nf 1 {*}$single
 device tail_hn4 $nmv w 4 l 0.5 nf 1 {*}$single
+device tail_hn6 $nmv w 6 l 0.5 nf 1 {*}$single
 device tail_hp1 $pmv w 1 l 0.5 nf 1 {*}$single
 device tail_hp2 $pmv w 2 l 0.5 nf 1 {*}$single
 device tail_rf sky130_fd_pr__res_high_po_2p85 w $rf_w l $rf_l guard 0
@@ -620,9 +623,9 @@ via via2 37.6 $y 0.28 0.28
 pin_column icas 37.6 $y
 
 # pulldowns and inverters, thick oxide
-small tail_hn2 40.5 {vss enb vcg}
+small tail_hn2 40.5 {sh enb vcg}
 small tail_hn1 43.5 {sh enb vci}
-small tail_hn2 46.5 {sh modeb vcm}
+small tail_hn6 46.5 {sh modeb vcm}
 small tail_hn4 49.5 {vss en enb}
 small tail_hn4 52.5 {vss mode modeb}
 small tail_hn1 55.5 {vss fast fastb}
@@ -668,6 +671,33 @@ via via1 $x $y 0.26 0.6
 rect m2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 1.1}] [expr {$y + 0.3}]
 via via2 [expr {$x + 0.9}] $y 0.28 0.28
 pin_column vdd [expr {$x + 0.9}] $y
+
+# the park's MiM and enb's above the row, top plates on metal4, bottom plates up to the ring
+# the park's plate comes down to metal3 in the gap between the inverters' columns
+set y_up [expr {$row_y + 4.0}]
+set csh_x 52.0
+set csh_y 50.5
+place tail_mimsh $csh_x $csh_y
+set x 58.3
+rect m4 [expr {$x - 0.3}] [expr {$y_up - 0.3}] [expr {$x + 0.3}] [expr {$csh_y - 5.0}]
+via via3 $x $y_up 0.4 0.4
+rect m3 [expr {$x - 0.2}] [expr {$track(sh) - 0.2}] [expr {$x + 0.2}] [expr {$y_up + 0.2}]
+via via2 $x $track(sh) 0.28 0.28
+lappend pins(sh) $x
+# enb's comes down beside the row and joins the input switch's gate column
+set cen_x 21.5
+set cen_y 44.0
+place tail_mimen $cen_x $cen_y
+rect m4 [expr {$cen_x - 0.3}] [expr {$y_up - 0.3}] [expr {$cen_x + 0.3}] $cen_y
+via via3 $cen_x $y_up 0.4 0.4
+rect m3 [expr {$cen_x - 0.2}] [expr {$y_up - 0.2}] 26.5 [expr {$y_up + 0.2}]
+rect m3 26.1 [expr {$row_y + 1.5}] 26.5 [expr {$y_up + 0.2}]
+foreach x0 {19.0 28.5} x1 {24.0 75.5} y0 [list $cen_y [expr {$csh_y + 5.0}]] {
+    rect m3 $x0 $y0 $x1 [expr {$ring_top + 0.2}]
+    for {set x [expr {$x0 + 1.0}]} {$x < $x1 - 0.5} {set x [expr {$x + 4.0}]} {
+        up2 $x $ring_top 0.26 0.26
+    }
+}
 
 # connections out of the channel
 # cascode gates down to their lanes

@@ -13,6 +13,6 @@ xcore tp tn tail gp gn vg vb vbh vt b0_d b1_d wp wn vdd vss vco_core
 xdwp vss wp sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
 xdwn vss wn sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001
 xcoil tp tn vdd vco_coil
-xbuf vdd vss gp gn lop lon ibuf en vco_buf
+xbuf vdd vss gp gn lop lon ibuf vco_buf
 xwires lop lon vss vco_wires
 .ends

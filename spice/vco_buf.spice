@@ -1,12 +1,9 @@
-.subckt vco_buf vdd vss gp gn lop lon ibias en
+.subckt vco_buf vdd vss gp gn lop lon ibias
 * follower bodies sit on their sources, an isolated p-well over deep n-well in layout
 
-* enable inverter, thick oxide since its output rests on one rail with the full supply across the off device
-xien enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinen enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pulls the sink gates down, takes ibias while off
-* thick oxide since enb sits at vdd while off
-xeoff ibias enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* no enable of its own, the sinks stop with the reference's output while en is low
+* ibias then rests on the diode's leakage level, about 57 mv at ff_hot
+* pulled to vss instead, it fell below vss as the outputs dropped at turn-on and put more than vdd across the reference's output device
 
 * sink mirror 1 to 45, one 6/0.5 finger per 20 uA
 xd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -51,6 +51,9 @@ xmr pg vref sb sb sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46.4 as=46.4 pd=329
 xmc vdd vdd ca ca sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329 ps=329
 * 1 ua bleed, holds the cascode on while the vt side is off
 xmt3 ca ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=66.4 ps=66.4
+* bleed of a few ua while en is low, so that ca rests below vdd by the cascode's vgs
+* left floating it sat 11 mv below vdd at ff_hot, and the sinks' turn-on lifted it 82 mv above
+xbc ca enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * degeneration, about 28 kohm, sets 20 ua over 0.7 v of vt, the span where the varactors tune
 xr1 sa rm vss sky130_fd_pr__res_high_po w=1.41 l=15
 xr2 rm sb vss sky130_fd_pr__res_high_po w=1.41 l=15

@@ -24,14 +24,18 @@ xra xa vss vss sky130_fd_pr__res_high_po w=1.41 l=28
 xcva vss icas vss vss sky130_fd_pr__nfet_01v8 w=90 l=10 nf=9 ad=26.1 as=26.1 pd=198 ps=198
 * cascode gates, off while en is low, mode leg off in low mode
 * the switches share an n-well on icas
-* the input's line parks at the replica's source, so that its off switch holds less than the supply
 xsci vci enb itail icas sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpci vci enb sh vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* each off line parks at the replica's source, about 0.1 v, since at vss its off pfet saw the whole supply
 xsc vcg enb icas icas sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
-xpc vcg enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc vcg enb sh vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsm vcm modeb vcg icas sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=12.58 ps=12.58
-* parks at the replica's source, about 0.13 v, since at vss the off pfet above saw the whole supply
-xpm vcm modeb sh vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide, since the tail's fall at turn-on kicks the off mode leg's gate through its overlap
+xpm vcm modeb sh vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the park holds those kicks, about 0.1 pc
+xcsh sh vss sky130_fd_pr__cap_mim_m3_1 w=46 l=22
+* takes the enable inverter's kick at the en edge, which lifted enb 68 mv above vdd over the off switches
+xcen enb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * gate line replica, always on, holds isum while en is low
 * sized to hold the input unit's gate voltage at vt = vdd, where the c-gm adds least current

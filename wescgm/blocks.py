@@ -58,7 +58,7 @@ def _tank(vdd, band, vt, i_tail, bits=None):
         "xdwn 0 wn sky130_fd_pr__model__parasitic__diode_ps2dn area=16700 perim=0.001",
         "* buffer with its reference share and the mixer load",
         "ibuf vdd ibuf 20u",
-        "xbuf vdd 0 gp gn lop lon ibuf en vco_buf",
+        "xbuf vdd 0 gp gn lop lon ibuf vco_buf",
         "xwires lop lon 0 vco_wires",
         "cload_p lop 0 200f",
         "cload_n lon 0 200f",

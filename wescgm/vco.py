@@ -17,6 +17,8 @@ WINDOW = 40e-9
 STEP = 10e-12
 # time from an en edge out of standby to the first count, as the datasheet states it
 ENABLE_WAIT = 400e-9
+# the loop filter's output resistance in every whole-circuit deck
+R_VT = 1e3
 
 PROBES = ["v(xdut.tp)", "v(xdut.tn)", "v(lop)", "v(lon)", "v(xdut.tail)",
           "v(xdut.xcoil.mid_p)", "v(xdut.xcoil.mid_n)", "i(vdd)"]
@@ -32,12 +34,15 @@ class Point:
     tstop: float = TSTOP
     window: float = WINDOW
     enable_at: float | None = None
+    # en high from the start, falling here
+    disable_at: float | None = None
     saves: tuple = field(default_factory=tuple)
     extra: tuple = field(default_factory=tuple)
     step: float = STEP
 
     def name(self):
         en = "" if self.enable_at is None else "_en"
+        en += "" if self.disable_at is None else "_dis"
         return (f"{self.mode}_b{self.band}_s{self.slope}_vt{self.vt:.4f}"
                 f"_vdd{self.vdd:.3f}{en}").replace(".", "p")
 
@@ -55,16 +60,14 @@ class Reading:
     waves: dict | None = None
 
 
-def _level(bit, vdd):
-    return vdd if bit else 0.0
-
-
 def circuit(p):
     if p.mode not in MODES:
         raise ValueError(f"mode {p.mode!r} is not one of {MODES}")
     if p.band not in range(4) or p.slope not in range(8):
         raise ValueError(f"codes B={p.band} S={p.slope} are out of range")
     v = p.vdd
+    if p.enable_at is not None and p.disable_at is not None:
+        raise ValueError("a point has one en edge")
     lines = [f"wescgm whole circuit {p.name()}",
              f".include {spice.header()}",
              f".include {spice.netlist()}"]
@@ -73,20 +76,23 @@ def circuit(p):
         f"vdd vdd 0 {v}",
         "* loop filter and pin drive impedances",
         f"vvt vt_src 0 {p.vt}",
-        "rvt vt_src vt 1k",
+        f"rvt vt_src vt {R_VT:g}",
         "iref vdd iref 20u",
         "rref vdd iref 10meg",
     ]
-    if p.enable_at is None:
-        lines.append(f"ven en_src 0 {v}")
-    else:
+    if p.enable_at is not None:
         t = p.enable_at
         lines.append(f"ven en_src 0 pwl(0 0 {t:.4g} 0 {t + 0.2e-9:.4g} {v})")
+    elif p.disable_at is not None:
+        t = p.disable_at
+        lines.append(f"ven en_src 0 pwl(0 {v} {t:.4g} {v} {t + 0.2e-9:.4g} 0)")
+    else:
+        lines.append(f"ven en_src 0 {v}")
     pins = {"mode": p.mode == "high", "b0": p.band & 1, "b1": p.band & 2,
             "s0": p.slope & 1, "s1": p.slope & 2, "s2": p.slope & 4}
     lines.append("ren en_src en 1k")
     for pin, bit in pins.items():
-        lines.append(f"v{pin} {pin}_src 0 {_level(bit, v)}")
+        lines.append(f"v{pin} {pin}_src 0 {v if bit else 0.0}")
         lines.append(f"r{pin} {pin}_src {pin} 1k")
     lines += [
         "xdut vdd 0 vt iref en mode b0 b1 s0 s1 s2 lop lon vco_analog",
@@ -120,6 +126,19 @@ def deck(p):
 def coil_current(waves, vdd):
     """Tail current as the coil's centre tap carries it, from the drops across its two halves."""
     return ((vdd - waves["v(xdut.xcoil.mid_p)"]) + (vdd - waves["v(xdut.xcoil.mid_n)"])) / COIL_R
+
+
+def vt_pin_current(waves, start, stop):
+    """Average current out of the VT pin into its driver, over whole tank cycles from start to stop."""
+    need = ("time", "v(vt)", "v(vt_src)", "v(xdut.tp)", "v(xdut.tn)")
+    missing = [k for k in need if k not in waves]
+    if missing:
+        raise measure.MeasureError(f"no waveform for {', '.join(missing)}")
+    t = np.asarray(waves["time"], dtype=float)
+    inside = t <= stop
+    out = (np.asarray(waves["v(vt)"]) - np.asarray(waves["v(vt_src)"])) / R_VT
+    tank = np.asarray(waves["v(xdut.tp)"]) - np.asarray(waves["v(xdut.tn)"])
+    return measure.cycle_mean(t[inside], out[inside], tank[inside], start)
 
 
 def read(p, folder, keep=False):

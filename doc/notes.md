@@ -335,3 +335,20 @@ The next clean-clone run took 104.9 minutes, 78.5 of them in the specification g
 
 The same run read code_stress at 1.982816 V at ff_hot, on s2_r 0.28 ns after EN rose. The settling fix had gated each of the C-gm's slope codes with EN in a nand, and at the edge the nand switched. Its code device sat above the EN device, so its source fell from 1.85 V to VSS with the output, and through the device's gate the slope line s2_d fell from 1.98 to 1.60 V. vco_cdrv passes about a twelfth of a kick back through each of its two stages, and s2_r rose 2.8 mV above VDD. With the code device at the foot of the nand its source stays near VSS, and s2_r read 1.9802000 V, still 0.2 mV high (copies of the lo deck at ff_hot to 30 ns). A filter ahead of each nand spreads the rest of the kick in time. With ideal parts it read 8.8 µV past the rail at 20 kΩ and 100 fF, 2.0 µV at 100 kΩ and 100 fF, 0.65 µV at 30 kΩ and 1 pF, 0.5 µV at 100 kΩ and 400 fF, and 0.16 µV at 100 kΩ and 1 pF, which leaves mode_r at 0.24 µV as the largest reading, as before the fix. The filter is 100 kΩ of high-resistance poly and a 1 pF MiM capacitor, and by hand a code crosses the nand's threshold 0.69 τ = 70 ns after it changes, inside the 400 ns that a count waits. With those parts the lo bench at five corners reads s2_r 0.2 µV past its rail at each corner, 1.9800002 V at ff_hot (`signoff sim signoff/wescgm.toml lo`).
 
+
+## CI of the settling fix failed its specification group
+
+The clean-clone CI run of the settling fix failed its specification group after 6080 s, and the tail of its log that was kept names no row. On this machine the clean-clone run of the same circuit and configuration was stopped after 86 minutes with sweep, settle, enable and cv unfinished, and those four benches, run again, read as in the CI run of c1a40fa (first_pass 0.3181 dB, settle 0.1257% and 0.04972%, enable_drift 0.05566% at most, varactor_swing 1.07711 pF). In the stopped run pnoise at ss_cold had taken 29 minutes against its 30-minute time-out, against 25 minutes in the run of c1a40fa, since the models configuration now shares its first minutes with the blocks' own. A time-out is the likely cause. The benches that trim ran 91 to 112 whole-circuit points a corner in the run of c1a40fa, and only 49 to 54 of them were distinct, so each point now runs once in a signoff run and later benches copy its waveform. shared.txt in the copying bench's folder names the folder that ran it. tune and supply at tt read as in the CI run, with 12 of supply's 19 points copied from tune. pnoise and model now have 40 minutes, as the other command benches do.
+
+## Thin devices past their rating as EN rose
+
+The stress bench now starts four runs from the EN-low operating point with EN rising at 5 ns, and its four settled runs end with EN falling at 150 ns. At ff_hot, on the design of the settling fix with the extracted core and tail, four thin devices took more than 1.98 V as EN rose, and none did as EN fell (stress at ff_hot).
+
+| node | cause | largest voltage |
+|---|---|---|
+| C-gm cascode node ca | nothing below it with EN low, so it sat 11 mV below VDD, and the sinks' turn-on lifted it with the pair's sources | 2.062 V across xmt3 for 8.9 ns, 1.999 V across xma |
+| tail enb | the enable inverter's own overlap lifted it 68 mV above VDD while vcg was held at VSS | 2.048 V across xsc |
+| tail vcm, low mode | the tail node's fall from 1.36 to 0.54 V kicked it through the off mode leg's overlap and pulled the park sh below VSS | 2.000 V across xsm for 4.6 ns |
+| buffer ibias | held at VSS by the buffer's off pulldown, and the sinks' overlap pulled it 15 mV below as the LO outputs fell | 1.995 V across the reference's xmbb, drain to well |
+
+A thick-oxide bleed of a few µA, the size of the pg bleed beside it, now holds ca a cascode VGS below VDD with EN low, 1.552 V at ff_hot, for 6.2 µA more supply current with EN low (schematic, ff_hot). vcg parks at sh like the tail's other off lines, sh carries a 46 × 22 µm MiM of about 2 pF and a 6 µm pulldown for vcm, and enb a 5 × 5 µm MiM. The buffer has no enable of its own, and its ibias rests on its diode at 57 mV with EN low. Trials on the schematic with ideal capacitors left 1.953 V with 2 pF on sh, 50 fF on enb and the 2 µm pulldown, 1.925 V with an 8 µm pulldown and 1.930 V with 6 µm, while 5 pF on sh alone left xsc at 1.962 V. In the 2 pF trial sh gave up 78 fC at the edge, 39 mV. With the kit's parts in the drawn tail the stress bench at ff_hot reads at most 1.930 V through either edge, on xsm and xmbb, and stress_thin reads 1.98 V, the supply across the C-gm's output device xmcb from drain to well with EN low (stress at ff_hot). The tail keeps its 20,170 µm² and signs off.
