@@ -24,7 +24,7 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VT | analog in | tuning voltage from 0 V to VDD, a capacitive load with no DC current |
+| VT | analog in | tuning voltage from 0 V to VDD, a capacitive load except near VT = 0 in high mode, where the varactor wells rectify the 2 f0 ripple and the pin sources DC current, up to 37.6 µA at ff_hot (stress) |
 | IREF | analog in | 20 µA into the pin |
 | CLK | digital in | register clock, rising edge |
 | RST_N | digital in | asynchronous reset, active low, to B = 1, S = 4 and low mode |

@@ -36,7 +36,7 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VT | analog in | tuning voltage, 0 V to VDD, a capacitive load with no DC current |
+| VT | analog in | tuning voltage, 0 V to VDD, a capacitive load except near VT = 0 in high mode, where the varactor wells rectify the 2 f0 ripple and the pin sources DC current, up to 37.6 µA at ff_hot (stress) |
 | IREF | analog in | 20 µA into the pin |
 | EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias string's, the reference diode's and the tail's two cascode bias lines' (Use and trim) |
 | CLK | digital in | register clock, rising edge |
