@@ -16,7 +16,7 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
  VDD ─► vco_gbias ─► VG, VB, VBH, VREF          GP/GN (gate-side tap nodes)
                                                   ▼
                                   vco_buf (source followers) ─► LOP/LON
- EN ─► vco_ref, vco_cgm, vco_tail, vco_buf (bypasses vco_ctrl)
+ EN ─► vco_ref, vco_cgm, vco_tail (bypasses vco_ctrl)
 ```
 
 | Block | Contents |
@@ -26,7 +26,7 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
 | vco_cgm | res_high_po-degenerated NMOS pair whose output falls as VT rises, output legs of 1, 2 and 4 units for S, its sink bias charged from a reservoir when EN rises |
 | vco_gbias | resistor string with a replica of one pair device for VG and a replica of the varactor for VB, VBH and VREF |
 | vco_ref | IREF mirror with switched outputs on a filtered gate line, its diode, the tail's two cascode bias lines and the tail's replica current on while EN is low, and the settling pulse that bypasses its own and the tail's gate-line filters after EN rises |
-| vco_buf | NMOS source followers in isolated p-wells driven from the gate-side tap nodes |
+| vco_buf | NMOS source followers in isolated p-wells driven from the gate-side tap nodes, their sinks off with the reference's output while EN is low |
 | vco_ctrl | registers for MODE, B and S in the kit's standard cells |
 | vco_cdrv | lines of six thick-oxide inverters from the registers to the bank switches and the tail's mode input, and of two to the C-gm's slope inputs, which keep the analog blocks' ripple off the register outputs |
 | coil | 25 nH differential with a centre tap to VDD, 7.85 Ω a side, Q of 8 at 800 MHz, outside the macro |
@@ -61,7 +61,7 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
 
 ## Use and trim
 
-The codes are loaded into vco_ctrl with LOAD high on a rising edge of CLK, and RST_N low sets the reset codes (B = 1, S = 4, low mode). EN is taken straight to the analog blocks, so the codes can be loaded before the oscillator is enabled. When EN rises out of standby, a settling pulse of about 230 ns (165 to 310 ns over the corners) closes the gate-line filters of the reference and the tail while their lines take up the charge of turn-on. A count must therefore begin at least 400 ns after EN rises, and EN must have been low for at least 50 ns before, so that the pulse fires in full. From 400 ns on, the frequency lies within 0.056% and the tail current within 0.095% of their values at 1.5 µs, in high mode at VT = VDD at the trimmed codes, where the tail is largest (enable at ss_cold, ss_hot and ff_hot in the CI run named under Results). The supply current with EN low is 244 to 492 µA over the corners. A slope code reaches its switch through a 100 ns filter that keeps the enable step off the register outputs, and by hand it crosses the switch logic's threshold about 70 ns after it changes. The band and slope codes are chosen for each part at power-up by a trim at the conditions of use. The trim runs low mode at both ends of VT at B = 1 and S = 4, converts the two frequencies to tank capacitance with the known coil, and predicts the band code whose span has the most margin at 740 and 830 MHz. It then checks that code at both VT ends in both modes and moves to the neighbouring code if an end misses. The slope code is taken from the low-mode amplitudes at the two VT ends, at S = 4 and at one other code, so that the two amplitudes come out equal. Each point is counted with its codes loaded while EN is low, 400 ns after EN rises. A part with no oscillation, or with no code that covers the band, is reported as a trim failure. Every figure below is taken after the trim.
+The codes are loaded into vco_ctrl with LOAD high on a rising edge of CLK, and RST_N low sets the reset codes (B = 1, S = 4, low mode). EN is taken straight to the analog blocks, so the codes can be loaded before the oscillator is enabled. When EN rises out of standby, a settling pulse of about 230 ns (165 to 310 ns over the corners) closes the gate-line filters of the reference and the tail while their lines take up the charge of turn-on. A count must therefore begin at least 400 ns after EN rises, and EN must have been low for at least 50 ns before, so that the pulse fires in full. From 400 ns on, the frequency lies within 0.055% and the tail current within 0.096% of their values at 1.5 µs, in high mode at VT = VDD at the trimmed codes, where the tail is largest (enable at ss_cold, ss_hot and ff_hot in the CI run named under Results). The supply current with EN low is 246 to 499 µA over the corners. A slope code reaches its switch through a 100 ns filter that keeps the enable step off the register outputs, and by hand it crosses the switch logic's threshold about 70 ns after it changes. The band and slope codes are chosen for each part at power-up by a trim at the conditions of use. The trim runs low mode at both ends of VT at B = 1 and S = 4, converts the two frequencies to tank capacitance with the known coil, and predicts the band code whose span has the most margin at 740 and 830 MHz. It then checks that code at both VT ends in both modes and moves to the neighbouring code if an end misses. The slope code is taken from the low-mode amplitudes at the two VT ends, at S = 4 and at one other code, so that the two amplitudes come out equal. Each point is counted with its codes loaded while EN is low, 400 ns after EN rises. A part with no oscillation, or with no code that covers the band, is reported as a trim failure. Every figure below is taken after the trim.
 
 ## Design
 
@@ -87,7 +87,7 @@ The core is a cross-coupled thick-oxide NMOS pair whose drains sit on the coil's
 
 A_max = 2·(VDD − VG + V_t) / (1 + 1/n).
 
-This takes the place of the reference's limit against saturation, where V_BE − V_CE,sat stands where V_t stands here. With the gate bias above (VDD − VG of 0.454 V at tt, 0.328 V at ss_cold and 0.580 V at ff_hot) and V_t of the pair device (0.84, 0.94 and 0.72 V, from an operating point of one 10 µm device at each corner), A_max is 1.72, 1.69 and 1.74 V at n = 2, nearly constant because VG follows the pair. Low mode, at about 1 V differential, stays inside it. High mode runs at 2.2 to 3.0 V, beyond it, and its amplitude is then held by the pair entering triode near each drain's lowest point rather than by the tail current. The phase-noise estimate takes the tank conductance from the power that the pair delivers in a transient, so this triode loading is in it. The thick oxide bounds the swing from the other side. The pair's largest drain-to-gate voltage is VDD − VG + A·(1 + 1/n)/2, about 2.8 V at ff_hot with A = 3 V, and the largest thick-oxide voltage anywhere in the circuit is 3.794 V (stress_thick at ff_hot) against the 5.5 V rating.
+This takes the place of the reference's limit against saturation, where V_BE − V_CE,sat stands where V_t stands here. With the gate bias above (VDD − VG of 0.454 V at tt, 0.328 V at ss_cold and 0.580 V at ff_hot) and V_t of the pair device (0.84, 0.94 and 0.72 V, from an operating point of one 10 µm device at each corner), A_max is 1.72, 1.69 and 1.74 V at n = 2, nearly constant because VG follows the pair. Low mode, at about 1 V differential, stays inside it. High mode runs at 2.2 to 3.0 V, beyond it, and its amplitude is then held by the pair entering triode near each drain's lowest point rather than by the tail current. The phase-noise estimate takes the tank conductance from the power that the pair delivers in a transient, so this triode loading is in it. The thick oxide bounds the swing from the other side. The pair's largest drain-to-gate voltage is VDD − VG + A·(1 + 1/n)/2, about 2.8 V at ff_hot with A = 3 V, and the largest thick-oxide voltage anywhere in the circuit is 3.715 V (stress_thick at ff_hot) against the 5.5 V rating.
 
 **Varactor swing.** The varactor's depletion valley is about one threshold wide (0.82 to 1.13 V over the corners). Each side therefore carries two varactors in anti-series, the near gate on the coupling capacitor and the far gates of both sides joined at the differential midpoint, so each device sees half of the coupled swing. The two bias groups, at VB = VDD − 0.31·V_D and VBH = VDD − 0.09·V_D from a diode-connected replica of the varactor, place their knees about 0.25 V apart in VT, which spreads the tuning over more of the VT range.
 
@@ -108,32 +108,32 @@ The model bench (benches/model.py) fits every parameter at the corner being judg
 | Symbol | Meaning | Unit | tt |
 |---|---|---|---|
 | L_S, R_S | coil inductance and series loss per side (design values) | nH, Ω | 12.5, 7.85 |
-| I_C1 to I_C4 | tail current of each C-V curve | mA | 1.001, 1.553, 2.106, 5.188 |
+| I_C1 to I_C4 | tail current of each C-V curve | mA | 1.001, 1.556, 2.110, 5.193 |
 | C_01 to C_04 | capacitance with both varactor groups depleted, at VT = 0 | pF | 2.708, 2.698, 2.732, 3.014 |
 | S_J1 to S_J4 | fall of the well junction's capacitance with VT | pF/V | 0.106, 0.107, 0.109, 0.086 |
-| C_V1 to C_V4 | swing of one varactor group | pF | 0.459, 0.439, 0.410, 0.359 |
-| V_A1 to V_A4 | knee of group a | V | 1.168, 1.149, 1.120, 0.994 |
-| V_B1 to V_B4 | knee of group b | V | 1.461, 1.449, 1.438, 1.388 |
+| C_V1 to C_V4 | swing of one varactor group | pF | 0.459, 0.439, 0.409, 0.359 |
+| V_A1 to V_A4 | knee of group a | V | 1.168, 1.149, 1.119, 0.994 |
+| V_B1 to V_B4 | knee of group b | V | 1.461, 1.449, 1.438, 1.387 |
 | W_V1 to W_V4 | knee width | V | 0.203, 0.220, 0.240, 0.319 |
 | C_B1 to C_B3 | bank capacitance over code 0, at each code's amplitude | pF | 0.120, 0.245, 0.355 |
 | G_B1 to G_B3 | bank loss across the tank at F_R | µS | 42.2, 83.8, 117.2 |
 | I_0 | low-mode tail current with C-gm off | mA | 1.007 |
-| I_UL, I_UH | C-gm share per slope code below and above its span | mA | 0.1593, 0.0065 |
-| V_GL, V_GH | start and end of the C-gm's fall in VT | V | 0.929, 1.741 |
-| W_GL, W_GH | rounding of those corners | V | 0.063, 0.058 |
+| I_UL, I_UH | C-gm share per slope code below and above its span | mA | 0.1598, 0.0065 |
+| V_GL, V_GH | start and end of the C-gm's fall in VT | V | 0.928, 1.741 |
+| W_GL, W_GH | rounding of those corners | V | 0.062, 0.058 |
 | K_H | high-mode weight of the tail current | | 3.200 |
 | TAU_F | tail's lag behind VT, the C-gm's VT filter and the tail's gate-line filter (design value) | ns | 120 |
 | F_R | reference frequency of the amplitude law | MHz | 785 |
-| R_TL, R_TH | tank transresistance at F_R, low and high mode | Ω | 940.7, 482.6 |
-| N_TL, N_TH | frequency exponent of the tank resistance | | 2.265, 1.613 |
-| A_ONL, A_ONH | amplitude offset | V | 0.256, −0.620 |
+| R_TL, R_TH | tank transresistance at F_R, low and high mode | Ω | 941.2, 482.1 |
+| N_TL, N_TH | frequency exponent of the tank resistance | | 2.264, 1.611 |
+| A_ONL, A_ONH | amplitude offset | V | 0.256, −0.621 |
 | K_SL, K_SH | amplitude compression | 1/V | 0.324, 0.000 |
 
 The tt column is the fit of the present design (model at tt in the CI run). The defaults in model/wescgm.va, which a deck that gives no parameters gets, are still the fit at tt of the design before the tail was degenerated, and they differ from the column by less than 3% in the C-V and tank terms and by up to 10% in the C-gm's corners and share per code, with I_UH, the C-gm's small residue above its span, at 0.0097 mA against 0.0065 mA. They were not refitted to the present design. The model follows the frequency within 0.13 to 0.55% over the five corners, but its amplitude runs up to about 4% low at the top of VT, and model_spread is a model figure that does not track the transistors' flatness closely (0.26 dB against 0.10 dB at tt).
 
 ## Results
 
-Every figure comes from the CI run of 2026-12-27 on a clean clone (`signoff run signoff/wescgm.toml`, commit "Command benches, sweep and lo_core at a 10 ps step, enable read in high mode only"), after the trim at each corner, except the voltage on vco_ctrl's output stages. The C-gm's slope-code filters came in after that run, and that row comes from the lo bench run again at five corners on the present design (`signoff sim signoff/wescgm.toml lo`). In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
+Every figure comes from the CI run of 2026-12-27 on a clean clone (`signoff run signoff/wescgm.toml`, commit "Off nodes rest clear of the rails through both EN edges, stress bench with EN rising and falling"), after the trim at each corner. In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Source |
 |---|---|---|---|---|---|---|---|
@@ -143,12 +143,12 @@ Every figure comes from the CI run of 2026-12-27 on a clean clone (`signoff run 
 | frequency at VT = 0, higher mode (MHz) | at most 740 | 720.9 | 736.7 | 729.8 | 721.7 | 721.5 | extracted |
 | frequency at VT = VDD, lower mode (MHz) | at least 830 | 835.7 | 839.3 | 839.0 | 840.0 | 835.5 | extracted |
 | amplitude flatness, low mode, C-gm on (dB) | at most 1.0 | 0.10 | 0.68 | 0.58 | 0.69 | 0.64 | extracted |
-| least LO peak over VT, both modes (mV) | at least 200 | 372.1 | 434.4 | 493.9 | 309.4 | 279.6 | extracted |
-| start-up to 90% of the settled LO, five mismatch samples (ns) | at most 300 | | 135.2 to 137.8 | | | | extracted |
-| frequency drift from 400 ns after EN, high mode (%) | | | 0.056 | 0.020 | 0.006 | | extracted |
-| tail current drift from 400 ns after EN, high mode (%) | | | 0.064 | 0.012 | 0.095 | | extracted |
+| least LO peak over VT, both modes (mV) | at least 200 | 372.1 | 434.4 | 493.9 | 309.5 | 279.6 | extracted |
+| start-up to 90% of the settled LO, five mismatch samples (ns) | at most 300 | | 130.4 to 137.1 | | | | extracted |
+| frequency drift from 400 ns after EN, high mode (%) | | | 0.055 | 0.020 | 0.006 | | extracted |
+| tail current drift from 400 ns after EN, high mode (%) | | | 0.064 | 0.012 | 0.096 | | extracted |
 | supply current, high mode, worst VT (mA) | at most 10 | 7.21 | 6.71 | 7.42 | 7.67 | 7.19 | extracted |
-| supply current with EN low (µA) | | 351.0 | 243.6 | 268.2 | 492.3 | 371.2 | extracted |
+| supply current with EN low (µA) | | 355.4 | 246.3 | 270.4 | 498.6 | 374.6 | extracted |
 | low-mode over high-mode tail current | at most 0.3333 | 0.3123 | 0.3118 | 0.3199 | 0.3127 | 0.3128 | extracted |
 | phase noise at 10 MHz, high mode (dBc/Hz) | at most −150 | | −147.2 | −147.2 | | | estimate |
 | phase noise at 10 MHz, low mode (dBc/Hz) | at most −140 | | −146.8 | −146.7 | | | estimate |
@@ -156,17 +156,17 @@ Every figure comes from the CI run of 2026-12-27 on a clean clone (`signoff run 
 | tail sensitivity K_I at 800 MHz, high and low mode (MHz/mA) | | | −15.85, 12.84 | −15.15, 7.71 | | | extracted |
 | model frequency error at five VT points (%) | at most 1 | 0.21 | 0.32 | 0.11 | 0.54 | 0.52 | model against extracted |
 | model amplitude spread, 740 to 830 MHz (dB) | at most 1.0 | 0.27 | 0.67 | 0.55 | 0.74 | 0.58 | model |
-| supply pushing (MHz/V), stretch | at most 20 | 36.8 | 11.9 | 88.9 | 70.0 | 128.3 | extracted |
-| largest thin-oxide voltage (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 | 1.62 | extracted |
+| supply pushing (MHz/V), stretch | at most 20 | 36.8 | 11.9 | 88.8 | 70.2 | 128.3 | extracted |
+| largest thin-oxide voltage, EN high, low and both edges (V) | at most 1.98 | 1.80 | 1.62 | 1.62 | 1.98 | 1.62 | extracted |
 | largest voltage on vco_ctrl's output stages (V) | at most 1.98 | 1.800000 | 1.620000 | 1.620000 | 1.980000 | 1.620000 | extracted, with vco_ctrl in cells |
-| largest thick-oxide voltage (V) | at most 5.5 | 3.480 | 3.157 | 3.080 | 3.711 | 3.164 | extracted |
+| largest thick-oxide voltage (V) | at most 5.5 | 3.484 | 3.158 | 3.081 | 3.715 | 3.167 | extracted |
 | first pass, C-gm on, 1 µs VT ramp (dB) | at most 1.0 | 0.318 | | | | | extracted |
 | settled frequency against a 1.5 µs run (%) | at most 0.1 | 0.126 | 0.050 | | | | extracted |
 | register bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | logic around the model |
 | setup and hold slack, worse of slow and fast (ns) | at least 0 | 10.42, 0.116 | | | | | logic, OpenROAD flow, 5% derate |
 | detailed router violations | 0 | 0 | | | | | logic, OpenROAD flow |
 
-Low mode meets its phase-noise row at both slow corners, and high mode misses by 2.8 dB, set by the tail's output legs and its input side near 10 MHz, which reach the frequency through the amplitude (Phase noise, below). High mode is therefore no quieter than low mode, the other way from the stretch row. Supply pushing follows the varactor bias, which tracks VDD by design. The settled-frequency row misses at tt in high mode, and the varactor swing row of the plan (1.077 pF against 1.1 pF at tt) misses too, with the band still covered at every corner. The largest voltage on vco_ctrl's output stages is printed to 1 µV, the simulator's voltage resolution, and lies 0.2 µV past the rail at every corner.
+Low mode meets its phase-noise row at both slow corners, and high mode misses by 2.8 dB, set by the tail's output legs and its input side near 10 MHz, which reach the frequency through the amplitude (Phase noise, below). High mode is therefore no quieter than low mode, the other way from the stretch row. Supply pushing follows the varactor bias, which tracks VDD by design. The settled-frequency row misses at tt in high mode, and the varactor swing row of the plan (1.077 pF against 1.1 pF at tt) misses too, with the band still covered at every corner. The largest voltage on vco_ctrl's output stages is printed to 1 µV, the simulator's voltage resolution, and lies 0.2 to 0.3 µV past the rail at every corner. The largest thin-oxide voltage is the supply itself, across the reference's output device for the C-gm from drain to well while EN is low, and through EN's rising and falling edges the next largest is 1.930 V at ff_hot (stress at ff_hot, its waveforms read device by device).
 
 ## Phase noise
 
@@ -179,8 +179,8 @@ The phase noise at 10 MHz is an estimate, since ngspice has no periodic noise an
 | tank's other loss | −176.4 | −177.1 | −168.4 | −171.1 |
 | pair | −159.0 | −158.2 | −151.3 | −151.2 |
 | buffer | −159.9 | −159.6 | −157.1 | −156.9 |
-| tail near 2 f0 | −162.0 | −163.7 | −161.9 | −163.0 |
-| tail near DC | −149.5 | −150.0 | −158.1 | −161.9 |
+| tail near 2 f0 | −162.0 | −163.7 | −161.8 | −162.9 |
+| tail near DC | −149.5 | −150.0 | −158.2 | −161.9 |
 | base leg | −157.7 | −157.9 | −159.3 | −163.0 |
 | mode leg, off in low mode | −154.3 | −154.4 | −186.0 | −189.7 |
 | mirror input side and filter resistor | −153.7 | −154.6 | −165.8 | −169.6 |
@@ -188,12 +188,12 @@ The phase noise at 10 MHz is an estimate, since ngspice has no periodic noise an
 | C-gm, near DC and 2 f0 | −157.4 | −155.2 | −166.5 | −165.7 |
 | varactor bias | −156.9 | −156.4 | −153.0 | −152.0 |
 | gate bias | −163.6 | −172.8 | −181.5 | −178.7 |
-| other | −166.6 | −167.1 | −180.9 | −179.8 |
+| other | −166.6 | −167.1 | −180.9 | −179.9 |
 | K_I (MHz/mA) | −15.85 | −15.15 | 12.84 | 7.71 |
 | base and mode leg density (pA/√Hz) | 11.6, 17.3 | 11.9, 17.7 | 12.0, 0.6 | 13.0, 0.6 |
 | legs' K_I · i_n (Hz/√Hz) | 0.330 | 0.323 | 0.154 | 0.100 |
-| tuning slope at the point (MHz/V) | 146.8 | 127.8 | 203.7 | 195.7 |
-| VT of 800 MHz (V) | 1.342 | 1.262 | 1.243 | 1.054 |
+| tuning slope at the point (MHz/V) | 146.8 | 127.8 | 203.7 | 195.6 |
+| VT of 800 MHz (V) | 1.342 | 1.262 | 1.243 | 1.055 |
 | tank amplitude, differential peak (V) | 2.469 | 2.747 | 0.913 | 1.124 |
 | band and slope code | 0, 3 | 0, 4 | 0, 3 | 0, 4 |
 
