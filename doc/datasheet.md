@@ -227,7 +227,7 @@ Tank amplitude and frequency during a 1 µs VT ramp in low mode at B = 1, with C
 
 ![Start-up](startup.png)
 
-Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at ss_cold in the CI run named under Results, an 800 ns record). The tail's legs start from their held gate line, so the supply current reaches 3.27 mA 70 ns after EN, and it settles near 3.84 mA by 200 ns as the bias lines arrive. The LO follows, 0.433 V over 150 to 190 ns and 0.467 V over the last 40 ns. The LO reaches 90% of its amplitude over the last 40 ns of the record 137.3 ns after EN against the 300 ns limit, and 135.2 to 137.8 ns over five samples, and the 40 ns before that window agree with it within 0.5%, which the bench checks, so the amplitude has stopped moving.
+Start-up from EN at ss_cold, VT = 0 and low mode, mismatch sample 1 (startup at ss_cold in the CI run named under Results, an 800 ns record). The tail's legs start from their held gate line, so the supply current reaches 3.28 mA 70 ns after EN, and it settles near 3.75 mA by 200 ns as the bias lines arrive. The LO follows, 0.449 V over 150 to 190 ns and 0.482 V over the last 40 ns. The LO reaches 90% of its amplitude over the last 40 ns of the record 133.2 ns after EN against the 300 ns limit, and 130.4 to 137.1 ns over five samples, and the 40 ns before that window agree with it within 0.5%, which the bench checks, so the amplitude has stopped moving.
 
 ## Layout
 
