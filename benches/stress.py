@@ -7,10 +7,10 @@ from wescgm import report, spice, stress  # noqa: E402
 from wescgm.vco import LEVELS, MODES, ROOT, WINDOW, Point, run, vt_pin_current  # noqa: E402
 
 OFF_TSTOP = 20e-9
-# en falls once the oscillation has settled, and the run ends once the bias lines have emptied
+# en falls once the oscillation has settled, and the run follows it for 50 ns
 FALL_AT = 150e-9
 FALL_TSTOP = 200e-9
-# en rises from standby, and the run ends once the c-gm's sinks and the tail's lines have settled
+# en rises from standby, and the run follows it for 120 ns
 RISE_AT = 5e-9
 RISE_TSTOP = 125e-9
 # peaks are read off the samples, so half the benches' step
