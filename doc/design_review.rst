@@ -346,7 +346,8 @@ unless the row names a run of the design notes.
        specification aims at.
      - Not taken in this design. It is the next piece of work, with the
        crossings on the final design.
-     - CI time in the README, 104.9 minutes in the last run. Open.
+     - CI time in the README, 72.5 minutes, and 84.4 in a second run of the
+       same work. Open.
    * - R29
      - blocker
      - The legs' own drain noise, 53 pA/√Hz for both legs at ss_hot, gives
