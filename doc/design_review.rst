@@ -410,3 +410,9 @@ unless the row names a run of the design notes.
      - Each off node rests clear of the rails, and the tail's park and enb
        carry capacitors.
      - stress with both EN edges at five corners.
+   * - R36
+     - major
+     - Enabled at power-up, the LO took 749 ns from VDD at ss_cold, and no
+       document named a wait.
+     - The datasheet asks EN to rise 2 µs after VDD for the 300 ns start-up.
+     - powerup at ss_cold.

@@ -5,7 +5,7 @@ import pytest
 
 from wescgm.measure import (
     MeasureError, NoOscillation, amplitude, band_spread_db, crossings, drift_pct, drop_db,
-    cycle_mean, envelope, frequency, least_slope, read_wrdata, settle_time, settled_drift_pct,
+    cycle_mean, envelope, frequency, least_slope, read_wrdata, settle_time, settled_drift_pct, start_after,
     spread_db, window_readings, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -159,6 +159,24 @@ def test_settle_time_failures():
         settle_time(t, v, 300e-9, 0.9, window=40e-9)
     with pytest.raises(NoOscillation):
         settle_time(t, np.zeros_like(t), 0.0, 0.9, window=40e-9)
+
+
+def test_start_after_edge():
+    t, v = startup(t0=60e-9)
+    expect = 10e-9 * math.log(10)
+    assert start_after(t, v, 5e-9, 60e-9, 0.9, window=40e-9) == pytest.approx(expect, abs=0.3e-9)
+    # counted from the supply instead, the same record reads 55 ns longer
+    assert start_after(t, v, 5e-9, 5e-9, 0.9, window=40e-9) == pytest.approx(expect + 55e-9, abs=0.3e-9)
+
+
+def test_start_before_edge_fails():
+    t, v = startup(t0=10e-9)
+    with pytest.raises(MeasureError, match="before the edge"):
+        start_after(t, v, 5e-9, 60e-9, 0.9, window=40e-9)
+    with pytest.raises(MeasureError, match="before the start"):
+        start_after(t, v, 60e-9, 5e-9, 0.9, window=40e-9)
+    with pytest.raises(NoOscillation):
+        start_after(t, np.zeros_like(t), 5e-9, 60e-9, 0.9, window=40e-9)
 
 
 def test_spread_and_drop():

@@ -183,6 +183,18 @@ def settle_time(t, v, t0, fraction=0.9, window=20e-9, floor=FLOOR, still=None):
         f"the envelope never reaches {fraction:.0%} of its final {final * 1e3:.3g} mV after {t0:.4g} s")
 
 
+def start_after(t, v, t0, edge, fraction=0.9, window=20e-9, floor=FLOOR, still=None):
+    """Time from an edge at or after t0 until the envelope reaches the fraction of its final
+    amplitude, looked for from t0, so that a record which gets there before the edge fails."""
+    if edge < t0:
+        raise MeasureError(f"the edge at {edge:.4g} s comes before the start at {t0:.4g} s")
+    reach = settle_time(t, v, t0, fraction, window, floor, still)
+    if t0 + reach < edge:
+        raise MeasureError(f"the envelope reaches {fraction:.0%} of its final amplitude at {t0 + reach:.4g} s, "
+                           f"before the edge at {edge:.4g} s")
+    return t0 + reach - edge
+
+
 def _positive(values, what):
     vals = [float(x) for x in values]
     if not vals:

@@ -36,6 +36,8 @@ class Point:
     enable_at: float | None = None
     # en high from the start, falling here
     disable_at: float | None = None
+    # supply, iref and every high pin rise from 0 over this time, en too unless enable_at is later
+    ramp: float | None = None
     saves: tuple = field(default_factory=tuple)
     extra: tuple = field(default_factory=tuple)
     step: float = STEP
@@ -43,6 +45,7 @@ class Point:
     def name(self):
         en = "" if self.enable_at is None else "_en"
         en += "" if self.disable_at is None else "_dis"
+        en += "" if self.ramp is None else "_ramp"
         return (f"{self.mode}_b{self.band}_s{self.slope}_vt{self.vt:.4f}"
                 f"_vdd{self.vdd:.3f}{en}").replace(".", "p")
 
@@ -68,16 +71,24 @@ def circuit(p):
     v = p.vdd
     if p.enable_at is not None and p.disable_at is not None:
         raise ValueError("a point has one en edge")
+    if p.ramp is not None and p.disable_at is not None:
+        raise ValueError("a point with a supply ramp has no falling en edge")
+    if p.ramp is not None and p.enable_at is not None and p.enable_at < p.ramp:
+        raise ValueError("en rises before the supply ramp ends")
+
+    def high(level):
+        return f"pwl(0 0 {p.ramp:.4g} {level})" if p.ramp is not None else f"{level}"
+
     lines = [f"wescgm whole circuit {p.name()}",
              f".include {spice.header()}",
              f".include {spice.netlist()}"]
     lines += [f".include {os.path.join(ROOT, lvl)}" for lvl in LEVELS]
     lines += [
-        f"vdd vdd 0 {v}",
+        f"vdd vdd 0 {high(v)}",
         "* loop filter and pin drive impedances",
         f"vvt vt_src 0 {p.vt}",
         f"rvt vt_src vt {R_VT:g}",
-        "iref vdd iref 20u",
+        f"iref vdd iref {high('20u')}",
         "rref vdd iref 10meg",
     ]
     if p.enable_at is not None:
@@ -87,12 +98,12 @@ def circuit(p):
         t = p.disable_at
         lines.append(f"ven en_src 0 pwl(0 {v} {t:.4g} {v} {t + 0.2e-9:.4g} 0)")
     else:
-        lines.append(f"ven en_src 0 {v}")
+        lines.append(f"ven en_src 0 {high(v)}")
     pins = {"mode": p.mode == "high", "b0": p.band & 1, "b1": p.band & 2,
             "s0": p.slope & 1, "s1": p.slope & 2, "s2": p.slope & 4}
     lines.append("ren en_src en 1k")
     for pin, bit in pins.items():
-        lines.append(f"v{pin} {pin}_src 0 {v if bit else 0.0}")
+        lines.append(f"v{pin} {pin}_src 0 {high(v) if bit else 0.0}")
         lines.append(f"r{pin} {pin}_src {pin} 1k")
     lines += [
         "xdut vdd 0 vt iref en mode b0 b1 s0 s1 s2 lop lon vco_analog",
@@ -106,7 +117,7 @@ def circuit(p):
 def deck(p):
     v = p.vdd
     lines = circuit(p)
-    if p.enable_at is None:
+    if p.enable_at is None and p.ramp is None:
         lines.append(f".ic v(xdut.tp)={v + KICK_V} v(xdut.tn)={v - KICK_V}")
     saves = list(dict.fromkeys(PROBES + list(p.saves)))
     lines += [

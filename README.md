@@ -29,7 +29,7 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
 | CLK | digital in | register clock, rising edge |
 | RST_N | digital in | asynchronous reset, active low, to B = 1, S = 4 and low mode |
 | LOAD | digital in | 1 loads MODE, B and S on the next rising edge of CLK |
-| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias divider's, the reference diode's and the tail's two cascode bias lines', 0.25 to 0.50 mA over the corners. A count begins 400 ns after EN rises, and EN is held low for at least 50 ns before |
+| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias divider's, the reference diode's and the tail's two cascode bias lines', 0.25 to 0.50 mA over the corners. A count begins 400 ns after EN rises, and EN is held low for at least 50 ns before. For the 300 ns start-up EN rises at least 2 µs after VDD is up (datasheet, Use and trim) |
 | MODE | digital in | 0 for low loop gain, 1 for high loop gain |
 | B[1:0] | digital in | band code counting bank capacitance, 0 is the highest band |
 | S[2:0] | digital in | C-gm slope code, 0 turns C-gm off |
@@ -37,7 +37,7 @@ Every analog block is transistors, one subcircuit a file under spice/, joined by
 
 ## Results
 
-The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-27 (commit "Off nodes rest clear of the rails through both EN edges, stress bench with EN rising and falling"). The core and the tail are their extracted netlists, capacitance only with parallel fingers merged, vco_ctrl is the kit's standard cells at transistor level in the lo bench, and every other block is its schematic with estimated wire loads on the LO outputs. signoff labels every row "on the schematic" because most blocks are schematics. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. The phase-noise figures are estimates from .noise densities at the average bias and the transient amplitude, since ngspice has no periodic noise analysis. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
+The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran it on a clean clone on 2026-12-27 (commit "Off nodes rest clear of the rails through both EN edges, stress bench with EN rising and falling"), and the three powerup rows from the clean-clone CI run of the commit that brought that bench in ("Power-up bench at ss_cold and a 2 µs wait from VDD to EN"). The core and the tail are their extracted netlists, capacitance only with parallel fingers merged, vco_ctrl is the kit's standard cells at transistor level in the lo bench, and every other block is its schematic with estimated wire loads on the LO outputs. signoff labels every row "on the schematic" because most blocks are schematics. Trimmed rows use the band and slope codes that the trim chose at each corner, and the stress rows use B = 0 and S = 7, the codes of widest swing. The phase-noise figures are estimates from .noise densities at the average bias and the transient amplitude, since ngspice has no periodic noise analysis. A blank cell is a corner that the row does not ask for, and the last column says whether every corner it asks for is met.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Met |
 |---|---|---|---|---|---|---|---|
@@ -69,6 +69,9 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 | tuning_slope, the project's own | at least 1 MHz/V | 12.5 | 12.3 | 19.2 | 10.6 | 15.9 | yes |
 | band_mismatch, the project's own, three samples | 1 | 1, 1, 1 | | | | | yes |
 | settle, the project's own, worse mode | at most 0.1% | 0.126 | 0.050 | | | | no |
+| powerup_vdd, the project's own, EN at power-up, VDD to LO at 90% | at most 1000 ns | | 749.4 | | | | yes |
+| powerup_start, the project's own, EN 2 µs after VDD | at most 300 ns | | 189.9 | | | | yes |
+| powerup_drift, the project's own, from 400 ns after EN | at most 0.1% | | 0.0048 | | | | yes |
 | enable_drift, the project's own, from 400 ns after EN | at most 0.1% | | 0.055 | 0.020 | 0.006 | | yes |
 | enable_tail, the project's own, from 400 ns after EN | at most 1.0% | | 0.064 | 0.012 | 0.096 | | yes |
 | model_spread, the project's own | at most 1.0 dB | 0.27 | 0.67 | 0.55 | 0.74 | 0.58 | yes |
@@ -76,7 +79,7 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 | tap_ratio, the project's own | 1.9 to 2.1 | 1.989 | | | | | yes |
 | code_stress, the project's own | at most 1.98 V | 1.800000 | 1.620000 | 1.620000 | 1.980000 | 1.620000 | yes |
 
-The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. The band's margins are 3.3 MHz at the low end (ss_cold) and 5.5 MHz at the high end (ff_hot_1p62). Out of standby, a count 400 ns after EN reads the frequency within 0.055% and the tail current within 0.096% of their values at 1.5 µs (enable). stress_thin reads the supply itself at every corner, across the reference's output device for the C-gm from drain to well while EN is low and just after it rises. The stress runs take both EN edges, and at ff_hot the next largest thin-oxide voltage through them is 1.930 V, on the tail's mode switch and the reference's output device for the buffer (stress at ff_hot, its waveforms read device by device). code_stress reads the register outputs of vco_ctrl to 1 µV, the resolution of ngspice's voltage tolerance, and prints seven digits, so a reading within 0.5 µV of the rating prints as the rating itself. It reads 0.2 to 0.3 µV past the rail on s2_r at every corner, 0.21 to 0.26 ns after EN began to rise, which is 1.9800002 V at ff_hot (lo, the bench's own log). The supply current with EN low is 246 to 499 µA over the corners (supply). The tail node's lowest point in high mode is 0.316 V at ss_hot and 0.507 V at tt (supply). pn_low is met at both slow corners. pn_high misses by 2.8 dB and stands in signoff/pending with its three recorded attempts, its best figure and the reason (datasheet, Phase noise). settle misses at tt in high mode with 0.126% and meets its row at ss_cold, varactor_swing misses on the extracted core with 1.077 pF, and both stand there with what was tried, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 72.5 minutes (4348 s) on this machine's 8 cores, with the models configuration's specification group at 3786 s beside the blocks' own configurations and its two planted faults at 402 s. The benches that trim share their whole-circuit points at each corner, so supply and pnoise took most of theirs from tune and the other benches (design notes, "CI of the settling fix failed its specification group"). It is over the 30 minutes that the specification aims at (design review, R28).
+The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. The band's margins are 3.3 MHz at the low end (ss_cold) and 5.5 MHz at the high end (ff_hot_1p62). Out of standby, a count 400 ns after EN reads the frequency within 0.055% and the tail current within 0.096% of their values at 1.5 µs (enable). After a 5 ns supply ramp at ss_cold the standby bias takes some microseconds to reach its levels. With EN high through the ramp, or raised 25 ns after it, the LO reaches 90% 749.4 and 666.9 ns after VDD, and with EN 2 µs after VDD, the wait that the datasheet states, it does so 189.9 ns after EN and reads its frequency within 0.0048% from 400 ns on (powerup). stress_thin reads the supply itself at every corner, across the reference's output device for the C-gm from drain to well while EN is low and just after it rises. The stress runs take both EN edges, and at ff_hot the next largest thin-oxide voltage through them is 1.930 V, on the tail's mode switch and the reference's output device for the buffer (stress at ff_hot, its waveforms read device by device). code_stress reads the register outputs of vco_ctrl to 1 µV, the resolution of ngspice's voltage tolerance, and prints seven digits, so a reading within 0.5 µV of the rating prints as the rating itself. It reads 0.2 to 0.3 µV past the rail on s2_r at every corner, 0.21 to 0.26 ns after EN began to rise, which is 1.9800002 V at ff_hot (lo, the bench's own log). The supply current with EN low is 246 to 499 µA over the corners (supply). The tail node's lowest point in high mode is 0.316 V at ss_hot and 0.507 V at tt (supply). pn_low is met at both slow corners. pn_high misses by 2.8 dB and stands in signoff/pending with its three recorded attempts, its best figure and the reason (datasheet, Phase noise). settle misses at tt in high mode with 0.126% and meets its row at ss_cold, varactor_swing misses on the extracted core with 1.077 pF, and both stand there with what was tried, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 72.5 minutes (4348 s) on this machine's 8 cores, with the models configuration's specification group at 3786 s beside the blocks' own configurations and its two planted faults at 402 s. The benches that trim share their whole-circuit points at each corner, so supply and pnoise took most of theirs from tune and the other benches (design notes, "CI of the settling fix failed its specification group"). It is over the 30 minutes that the specification aims at (design review, R28).
 
 ![First pass at tt](doc/first_pass.png)
 
@@ -158,7 +161,7 @@ The project needs `signoff`, the sign-off tool, on PATH, together with ngspice, 
 
 ## Benches
 
-Every transient other than start-up begins from a 2 mV differential kick through the tank and stops after 150 ns with a 10 ps step, which is 15 k time points. At 125 points a cycle the trapezoidal rule reads the frequency 0.021% low at 800 MHz, (ωh)²/12. The stress, lo and cv benches keep a 5 ps step, since they read peaks, microvolts and a capacitance. The benches that trim first repeat the trim for themselves. The trim simulates low mode at both VT ends at B = 1 and S = 4, predicts the band code in capacitance, checks it at both VT ends in both modes, and takes the slope code from the low-mode amplitudes at the two VT ends at S = 4 and at one other code, which is 8 runs when the predicted code covers the band.
+Unless its row below says otherwise, a transient that starts with EN high and the supply up begins from a 2 mV differential kick through the tank and stops after 150 ns with a 10 ps step, which is 15 k time points. At 125 points a cycle the trapezoidal rule reads the frequency 0.021% low at 800 MHz, (ωh)²/12. The stress, lo and cv benches keep a 5 ps step, since they read peaks, microvolts and a capacitance. The benches that trim first repeat the trim for themselves. The trim simulates low mode at both VT ends at B = 1 and S = 4, predicts the band code in capacitance, checks it at both VT ends in both modes, and takes the slope code from the low-mode amplitudes at the two VT ends at S = 4 and at one other code, which is 8 runs when the predicted code covers the band.
 
 | Bench | Kind | Rows | Time points per corner |
 |---|---|---|---|
@@ -168,6 +171,7 @@ Every transient other than start-up begins from a 2 mV differential kick through
 | sweep | plain deck, 1 µs VT ramp with C-gm off and then on, at tt | first_pass | 210 k |
 | settle | command, default codes at VT = VDD/2, one 1.5 µs run in each mode side by side, the 110 to 150 ns reading against the last 40 ns, at tt and ss_cold | settle | 2 × 150 k |
 | startup | command, trim, then EN rising at VT = 0 in low mode, 800 ns, the LO against its amplitude over the last 40 ns, five samples at ss_cold | startup | 7 to 11 runs, 0.17 to 0.23 M a sample |
+| powerup | command, reset codes at VT = 0 in low mode, a 5 ns ramp of the supply, IREF and the high code pins from 0 V with EN high through it, EN 25 ns after it and EN 2 µs after it, 3.5 µs each, the LO against its amplitude over the last 40 ns, and the frequency in 50 ns windows from 400 ns after the late EN against the last window, at ss_cold | powerup_vdd, powerup_start, powerup_drift | 3 runs, 1.05 M |
 | enable | command, trim, then EN rising out of standby in high mode at VT = VDD, 1.5 µs, frequency and tail current in 50 ns windows from 400 ns after EN against the last window, at ss_cold, ss_hot and ff_hot | enable_drift, enable_tail | 9 to 11 runs, 0.27 to 0.30 M |
 | supply | command, trim, then three VT points in each mode and one run with EN low, whose supply current it prints | supply_high, tail_ratio | 13 to 17 runs, 0.18 to 0.24 M |
 | stress | command, B = 0 and S = 7 for the widest swing, both VT ends in each mode, settled with EN falling at 150 ns of 200 ns and out of standby with EN rising at 5 ns of 125 ns, and one run with EN low at VT = 0, every terminal pair, and the current out of the VT pin over the 40 ns before EN falls | stress_thin, stress_thick | 264 k at 5 ps |

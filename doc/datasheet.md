@@ -38,7 +38,7 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VT | analog in | tuning voltage, 0 V to VDD, a capacitive load except near VT = 0 in high mode, where the varactor wells rectify the 2 f0 ripple and the pin sources DC current, up to 37.6 µA at ff_hot (stress) |
 | IREF | analog in | 20 µA into the pin |
-| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias string's, the reference diode's and the tail's two cascode bias lines' (Use and trim) |
+| EN | digital in | 1 runs the oscillator, 0 turns off every current but the gate-bias string's, the reference diode's and the tail's two cascode bias lines'. For the 300 ns start-up EN rises at least 2 µs after VDD is up (Use and trim) |
 | CLK | digital in | register clock, rising edge |
 | RST_N | digital in | asynchronous reset, active low, to B = 1, S = 4 and low mode |
 | LOAD | digital in | 1 loads MODE, B and S on the next rising edge of CLK |
@@ -61,7 +61,11 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
 
 ## Use and trim
 
-The codes are loaded into vco_ctrl with LOAD high on a rising edge of CLK, and RST_N low sets the reset codes (B = 1, S = 4, low mode). EN is taken straight to the analog blocks, so the codes can be loaded before the oscillator is enabled. When EN rises out of standby, a settling pulse of about 230 ns (165 to 310 ns over the corners) closes the gate-line filters of the reference and the tail while their lines take up the charge of turn-on. A count must therefore begin at least 400 ns after EN rises, and EN must have been low for at least 50 ns before, so that the pulse fires in full. From 400 ns on, the frequency lies within 0.055% and the tail current within 0.096% of their values at 1.5 µs, in high mode at VT = VDD at the trimmed codes, where the tail is largest (enable at ss_cold, ss_hot and ff_hot in the CI run named under Results). The supply current with EN low is 246 to 499 µA over the corners. A slope code reaches its switch through a 100 ns filter that keeps the enable step off the register outputs, and by hand it crosses the switch logic's threshold about 70 ns after it changes. The band and slope codes are chosen for each part at power-up by a trim at the conditions of use. The trim runs low mode at both ends of VT at B = 1 and S = 4, converts the two frequencies to tank capacitance with the known coil, and predicts the band code whose span has the most margin at 740 and 830 MHz. It then checks that code at both VT ends in both modes and moves to the neighbouring code if an end misses. The slope code is taken from the low-mode amplitudes at the two VT ends, at S = 4 and at one other code, so that the two amplitudes come out equal. Each point is counted with its codes loaded while EN is low, 400 ns after EN rises. A part with no oscillation, or with no code that covers the band, is reported as a trim failure. Every figure below is taken after the trim.
+The codes are loaded into vco_ctrl with LOAD high on a rising edge of CLK, and RST_N low sets the reset codes (B = 1, S = 4, low mode). EN is taken straight to the analog blocks, so the codes can be loaded before the oscillator is enabled. When EN rises out of standby, a settling pulse of about 230 ns (165 to 310 ns over the corners) closes the gate-line filters of the reference and the tail while their lines take up the charge of turn-on. A count must therefore begin at least 400 ns after EN rises, and EN must have been low for at least 50 ns before, so that the pulse fires in full. From 400 ns on, the frequency lies within 0.055% and the tail current within 0.096% of their values at 1.5 µs, in high mode at VT = VDD at the trimmed codes, where the tail is largest (enable at ss_cold, ss_hot and ff_hot in the CI run named under Results). The supply current with EN low is 246 to 499 µA over the corners. A slope code reaches its switch through a 100 ns filter that keeps the enable step off the register outputs, and by hand it crosses the switch logic's threshold about 70 ns after it changes.
+
+After VDD comes up, the reference's gate line starts near VDD and comes down through its filter resistor, and the tail's held gate line then charges from the reference's 5 µA hold output, so the standby bias takes some microseconds to reach its levels. With EN high as the supply comes up, or raised 25 ns after it, the LO reaches 90% of its settled amplitude 749.4 and 666.9 ns after VDD is up (5 ns supply ramp), and it overshoots by up to 30% before it settles. The 300 ns start-up and a count 400 ns after EN hold once EN rises at least 2 µs after VDD is up. With EN 2 µs after VDD the LO reaches 90% 189.9 ns after EN, and from 400 ns after EN the frequency lies within 0.0048% of its value 1.5 µs after EN (powerup at ss_cold, reset codes, VT = 0, low mode, no mismatch, in the run named under Results). The trim at power-up therefore raises EN for its first count no sooner than 2 µs after VDD is up.
+
+The band and slope codes are chosen for each part at power-up by a trim at the conditions of use. The trim runs low mode at both ends of VT at B = 1 and S = 4, converts the two frequencies to tank capacitance with the known coil, and predicts the band code whose span has the most margin at 740 and 830 MHz. It then checks that code at both VT ends in both modes and moves to the neighbouring code if an end misses. The slope code is taken from the low-mode amplitudes at the two VT ends, at S = 4 and at one other code, so that the two amplitudes come out equal. Each point is counted with its codes loaded while EN is low, 400 ns after EN rises. A part with no oscillation, or with no code that covers the band, is reported as a trim failure. Every figure below is taken after the trim.
 
 ## Design
 
@@ -133,7 +137,7 @@ The tt column is the fit of the present design (model at tt in the CI run). The 
 
 ## Results
 
-Every figure comes from the CI run of 2026-12-27 on a clean clone (`signoff run signoff/wescgm.toml`, commit "Off nodes rest clear of the rails through both EN edges, stress bench with EN rising and falling"), after the trim at each corner. In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
+Every figure comes from the CI run of 2026-12-27 on a clean clone (`signoff run signoff/wescgm.toml`, commit "Off nodes rest clear of the rails through both EN edges, stress bench with EN rising and falling"), after the trim at each corner. The three power-up rows come from the powerup bench at ss_cold in the clean-clone CI run of the commit that brought the bench in ("Power-up bench at ss_cold and a 2 µs wait from VDD to EN"), at the reset codes and with no trim. In the source column, extracted means the whole circuit with the drawn core and tail as their extracted netlists and every other analog block as its schematic, model means the Verilog-A model, estimate means a phase-noise estimate from .noise densities and the transient amplitude, and logic means vco_ctrl in Icarus or in the OpenROAD flow.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1p62 | Source |
 |---|---|---|---|---|---|---|---|
@@ -145,6 +149,9 @@ Every figure comes from the CI run of 2026-12-27 on a clean clone (`signoff run 
 | amplitude flatness, low mode, C-gm on (dB) | at most 1.0 | 0.10 | 0.68 | 0.58 | 0.69 | 0.64 | extracted |
 | least LO peak over VT, both modes (mV) | at least 200 | 372.1 | 434.4 | 493.9 | 309.5 | 279.6 | extracted |
 | start-up to 90% of the settled LO, five mismatch samples (ns) | at most 300 | | 130.4 to 137.1 | | | | extracted |
+| LO at 90% after VDD, EN high through the ramp or 25 ns after it (ns) | at most 1000 | | 749.4 | | | | extracted |
+| start-up with EN 2 µs after VDD (ns) | at most 300 | | 189.9 | | | | extracted |
+| frequency drift from 400 ns after EN, EN 2 µs after VDD, low mode (%) | at most 0.1 | | 0.0048 | | | | extracted |
 | frequency drift from 400 ns after EN, high mode (%) | | | 0.055 | 0.020 | 0.006 | | extracted |
 | tail current drift from 400 ns after EN, high mode (%) | | | 0.064 | 0.012 | 0.096 | | extracted |
 | supply current, high mode, worst VT (mA) | at most 10 | 7.21 | 6.71 | 7.42 | 7.67 | 7.19 | extracted |

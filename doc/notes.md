@@ -352,3 +352,26 @@ The stress bench now starts four runs from the EN-low operating point with EN ri
 | buffer ibias | held at VSS by the buffer's off pulldown, and the sinks' overlap pulled it 15 mV below as the LO outputs fell | 1.995 V across the reference's xmbb, drain to well |
 
 A thick-oxide bleed of a few µA, the size of the pg bleed beside it, now holds ca a cascode VGS below VDD with EN low, 1.552 V at ff_hot, for 6.2 µA more supply current with EN low (schematic, ff_hot). vcg parks at sh like the tail's other off lines, sh carries a 46 × 22 µm MiM of about 2 pF and a 6 µm pulldown for vcm, and enb a 5 × 5 µm MiM. The buffer has no enable of its own, and its ibias rests on its diode at 57 mV with EN low. Trials on the schematic with ideal capacitors left 1.953 V with 2 pF on sh, 50 fF on enb and the 2 µm pulldown, 1.925 V with an 8 µm pulldown and 1.930 V with 6 µm, while 5 pF on sh alone left xsc at 1.962 V. In the 2 pF trial sh gave up 78 fC at the edge, 39 mV. With the kit's parts in the drawn tail the stress bench at ff_hot reads at most 1.930 V through either edge, on xsm and xmbb, and stress_thin reads 1.98 V, the supply across the C-gm's output device xmcb from drain to well with EN low (stress at ff_hot). The tail keeps its 20,170 µm² and signs off.
+
+## Enabled at power-up, the oscillator waited for its standby lines
+
+Every bench started from an operating point with the supply up, so none showed what EN does at power-up. The powerup bench ramps the supply, IREF and the high code pins from 0 V over 5 ns at ss_cold, at the reset codes (B = 1, S = 4, low mode) and VT = 0. With EN high through the ramp the LO reached 90% of its amplitude at 3.5 µs 749.4 ns after VDD was up, and with EN 25 ns after the ramp 666.9 ns after VDD (641.9 ns after EN). In both the amplitude then overshot to 594 and 624 mV against 481 mV and came back over about 2 µs.
+
+The cause is two lines in series. vco_ref's gate line pgf is carried up with the supply through its output devices' gate capacitance and comes down through its filter resistor, from 1.60 V at 10 ns to 1.09 V at 200 ns, 0.60 V at 500 ns and 0.47 V at 1 µs against 0.419 V in a settled standby, with a time constant near 400 ns at the end. No output conducts until it is down. The tail's held gate line then charges from the reference's single 5 µA hold output. By hand its MOS capacitor of 40 fingers of 10 × 10 µm is about 34 pF in inversion, so the line rises at about 0.15 V/µs. In the runs ihold read 0.17 V at 1 µs, 0.30 V at 1.5 µs, 0.61 V at 3 µs and 0.77 V at 4.5 µs against 0.846 V in a settled standby, about 0.2 V/µs and then less as the replica takes its current. When EN rises the settling pulse closes the tail's filter and the 200 µA summing output charges the line within the pulse, so the start-up depends only weakly on where the line starts, once pgf is down.
+
+Runs with EN at several times after VDD, each read against the amplitude over its last 40 ns (whole circuit at ss_cold as the bench builds it, not kept).
+
+| EN after VDD | LO at 90% after EN | frequency from 400 ns after EN against its value at 1.5 µs |
+|---|---|---|
+| 25 ns | 641.9 ns | |
+| 400 ns | 314 ns | |
+| 1 µs | 154.8 ns | 0.221%, 726.84 against 725.23 MHz, with the tank at 1.35 V over 200 to 250 ns against 1.00 V |
+| 1.5 µs | 198.2 ns | 0.004%, from 50 ns windows every 100 ns |
+| 2 µs | 189.9 ns | 0.0048% (powerup) |
+| 3 µs | 178.6 ns | |
+| 4.5 µs | 162.9 ns | |
+| settled standby | 148.9 ns | 0.004%, from 50 ns windows every 100 ns |
+
+At 1 µs the reference's outputs had only just begun to conduct, and the summing line stood near 1.46 V over 100 to 150 ns after EN, so the tail started high. By hand, scaling the 0.221% with pgf's remaining 51 mV and its 400 ns time constant put the drift near 0.1% at 1.3 µs, 0.06% at 1.5 µs and 0.02% at 2 µs, and the runs read less, 0.004% at 1.5 µs and 0.0048% at 2 µs. From 1.5 µs on the start-up falls steadily towards the settled 148.9 ns. The datasheet therefore asks EN to rise at least 2 µs after VDD is up for the 300 ns start-up and the 400 ns count, and states when the LO comes up with EN high through the ramp or raised 25 ns after it. powerup_start and powerup_drift read the run at 2 µs and powerup_vdd the later of the two early cases.
+
+A trial on the design of the settling fix kept both gate-line filters bypassed while EN was low, with fast taken as the inverse of dld alone. With EN 400 ns after the ramp the LO then reached 90% 137 ns after EN, but the tail current overshot by 47% and the frequency 400 ns after EN lay 0.315% from its settled value, within 0.1% only from about 650 ns on, and with EN high through the ramp the LO still took 748 ns. It would have needed a longer count wait after power-up and it left the early cases as they were, so it was left out and the circuit is unchanged.
