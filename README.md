@@ -79,7 +79,7 @@ The figures below come from `signoff run signoff/wescgm.toml` as `.ci/run` ran i
 | tap_ratio, the project's own | 1.9 to 2.1 | 1.989 | | | | | yes |
 | code_stress, the project's own | at most 1.98 V | 1.800000 | 1.620000 | 1.620000 | 1.980000 | 1.620000 | yes |
 
-The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. The band's margins are 3.3 MHz at the low end (ss_cold) and 5.5 MHz at the high end (ff_hot_1p62). Out of standby, a count 400 ns after EN reads the frequency within 0.055% and the tail current within 0.096% of their values at 1.5 µs (enable). After a 5 ns supply ramp at ss_cold the standby bias takes some microseconds to reach its levels. With EN high through the ramp, or raised 25 ns after it, the LO reaches 90% 749.4 and 666.9 ns after VDD, and with EN 2 µs after VDD, the wait that the datasheet states, it does so 189.9 ns after EN and reads its frequency within 0.0048% from 400 ns on (powerup). stress_thin reads the supply itself at every corner, across the reference's output device for the C-gm from drain to well while EN is low and just after it rises. The stress runs take both EN edges, and at ff_hot the next largest thin-oxide voltage through them is 1.930 V, on the tail's mode switch and the reference's output device for the buffer (stress at ff_hot, its waveforms read device by device). code_stress reads the register outputs of vco_ctrl to 1 µV, the resolution of ngspice's voltage tolerance, and prints seven digits, so a reading within 0.5 µV of the rating prints as the rating itself. It reads 0.2 to 0.3 µV past the rail on s2_r at every corner, 0.21 to 0.26 ns after EN began to rise, which is 1.9800002 V at ff_hot (lo, the bench's own log). The supply current with EN low is 246 to 499 µA over the corners (supply). The tail node's lowest point in high mode is 0.316 V at ss_hot and 0.507 V at tt (supply). pn_low is met at both slow corners. pn_high misses by 2.8 dB and stands in signoff/pending with its three recorded attempts, its best figure and the reason (datasheet, Phase noise). settle misses at tt in high mode with 0.126% and meets its row at ss_cold, varactor_swing misses on the extracted core with 1.077 pF, and both stand there with what was tried, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 72.5 minutes (4348 s) on this machine's 8 cores, with the models configuration's specification group at 3786 s beside the blocks' own configurations and its two planted faults at 402 s. The benches that trim share their whole-circuit points at each corner, so supply and pnoise took most of theirs from tune and the other benches (design notes, "CI of the settling fix failed its specification group"). It is over the 30 minutes that the specification aims at (design review, R28).
+The trim picked band code 2 at tt, 0 at both slow corners and 3 at ff_hot and ff_hot_1p62, and slope code 3 everywhere but ss_hot, where it took 4. The mismatch samples at tt took code 2. The band's margins are 3.3 MHz at the low end (ss_cold) and 5.5 MHz at the high end (ff_hot_1p62). Out of standby, a count 400 ns after EN reads the frequency within 0.055% and the tail current within 0.096% of their values at 1.5 µs (enable). After a 5 ns supply ramp at ss_cold the standby bias takes some microseconds to reach its levels. With EN high through the ramp, or raised 25 ns after it, the LO reaches 90% 749.4 and 666.8 ns after VDD, and with EN 2 µs after VDD, the wait that the datasheet states, it does so 189.9 ns after EN and reads its frequency within 0.0048% from 400 ns on (powerup). stress_thin reads the supply itself at every corner, across the reference's output device for the C-gm from drain to well while EN is low and just after it rises. The stress runs take both EN edges, and at ff_hot the next largest thin-oxide voltage through them is 1.930 V, on the tail's mode switch and the reference's output device for the buffer (stress at ff_hot, its waveforms read device by device). code_stress reads the register outputs of vco_ctrl to 1 µV, the resolution of ngspice's voltage tolerance, and prints seven digits, so a reading within 0.5 µV of the rating prints as the rating itself. It reads 0.2 to 0.3 µV past the rail on s2_r at every corner, 0.21 to 0.26 ns after EN began to rise, which is 1.9800002 V at ff_hot (lo, the bench's own log). The supply current with EN low is 246 to 499 µA over the corners (supply). The tail node's lowest point in high mode is 0.316 V at ss_hot and 0.507 V at tt (supply). pn_low is met at both slow corners. pn_high misses by 2.8 dB and stands in signoff/pending with its three recorded attempts, its best figure and the reason (datasheet, Phase noise). settle misses at tt in high mode with 0.126% and meets its row at ss_cold, varactor_swing misses on the extracted core with 1.077 pF, and both stand there with what was tried, so the configuration ends with SIGNOFF OPEN. signoff/vco_core.toml and signoff/vco_tail.toml end with SIGNOFF PASS (below). The whole of `.ci/run` took 72.5 minutes (4348 s) on this machine's 8 cores, with the models configuration's specification group at 3786 s beside the blocks' own configurations and its two planted faults at 402 s. The benches that trim share their whole-circuit points at each corner, so supply and pnoise took most of theirs from tune and the other benches (design notes, "CI of the settling fix failed its specification group"). It is over the 30 minutes that the specification aims at (design review, R28).
 
 ![First pass at tt](doc/first_pass.png)
 

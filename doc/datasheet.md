@@ -63,7 +63,7 @@ wescgm is an 800 MHz LC voltage-controlled oscillator hard macro on SKY130 for t
 
 The codes are loaded into vco_ctrl with LOAD high on a rising edge of CLK, and RST_N low sets the reset codes (B = 1, S = 4, low mode). EN is taken straight to the analog blocks, so the codes can be loaded before the oscillator is enabled. When EN rises out of standby, a settling pulse of about 230 ns (165 to 310 ns over the corners) closes the gate-line filters of the reference and the tail while their lines take up the charge of turn-on. A count must therefore begin at least 400 ns after EN rises, and EN must have been low for at least 50 ns before, so that the pulse fires in full. From 400 ns on, the frequency lies within 0.055% and the tail current within 0.096% of their values at 1.5 µs, in high mode at VT = VDD at the trimmed codes, where the tail is largest (enable at ss_cold, ss_hot and ff_hot in the CI run named under Results). The supply current with EN low is 246 to 499 µA over the corners. A slope code reaches its switch through a 100 ns filter that keeps the enable step off the register outputs, and by hand it crosses the switch logic's threshold about 70 ns after it changes.
 
-After VDD comes up, the reference's gate line starts near VDD and comes down through its filter resistor, and the tail's held gate line then charges from the reference's 5 µA hold output, so the standby bias takes some microseconds to reach its levels. With EN high as the supply comes up, or raised 25 ns after it, the LO reaches 90% of its settled amplitude 749.4 and 666.9 ns after VDD is up (5 ns supply ramp), and it overshoots by up to 30% before it settles. The 300 ns start-up and a count 400 ns after EN hold once EN rises at least 2 µs after VDD is up. With EN 2 µs after VDD the LO reaches 90% 189.9 ns after EN, and from 400 ns after EN the frequency lies within 0.0048% of its value 1.5 µs after EN (powerup at ss_cold, reset codes, VT = 0, low mode, no mismatch, in the run named under Results). The trim at power-up therefore raises EN for its first count no sooner than 2 µs after VDD is up.
+After VDD comes up, the reference's gate line starts near VDD and comes down through its filter resistor, and the tail's held gate line then charges from the reference's 5 µA hold output, so the standby bias takes some microseconds to reach its levels. With EN high as the supply comes up, or raised 25 ns after it, the LO reaches 90% of its settled amplitude 749.4 and 666.8 ns after VDD is up (5 ns supply ramp), and it overshoots by up to 30% before it settles. The 300 ns start-up and a count 400 ns after EN hold once EN rises at least 2 µs after VDD is up. With EN 2 µs after VDD the LO reaches 90% 189.9 ns after EN, and from 400 ns after EN the frequency lies within 0.0048% of its value 1.5 µs after EN (powerup at ss_cold, reset codes, VT = 0, low mode, no mismatch, in the run named under Results). The trim at power-up therefore raises EN for its first count no sooner than 2 µs after VDD is up.
 
 The band and slope codes are chosen for each part at power-up by a trim at the conditions of use. The trim runs low mode at both ends of VT at B = 1 and S = 4, converts the two frequencies to tank capacitance with the known coil, and predicts the band code whose span has the most margin at 740 and 830 MHz. It then checks that code at both VT ends in both modes and moves to the neighbouring code if an end misses. The slope code is taken from the low-mode amplitudes at the two VT ends, at S = 4 and at one other code, so that the two amplitudes come out equal. Each point is counted with its codes loaded while EN is low, 400 ns after EN rises. A part with no oscillation, or with no code that covers the band, is reported as a trim failure. Every figure below is taken after the trim.
 

@@ -355,7 +355,7 @@ A thick-oxide bleed of a few µA, the size of the pg bleed beside it, now holds 
 
 ## Enabled at power-up, the oscillator waited for its standby lines
 
-Every bench started from an operating point with the supply up, so none showed what EN does at power-up. The powerup bench ramps the supply, IREF and the high code pins from 0 V over 5 ns at ss_cold, at the reset codes (B = 1, S = 4, low mode) and VT = 0. With EN high through the ramp the LO reached 90% of its amplitude at 3.5 µs 749.4 ns after VDD was up, and with EN 25 ns after the ramp 666.9 ns after VDD (641.9 ns after EN). In both the amplitude then overshot to 594 and 624 mV against 481 mV and came back over about 2 µs.
+Every bench started from an operating point with the supply up, so none showed what EN does at power-up. The powerup bench ramps the supply, IREF and the high code pins from 0 V over 5 ns at ss_cold, at the reset codes (B = 1, S = 4, low mode) and VT = 0. With EN high through the ramp the LO reached 90% of its amplitude at 3.5 µs 749.4 ns after VDD was up, and with EN 25 ns after the ramp 666.8 ns after VDD (641.8 ns after EN). In both the amplitude then overshot to 594 and 624 mV against 481 mV and came back over about 2 µs.
 
 The cause is two lines in series. vco_ref's gate line pgf is carried up with the supply through its output devices' gate capacitance and comes down through its filter resistor, from 1.60 V at 10 ns to 1.09 V at 200 ns, 0.60 V at 500 ns and 0.47 V at 1 µs against 0.419 V in a settled standby, with a time constant near 400 ns at the end. No output conducts until it is down. The tail's held gate line then charges from the reference's single 5 µA hold output. By hand its MOS capacitor of 40 fingers of 10 × 10 µm is about 34 pF in inversion, so the line rises at about 0.15 V/µs. In the runs ihold read 0.17 V at 1 µs, 0.30 V at 1.5 µs, 0.61 V at 3 µs and 0.77 V at 4.5 µs against 0.846 V in a settled standby, about 0.2 V/µs and then less as the replica takes its current. When EN rises the settling pulse closes the tail's filter and the 200 µA summing output charges the line within the pulse, so the start-up depends only weakly on where the line starts, once pgf is down.
 
@@ -363,7 +363,7 @@ Runs with EN at several times after VDD, each read against the amplitude over it
 
 | EN after VDD | LO at 90% after EN | frequency from 400 ns after EN against its value at 1.5 µs |
 |---|---|---|
-| 25 ns | 641.9 ns | |
+| 25 ns | 641.8 ns | |
 | 400 ns | 314 ns | |
 | 1 µs | 154.8 ns | 0.221%, 726.84 against 725.23 MHz, with the tank at 1.35 V over 200 to 250 ns against 1.00 V |
 | 1.5 µs | 198.2 ns | 0.004%, from 50 ns windows every 100 ns |
